@@ -1,0 +1,267 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from csar.model.scurve import ScurveError, fit  # noqa: E402
+
+PERIOD = 10e-9  # strobe period of the bench clock
+RISE = 50e-12
+NOISE_BAND = (30e6, 300e6)  # flat part of the input-referred density
+INTEGRATION_BIAS = 0.7  # first-stage outputs held at this fraction of vdd for .noise
+SEARCH_RANGE = 20e-3
+SEARCH_STEPS = 16
+SCURVE_CYCLES = 800
+SCURVE_SPAN = 3.0  # ramp half-width in predicted sigmas
+NOISE_STEP = 50e-12  # trnoise sample interval, at most a sixth of the integration time
+START = 1.013e-9  # off the trnoise grid: coinciding breakpoints stall ngspice
+DECISION_INPUT = 1e-3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {', '.join(missing)}")
+    return {
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "sample": bool(os.environ.get("SIGNOFF_SEED")),
+    }
+
+
+def write_spiceinit(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    models = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    for model in models:
+        if not (osdi / model).is_file():
+            raise BenchError(f"missing model library {osdi / model}")
+    lines = ["set num_threads=1", "set ngbehavior=hsa"] + [f"osdi '{osdi / model}'" for model in models]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def inner(netlist_text, net):
+    """Hierarchical name of an inner net of x1, as the netlist spells it."""
+    body = netlist_text.split(".subckt comparator", 1)
+    if len(body) < 2:
+        raise BenchError("netlist has no subcircuit comparator")
+    if not re.search(rf"(?m)^[^*].*\s{net}(\s|$)", body[1].split(".ends", 1)[0]):
+        raise BenchError(f"net {net} is not in the comparator netlist")
+    return f"x1.{net}"
+
+
+def run(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small",
+                                           result.stdout + result.stderr):
+        raise BenchError(f"ngspice failed on {name}.sp, see {name}.out")
+    return result.stdout
+
+
+def value(text, name):
+    match = re.search(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)", text)
+    if not match:
+        raise BenchError(f"ngspice printed no {name}")
+    return float(match.group(1))
+
+
+def top(env, title):
+    return (f"* {title}\n.include {env['header']}\n.include {env['netlist']}\n"
+            "vdd vdd 0 {vdd}\nvss vss 0 0\nvcm cm 0 {vdd/2}\n"
+            "x1 vdd vss clk inp inn outp outn ready comparator\n")
+
+
+def differential(source_node):
+    return (f"eip inp cm {source_node} 0 0.5\n"
+            f"ein inn cm {source_node} 0 -0.5\n")
+
+
+# .NOISE AT THE INTEGRATION BIAS
+
+def noise_density(env, fn, fp):
+    # inductors hold the first-stage outputs at their mid-integration level
+    # for the operating point and open at the analysis frequencies
+    deck = top(env, "comparator .noise at the integration bias") + f"""vclk clk 0 {{vdd}}
+vip inp cm dc 0 ac 1
+vin inn cm 0
+lfn {fn} bfn 1e6
+lfp {fp} bfp 1e6
+vbn bfn 0 {{{INTEGRATION_BIAS}*vdd}}
+vbp bfp 0 {{{INTEGRATION_BIAS}*vdd}}
+.control
+noise v({fp}, {fn}) vip dec 40 1e6 1e10
+setplot noise1
+wrdata density.txt inoise_spectrum
+.endc
+.end
+"""
+    run(env["dir"], "noise", deck)
+    data = np.loadtxt(env["dir"] / "density.txt", ndmin=2)
+    if data.shape[0] < 10:
+        raise BenchError("density.txt holds too few points")
+    band = (data[:, 0] >= NOISE_BAND[0]) & (data[:, 0] <= NOISE_BAND[1])
+    density = float(np.median(data[band, 1]))
+    if not math.isfinite(density) or density <= 0:
+        raise BenchError(f"input-referred density {density} is not positive")
+    return density
+
+
+# OFFSET SEARCH AND DECISION TIME
+
+def offset_and_timing(env, fn, fp):
+    high = PERIOD / 2
+    strobe = START + 0.9 * high
+    deck = top(env, "comparator offset search and decision time") + f"""vclk clk 0 pulse(0 {{vdd}} {START} {RISE} {RISE} {high - RISE} {PERIOD})
+vd d 0 dc 0
+{differential('d')}.control
+let lo = {-SEARCH_RANGE}
+let hi = {SEARCH_RANGE}
+let step = 0
+while step < {SEARCH_STEPS}
+  let mid = (lo + hi) / 2
+  alter vd dc = $&mid
+  tran 5p {strobe}
+  meas tran decided find v(outp) at={strobe}
+  if decided > {env['vdd'] / 2}
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy
+  let step = step + 1
+end
+let offset = (lo + hi) / 2
+print offset
+let drive = offset + {DECISION_INPUT}
+alter vd dc = $&drive
+tran 5p {strobe}
+meas tran tclk when v(clk)={env['vdd'] / 2} rise=1
+meas tran tready when v(ready)={env['vdd'] / 2} rise=1
+let decision = tready - tclk
+print decision
+wrdata integration.txt v({fn}) v({fp}) v(clk)
+meas tran outp_high find v(outp) at={strobe}
+.endc
+.end
+"""
+    text = run(env["dir"], "offset", deck)
+    offset = value(text, "offset")
+    if abs(offset) > 0.95 * SEARCH_RANGE:
+        raise BenchError(f"offset {offset} V is at the edge of the search range")
+    if value(text, "outp_high") < env["vdd"] / 2:
+        raise BenchError("outp stayed low with the positive input ahead: swapped output sense")
+    return offset, value(text, "decision"), integration_time(env)
+
+
+def integration_time(env):
+    """Effective integration window of the first stage.
+
+    The pair current follows the fall rate of the first-stage outputs, so
+    with gm proportional to current the window that white input noise sees
+    is (integral of i)^2 / (integral of i^2), taken from the peak that the
+    clock edge kicks the outputs to, down to the latch trip at vdd/2.
+    """
+    data = np.loadtxt(env["dir"] / "integration.txt", ndmin=2)
+    if data.shape[1] < 6 or data.shape[0] < 100:
+        raise BenchError("integration.txt holds too few points")
+    time = np.linspace(data[0, 0], data[-1, 0], 200001)
+    common = np.interp(time, data[:, 0], (data[:, 1] + data[:, 3]) / 2)
+    clock = np.interp(time, data[:, 0], data[:, 5])
+    rising = np.flatnonzero(clock > env["vdd"] / 2)
+    if rising.size == 0:
+        raise BenchError("the clock never rose in the timing run")
+    peak = rising[0] + int(np.argmax(common[rising[0]:]))
+    tripped = np.flatnonzero(common[peak:] < env["vdd"] / 2)
+    if tripped.size == 0:
+        raise BenchError("the first stage never fell to vdd/2")
+    end = peak + int(tripped[0])
+    rate = np.diff(common[peak:end + 1]) / (time[1] - time[0])
+    swing = common[peak] - common[end]
+    return swing**2 / (np.sum(rate**2) * (time[1] - time[0]))
+
+
+# TRANSIENT S-CURVE WITH INJECTED NOISE
+
+def scurve(env, density, offset, sigma_guess, decision, integration):
+    step = min(NOISE_STEP, round(integration / 6, 12))
+    period = 2 * max(2e-9, math.ceil(1.6 * decision * 1e10) * 1e-10)
+
+    # trnoise of rms a at interval h has a one-sided density of 2 a^2 h
+    amplitude = math.sqrt(density**2 / (2 * step))
+    low = offset - SCURVE_SPAN * sigma_guess
+    high = offset + SCURVE_SPAN * sigma_guess
+    start = START
+    stop = start + SCURVE_CYCLES * period
+    deck = top(env, "comparator transient S-curve") + f"""vclk clk 0 pulse(0 {{vdd}} {start} {RISE} {RISE} {period / 2 - RISE} {period})
+vramp ramp 0 pwl(0 {low} {stop} {high})
+vnoise d ramp dc 0 trnoise({amplitude} {step} 0 0)
+{differential('d')}.save v(outp)
+.control
+tran {step} {stop}
+wrdata scurve.txt v(outp)
+.endc
+.end
+"""
+    run(env["dir"], "scurve", deck)
+    data = np.loadtxt(env["dir"] / "scurve.txt", ndmin=2)
+    time, out = data[:, 0], data[:, 1]
+    edges = start + np.arange(SCURVE_CYCLES) * period
+    strobes = edges + 0.9 * period / 2
+    if strobes[-1] > time[-1]:
+        raise BenchError("S-curve transient ended before its last strobe")
+    inputs = low + (high - low) * edges / stop
+    decisions = (np.interp(strobes, time, out) > env["vdd"] / 2).astype(int)
+    return fit(inputs, decisions)
+
+
+def main():
+    env = environment()
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    write_spiceinit(env["dir"])
+    netlist_text = env["netlist"].read_text()
+    fn = inner(netlist_text, "fn")
+    fp = inner(netlist_text, "fp")
+
+    offset, decision, integration = offset_and_timing(env, fn, fp)
+    print(f"offset_mv = {offset * 1e3:.5f}")
+    if env["sample"]:
+        return 0
+
+    density = noise_density(env, fn, fp)
+    if integration <= 0:
+        raise BenchError(f"integration time {integration} s is not positive")
+    predicted = density / math.sqrt(2 * integration)
+    print(f"noise_density_nv = {density * 1e9:.4f}")
+    print(f"integration_ns = {integration * 1e9:.4f}")
+    print(f"decision_ns = {decision * 1e9:.4f}")
+    print(f"noise_predicted_uv = {predicted * 1e6:.3f}")
+
+    mean, sigma = scurve(env, density, offset, predicted, decision, integration)
+    print(f"noise_uv = {sigma * 1e6:.3f}")
+    print(f"scurve_offset_mv = {mean * 1e3:.5f}")
+    print(f"noise_check_pct = {abs(sigma - predicted) / predicted * 100:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ScurveError, OSError, ValueError) as error:
+        print(f"comparator bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,427 @@
+import difflib
+import math
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+SUPPORTED_KITS = ("ihp-sg13g2",)
+CAPACITOR_DEVICES = ("cap_cmim",)
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVE_CORNERS = ("typ", "wcs", "bcs")
+
+BITS_RANGE = (4, 14)
+MAX_SAMPLE_RATE_SPS = 100e6
+VDD_RANGE_V = (0.9, 1.5)
+TEMP_RANGE_C = (-55.0, 175.0)
+MAX_BACKOFF_DB = 6.0
+
+# cap_cmim rules MIM.a and MIM.f, and our own ceiling on a unit
+MIM_MIN_SIDE_UM = 1.14
+MIM_MIN_AREA_UM2 = 1.3
+UNIT_MAX_SIDE_UM = 30.0
+
+NOISE_SOURCES = (
+    "sampling_ktc_mv",
+    "precharge_ktc_mv",
+    "comparator_noise_mv",
+    "switch_settling_mv",
+    "dac_weight_mv",
+    "code_offset_mv",
+)
+
+
+class SpecError(ValueError):
+    def __init__(self, file, field, detail):
+        super().__init__(f"{file}: {field}: {detail}")
+        self.file = file
+        self.field = field
+        self.detail = detail
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd_v: float
+    temp_c: float
+    res: str
+    cap: str
+
+
+@dataclass(frozen=True)
+class InputRange:
+    min_v: float
+    max_v: float
+    vcms_v: float
+    full_scale_diff_v: float
+    full_scale_cm_v: float
+
+
+@dataclass(frozen=True)
+class EnobTarget:
+    target_bits: float
+    backoff_db: float
+
+
+@dataclass(frozen=True)
+class UnitCapacitor:
+    device: str
+    width_um: float
+    length_um: float
+
+    @property
+    def area_um2(self):
+        return self.width_um * self.length_um
+
+
+@dataclass(frozen=True)
+class Dac:
+    weights_units: tuple  # MSB first
+    sampling_units: int
+    cm_units: int
+
+    @property
+    def held_units(self):
+        """Differential sampling capacitance C_s, half of C1."""
+        return self.sampling_units / 2
+
+    @property
+    def switched_units(self):
+        """Sum of the weights switched onto the held nodes, all but C0."""
+        return sum(self.weights_units[:-1])
+
+
+@dataclass(frozen=True)
+class Comparator:
+    corner: str
+    noise_target_uv: float
+    noise_limit_uv: float
+    offset_sigma_mv: float
+    decision_time_ns: float
+    decision_input_mv: float
+    conversion_energy_pj: float
+
+
+@dataclass(frozen=True)
+class NoiseBudget:
+    corner: str
+    sources_mv: tuple  # (name, mV) pairs
+
+    def as_dict(self):
+        return dict(self.sources_mv)
+
+
+@dataclass(frozen=True)
+class Spec:
+    path: str
+    name: str
+    kit: str
+    kit_dir: Path
+    bits: int
+    sample_rate_sps: float
+    vdd_v: float
+    vref_v: float
+    input: InputRange
+    enob: EnobTarget
+    unit_capacitor: UnitCapacitor
+    dac: Dac
+    comparator: Comparator
+    noise_budget: NoiseBudget
+    corners: tuple
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise KeyError(f"{self.path}: no corner named {name!r}")
+
+    @property
+    def typical(self):
+        return next(corner for corner in self.corners if corner.process == "tt")
+
+    def vref_at(self, corner):
+        """vref follows vdd at every corner."""
+        return self.vref_v * corner.vdd_v / self.vdd_v
+
+
+def _bound_text(bound, name):
+    return f"{name} ({bound:g})" if name else f"{bound:g}"
+
+
+class _Table:
+    def __init__(self, file, where, data, keys):
+        self.file = file
+        self.where = where
+        self.data = data
+        for key in data:
+            if key not in keys:
+                near = difflib.get_close_matches(key, keys, n=1, cutoff=0.6)
+                if near:
+                    detail = f"unknown field, did you mean {near[0]}?"
+                else:
+                    detail = f"unknown field, expected one of {', '.join(keys)}"
+                raise SpecError(file, self.field(key), detail)
+
+    def field(self, key):
+        return f"{self.where}.{key}" if self.where else key
+
+    def fail(self, key, detail):
+        raise SpecError(self.file, self.field(key), detail)
+
+    def get(self, key):
+        if key not in self.data:
+            self.fail(key, "missing field")
+        return self.data[key]
+
+    def within(self, key, value, low=None, high=None, low_open=False,
+               high_open=False, low_name=None, high_name=None):
+        too_low = low is not None and (value <= low if low_open else value < low)
+        too_high = high is not None and (value >= high if high_open else value > high)
+        if too_low or too_high:
+            limits = []
+            if low is not None:
+                limits.append((">" if low_open else ">=") + " " + _bound_text(low, low_name))
+            if high is not None:
+                limits.append(("<" if high_open else "<=") + " " + _bound_text(high, high_name))
+            self.fail(key, f"{value:g} is out of range, must be {' and '.join(limits)}")
+        return value
+
+    def number(self, key, **limits):
+        value = self.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            self.fail(key, f"must be a number, got {value!r}")
+        if not math.isfinite(value):
+            self.fail(key, f"must be finite, got {value!r}")
+        return self.within(key, float(value), **limits)
+
+    def integer(self, key, **limits):
+        value = self.get(key)
+        if isinstance(value, bool) or not isinstance(value, int):
+            self.fail(key, f"must be an integer, got {value!r}")
+        return self.within(key, value, **limits)
+
+    def string(self, key, choices=None):
+        value = self.get(key)
+        if not isinstance(value, str) or not value:
+            self.fail(key, f"must be a non-empty string, got {value!r}")
+        if choices is not None and value not in choices:
+            self.fail(key, f"{value!r} is not one of {', '.join(choices)}")
+        return value
+
+    def table(self, key, keys):
+        value = self.get(key)
+        if not isinstance(value, dict):
+            self.fail(key, f"must be a table, got {value!r}")
+        return _Table(self.file, self.field(key), value, keys)
+
+    def array_of_tables(self, key, keys):
+        value = self.get(key)
+        if not isinstance(value, list) or not all(isinstance(item, dict) for item in value):
+            self.fail(key, "must be an array of tables")
+        return [_Table(self.file, f"{self.field(key)}[{index}]", item, keys)
+                for index, item in enumerate(value)]
+
+
+# READERS
+
+def _corners(top):
+    keys = ("name", "process", "vdd_v", "temp_c", "res", "cap")
+    tables = top.array_of_tables("corner", keys)
+    if not tables:
+        top.fail("corner", "at least one corner is needed")
+
+    corners = []
+    for table in tables:
+        corners.append(Corner(
+            name=table.string("name"),
+            process=table.string("process", PROCESSES),
+            vdd_v=table.number("vdd_v", low=VDD_RANGE_V[0], high=VDD_RANGE_V[1]),
+            temp_c=table.number("temp_c", low=TEMP_RANGE_C[0], high=TEMP_RANGE_C[1]),
+            res=table.string("res", PASSIVE_CORNERS),
+            cap=table.string("cap", PASSIVE_CORNERS),
+        ))
+
+    seen = set()
+    for index, corner in enumerate(corners):
+        if corner.name in seen:
+            tables[index].fail("name", f"corner {corner.name!r} is defined twice")
+        seen.add(corner.name)
+
+    typical = [corner.name for corner in corners if corner.process == "tt"]
+    if len(typical) != 1:
+        top.fail("corner", f"exactly one corner must have process tt, found {len(typical)}")
+    return tuple(corners)
+
+
+def _corner_name(table, key, corners):
+    name = table.string(key)
+    names = [corner.name for corner in corners]
+    if name not in names:
+        table.fail(key, f"{name!r} is not a corner, expected one of {', '.join(names)}")
+    return name
+
+
+def _kit(top, pdk_root):
+    kit = top.string("kit")
+    if kit not in SUPPORTED_KITS:
+        top.fail("kit", f"{kit!r} is not supported, expected {', '.join(SUPPORTED_KITS)}")
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not root:
+        top.fail("kit", "PDK_ROOT is not set, so the kit folder cannot be found")
+    kit_dir = Path(root) / kit
+    if not kit_dir.is_dir():
+        top.fail("kit", f"no folder {kit} under PDK_ROOT ({root})")
+    return kit, kit_dir
+
+
+def _input_range(top, vdd_v):
+    keys = ("min_v", "max_v", "vcms_v", "full_scale_diff_v", "full_scale_cm_v")
+    table = top.table("input", keys)
+    max_v = table.number("max_v", low=0.0, high=vdd_v, low_open=True, high_name="vdd_v")
+    min_v = table.number("min_v", low=0.0, high=max_v, high_open=True, high_name="input.max_v")
+    inside = dict(low=min_v, high=max_v, low_open=True, high_open=True,
+                  low_name="input.min_v", high_name="input.max_v")
+    vcms_v = table.number("vcms_v", **inside)
+    full_scale_cm_v = table.number("full_scale_cm_v", **inside)
+
+    # both inputs stay in range at the full-scale peak
+    headroom = 2 * min(full_scale_cm_v - min_v, max_v - full_scale_cm_v)
+    full_scale_diff_v = table.number(
+        "full_scale_diff_v", low=0.0, high=headroom, low_open=True,
+        high_name="2 min(full_scale_cm_v - min_v, max_v - full_scale_cm_v)")
+    return table, InputRange(min_v, max_v, vcms_v, full_scale_diff_v, full_scale_cm_v)
+
+
+def _unit_capacitor(top):
+    table = top.table("unit_capacitor", ("device", "width_um", "length_um"))
+    side = dict(low=MIM_MIN_SIDE_UM, high=UNIT_MAX_SIDE_UM, low_name="MIM.a")
+    unit = UnitCapacitor(
+        device=table.string("device", CAPACITOR_DEVICES),
+        width_um=table.number("width_um", **side),
+        length_um=table.number("length_um", **side),
+    )
+    if unit.area_um2 < MIM_MIN_AREA_UM2:
+        table.fail("length_um", f"width_um x length_um = {unit.area_um2:.4g} um2 is below "
+                                f"MIM.f ({MIM_MIN_AREA_UM2:g} um2)")
+    return unit
+
+
+def _dac(top, bits):
+    table = top.table("dac", ("weights_units", "sampling_units", "cm_units"))
+    weights = table.get("weights_units")
+    if not isinstance(weights, list):
+        table.fail("weights_units", f"must be a list of integers, got {weights!r}")
+    if len(weights) != bits:
+        table.fail("weights_units", f"needs one weight per bit ({bits}), got {len(weights)}")
+    for index, weight in enumerate(weights):
+        if isinstance(weight, bool) or not isinstance(weight, int) or weight < 1:
+            table.fail("weights_units", f"entry {index} must be a positive integer, got {weight!r}")
+    return table, Dac(
+        weights_units=tuple(weights),
+        sampling_units=table.integer("sampling_units", low=1),
+        cm_units=table.integer("cm_units", low=1),
+    )
+
+
+def _comparator(top, corners, sample_rate_sps, bits):
+    keys = ("corner", "noise_target_uv", "noise_limit_uv", "offset_sigma_mv",
+            "decision_time_ns", "decision_input_mv", "conversion_energy_pj")
+    table = top.table("comparator", keys)
+    positive = dict(low=0.0, low_open=True)
+    corner = _corner_name(table, "corner", corners)
+    noise_limit_uv = table.number("noise_limit_uv", **positive)
+    noise_target_uv = table.number("noise_target_uv", high=noise_limit_uv,
+                                   high_name="comparator.noise_limit_uv", **positive)
+
+    # The search runs while clk is low, so all decisions share half a sample period.
+    decision_ceiling_ns = 0.5e9 / sample_rate_sps / bits
+    decision_time_ns = table.number("decision_time_ns", high=decision_ceiling_ns,
+                                    high_name="half a sample period over bits", **positive)
+
+    return Comparator(
+        corner=corner,
+        noise_target_uv=noise_target_uv,
+        noise_limit_uv=noise_limit_uv,
+        offset_sigma_mv=table.number("offset_sigma_mv", **positive),
+        decision_time_ns=decision_time_ns,
+        decision_input_mv=table.number("decision_input_mv", **positive),
+        conversion_energy_pj=table.number("conversion_energy_pj", **positive),
+    )
+
+
+def _noise_budget(top, corners):
+    table = top.table("noise_budget", ("corner",) + NOISE_SOURCES)
+    corner = _corner_name(table, "corner", corners)
+    sources = tuple((key, table.number(key, low=0.0, low_open=True)) for key in NOISE_SOURCES)
+    return NoiseBudget(corner, sources)
+
+
+# LOAD
+
+def load(path, pdk_root=None):
+    """Read and check a converter specification, raising SpecError on any fault."""
+    file = str(path)
+    try:
+        text = Path(path).read_bytes().decode("utf-8")
+    except FileNotFoundError:
+        raise SpecError(file, "file", "not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpecError(file, "file", f"cannot be read: {error}") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(file, "toml", str(error)) from None
+
+    keys = ("name", "kit", "bits", "sample_rate_sps", "vdd_v", "vref_v", "input",
+            "enob", "unit_capacitor", "dac", "comparator", "noise_budget", "corner")
+    top = _Table(file, "", data, keys)
+
+    name = top.string("name")
+    kit, kit_dir = _kit(top, pdk_root)
+    bits = top.integer("bits", low=BITS_RANGE[0], high=BITS_RANGE[1])
+    sample_rate_sps = top.number("sample_rate_sps", low=0.0, high=MAX_SAMPLE_RATE_SPS,
+                                 low_open=True)
+    vdd_v = top.number("vdd_v", low=VDD_RANGE_V[0], high=VDD_RANGE_V[1])
+    vref_v = top.number("vref_v", low=0.0, high=vdd_v, low_open=True, high_name="vdd_v")
+    corners = _corners(top)
+
+    input_table, input_range = _input_range(top, vdd_v)
+
+    enob_table = top.table("enob", ("target_bits", "backoff_db"))
+    enob = EnobTarget(
+        target_bits=enob_table.number("target_bits", low=0.0, high=bits, low_open=True,
+                                      high_name="bits"),
+        backoff_db=enob_table.number("backoff_db", low=0.0, high=MAX_BACKOFF_DB),
+    )
+
+    unit_capacitor = _unit_capacitor(top)
+    dac_table, dac = _dac(top, bits)
+
+    # C_s V_fs = 2 C_MSB vref, so full scale follows from the weights
+    full_scale_v = 2 * dac.weights_units[0] * vref_v / dac.held_units
+    if not math.isclose(input_range.full_scale_diff_v, full_scale_v, rel_tol=1e-3):
+        input_table.fail("full_scale_diff_v",
+                         f"{input_range.full_scale_diff_v:g} V does not match "
+                         f"2 C_MSB vref / C_s = {full_scale_v:.4g} V from dac and vref_v")
+
+    comparator = _comparator(top, corners, sample_rate_sps, bits)
+    noise_budget = _noise_budget(top, corners)
+
+    return Spec(
+        path=file,
+        name=name,
+        kit=kit,
+        kit_dir=kit_dir,
+        bits=bits,
+        sample_rate_sps=sample_rate_sps,
+        vdd_v=vdd_v,
+        vref_v=vref_v,
+        input=input_range,
+        enob=enob,
+        unit_capacitor=unit_capacitor,
+        dac=dac,
+        comparator=comparator,
+        noise_budget=noise_budget,
+        corners=corners,
+    )
