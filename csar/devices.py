@@ -12,7 +12,7 @@ import numpy as np
 DEFAULT_KIT = "ihp-sg13g2"
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 GMID_TABLE = Path(__file__).parent / "data" / "gmid_sg13_lv.csv"
-GMID_COLUMNS = ("corner", "device", "l_um", "vgs", "id_per_w", "gm_id", "gm_gds", "cgg_per_w", "vth")
+GMID_COLUMNS = ("corner", "device", "l_um", "vgs", "id_per_w", "gm_id", "gm_gds", "cgg_per_w", "vth", "cdrain_per_w")
 
 
 class KitError(Exception):
@@ -549,7 +549,7 @@ def _load_table(key):
 
 
 def gm_id_table(device, corner, path=GMID_TABLE):
-    """Columns l_um, vgs, id_per_w, gm_id, gm_gds, cgg_per_w and vth, sorted by length and Vgs.
+    """Columns l_um, vgs, id_per_w, gm_id, gm_gds, cgg_per_w, vth and cdrain_per_w, sorted by length and Vgs.
 
     Vds is vdd/2 and Vsb is 0. The pMOS values are magnitudes. cgg_per_w includes both overlaps.
     """
@@ -611,6 +611,11 @@ def cgg_per_w(device, corner, l, gm_id, path=GMID_TABLE):
 def gm_gds(device, corner, l, gm_id, path=GMID_TABLE):
     """Intrinsic gain gm/gds at length l (um) and gm/Id (1/V)."""
     return _lookup(device, corner, l, gm_id, "gm_gds", True, path)
+
+
+def cdrain_per_w(device, corner, l, gm_id, path=GMID_TABLE):
+    """Drain junction and gate-drain overlap capacitance per um of width, in F/um, at Vds = vdd/2."""
+    return _lookup(device, corner, l, gm_id, "cdrain_per_w", True, path)
 
 
 def vth(device, corner, l, path=GMID_TABLE):

@@ -160,7 +160,7 @@ def test_unknown_device_and_corner(kit):
 
 
 @pytest.mark.parametrize("old, new, field", [
-    (",0.41758\n", ",0.4l758\n", "vth"),
+    (",0.41758,", ",0.4l758,", "vth"),
     ("typical,sg13_lv_nmos,0.13,0.2,", "typical,sg13_lv_nmos,0.13,,", "vgs"),
     ("corner,device,", "corner,model,", "header"),
 ])
@@ -303,7 +303,7 @@ def sweep_columns(ratios, device="sg13_lv_nmos", length=1.0):
     current = [1e-9 * math.exp(5 * value) for value in vgs]
     values = {"ids": current, "gm": [ratio * drain for ratio, drain in zip(ratios, current)],
               "gds": [1e-9] * len(vgs), "cgg": [1e-14] * len(vgs), "cgsol": [1e-15] * len(vgs),
-              "cgdol": [1e-15] * len(vgs), "vth": [0.4] * len(vgs)}
+              "cgdol": [1e-15] * len(vgs), "vth": [0.4] * len(vgs), "cjd": [2e-15] * len(vgs)}
     for quantity, column in values.items():
         columns[make_gmid.probe(device, length, quantity)] = column
     return columns

@@ -12,7 +12,7 @@ from csar.devices import CORNERS, DEVICES, GMID_COLUMNS, GMID_TABLE, Kit, KitErr
 WIDTH_UM = 10.0
 LENGTHS_UM = (0.13, 0.25, 0.5, 1.0, 2.0)
 VGS_STEP = 0.02
-QUANTITIES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vth")
+QUANTITIES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vth", "cjd")
 
 
 def instance(device, length):
@@ -114,7 +114,7 @@ def rows_of(corner, device, length, columns, source):
             raise RuntimeError(f"vector {name} is missing from {source}")
         return columns[name]
 
-    current, gm, gds, cgg, cgs_overlap, cgd_overlap, threshold = (column(quantity) for quantity in QUANTITIES)
+    current, gm, gds, cgg, cgs_overlap, cgd_overlap, threshold, junction = (column(quantity) for quantity in QUANTITIES)
     if "v(g)" not in columns:
         raise RuntimeError(f"vector v(g) is missing from {source}")
     vgs = columns["v(g)"]
@@ -135,6 +135,7 @@ def rows_of(corner, device, length, columns, source):
             f"{gm[index] / gds[index]:.5g}",
             f"{(cgg[index] + cgs_overlap[index] + cgd_overlap[index]) / WIDTH_UM:.5g}",
             f"{abs(threshold[index]):.5g}",
+            f"{(junction[index] + cgd_overlap[index]) / WIDTH_UM:.5g}",
         ])
 
     if len(rows) < 2:
