@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from csar.model.scurve import ScurveError, fit  # noqa: E402
 
-PERIOD = 10e-9  # strobe period of the bench clock
+PERIOD = 20e-9  # offset search clock, its high phase twice the 10 ns decision target
 RISE = 50e-12
 NOISE_BAND = (30e6, 300e6)  # flat part of the input-referred density
 INTEGRATION_BIAS = 0.7  # first-stage outputs held at this fraction of vdd for .noise
@@ -137,8 +137,9 @@ while step < {SEARCH_STEPS}
   let mid = (lo + hi) / 2
   alter vd dc = $&mid
   tran 5p {strobe}
-  meas tran decided find v(outp) at={strobe}
-  if decided > {env['vdd'] / 2}
+  meas tran positive find v(outp) at={strobe}
+  meas tran negative find v(outn) at={strobe}
+  if positive > negative
     let hi = mid
   else
     let lo = mid

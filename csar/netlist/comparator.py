@@ -42,13 +42,13 @@ MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 
 # width, length, fingers of each size group (metres); sizing replaces these
 DEFAULT_SIZES = {
-    "tail1": (4e-6, 0.13e-6, 2),
-    "input": (32e-6, 2e-6, 16),
+    "tail1": (1.5e-6, 0.5e-6, 1),
+    "input": (48e-6, 2e-6, 24),
     "reset": (1e-6, 0.13e-6, 1),
     "tail2": (4e-6, 0.13e-6, 2),
-    "latch_p": (2e-6, 0.5e-6, 1),
-    "latch_n": (2e-6, 0.5e-6, 1),
-    "hold": (2e-6, 0.5e-6, 1),
+    "latch_p": (8e-6, 0.5e-6, 2),
+    "latch_n": (16e-6, 0.5e-6, 4),
+    "hold": (16e-6, 0.5e-6, 4),
     "clkinv_p": (2e-6, 0.13e-6, 1),
     "clkinv_n": (1e-6, 0.13e-6, 1),
     "buf_p": (0.6e-6, 0.13e-6, 1),

@@ -1,0 +1,5 @@
+import sys
+
+from csar.cli import main
+
+sys.exit(main())
