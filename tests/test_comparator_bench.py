@@ -1,0 +1,81 @@
+import importlib.util
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from csar.netlist.comparator import subcircuit
+
+spec = importlib.util.spec_from_file_location("comparator_bench", Path("benches/comparator.py"))
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def write_waveform(folder, time, common, clock):
+    data = np.column_stack([time, common, time, common, time, clock])
+    np.savetxt(folder / "integration.txt", data)
+
+
+def test_linear_fall_gives_its_own_duration(tmp_path):
+    time = np.linspace(0, 4e-9, 4001)
+    clock = np.where(time > 0.5e-9, 1.2, 0.0)
+    common = np.clip(1.2 - (time - 1e-9) * 0.6e9, 0, 1.2)
+    write_waveform(tmp_path, time, common, clock)
+    # from 1.2 V to 0.6 V at 0.6 V/ns
+    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}) == pytest.approx(1e-9, rel=0.01)
+
+
+def test_uneven_fall_shortens_the_window(tmp_path):
+    time = np.linspace(0, 4e-9, 4001)
+    clock = np.where(time > 0.5e-9, 1.2, 0.0)
+    # 0.5 V in the first 0.1 ns, then 0.1 V over 0.9 ns
+    common = np.interp(time, [0, 1e-9, 1.1e-9, 2e-9, 4e-9], [1.2, 1.2, 0.7, 0.6, 0.0])
+    write_waveform(tmp_path, time, common, clock)
+    # (0.6)^2 / (5^2 * 0.1 + (1/9)^2 * 0.9) in V and ns
+    expected = 0.36 / (25 * 0.1 + 0.9 / 81) * 1e-9
+    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}) == pytest.approx(expected, rel=0.02)
+
+
+def test_no_fall_is_an_error(tmp_path):
+    time = np.linspace(0, 4e-9, 4001)
+    write_waveform(tmp_path, time, np.full_like(time, 1.2), np.where(time > 1e-9, 1.2, 0.0))
+    with pytest.raises(bench.BenchError, match="never fell"):
+        bench.integration_time({"dir": tmp_path, "vdd": 1.2})
+
+
+def test_missing_environment_is_an_error(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(bench.BenchError, match="SIGNOFF_NETLIST"):
+        bench.environment()
+
+
+def test_missing_inner_net_is_an_error():
+    with pytest.raises(bench.BenchError, match="fq"):
+        bench.inner(subcircuit(), "fq")
+    with pytest.raises(bench.BenchError, match="no subcircuit"):
+        bench.inner("* empty\n", "fn")
+
+
+def test_known_offset_is_found_with_its_sign(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    # the core sees inp less 1 mV, so it flips at a differential input of +1 mV
+    core = subcircuit().replace(".subckt comparator ", ".subckt comparator_core ").replace(
+        ".ends comparator", ".ends comparator_core")
+    wrapper = (".subckt comparator vdd vss clk inp inn outp outn ready\n"
+               "vos inp shifted dc 1m\n"
+               "xcore vdd vss clk shifted inn outp outn ready comparator_core\n"
+               ".ends comparator\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(core + wrapper)
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    env = {"dir": tmp_path, "header": header, "netlist": netlist, "vdd": 1.2, "temp": 27.0, "sample": False}
+    bench.write_spiceinit(tmp_path)
+    offset, decision, integration = bench.offset_and_timing(env, "x1.xcore.fn", "x1.xcore.fp")
+    assert offset == pytest.approx(1e-3, abs=0.02e-3)
+    assert 0 < integration < decision < 10e-9
