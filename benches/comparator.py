@@ -151,13 +151,18 @@ let offset = (lo + hi) / 2
 print offset
 let drive = offset + {DECISION_INPUT}
 alter vd dc = $&drive
-tran 5p {strobe}
+tran 5p {START + PERIOD}
 meas tran tclk when v(clk)={env['vdd'] / 2} rise=1
 meas tran tready when v(ready)={env['vdd'] / 2} rise=1
 let decision = tready - tclk
 print decision
 wrdata integration.txt v({fn}) v({fp}) v(clk)
 meas tran outp_high find v(outp) at={strobe}
+meas tran supply_charge integ i(vdd) from={START} to={START + PERIOD}
+let clock_power = -v(clk) * i(vclk)
+meas tran clock_energy integ clock_power from={START} to={START + PERIOD}
+let energy = -supply_charge * {env['vdd']} + clock_energy
+print energy
 .endc
 .end
 """
@@ -167,6 +172,7 @@ meas tran outp_high find v(outp) at={strobe}
         raise BenchError(f"offset {offset} V is at the edge of the search range")
     if value(text, "outp_high") < env["vdd"] / 2:
         raise BenchError("outp stayed low with the positive input ahead: swapped output sense")
+    env["energy"] = value(text, "energy")
     return offset, value(text, "decision"), integration_time(env)
 
 
@@ -251,6 +257,7 @@ def main():
     print(f"noise_density_nv = {density * 1e9:.4f}")
     print(f"integration_ns = {integration * 1e9:.4f}")
     print(f"decision_ns = {decision * 1e9:.4f}")
+    print(f"energy_pj = {env['energy'] * 1e12:.4f}")
     print(f"noise_predicted_uv = {predicted * 1e6:.3f}")
 
     mean, sigma = scurve(env, density, offset, predicted, decision, integration)

@@ -45,7 +45,7 @@ DEFAULT_SIZES = {
     "tail1": (1.5e-6, 0.5e-6, 1),
     "input": (48e-6, 2e-6, 24),
     "reset": (1e-6, 0.13e-6, 1),
-    "tail2": (4e-6, 0.13e-6, 2),
+    "tail2": (1e-6, 0.13e-6, 1),  # limits the crowbar current while the hold devices are on
     "latch_p": (8e-6, 0.5e-6, 2),
     "latch_n": (16e-6, 0.5e-6, 4),
     "hold": (16e-6, 0.5e-6, 4),

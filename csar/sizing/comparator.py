@@ -105,8 +105,13 @@ def size(spec):
         decision = integration + tau * math.log(swing / start)
 
         offset = math.sqrt(pair_sigma**2 + (_stage_two_sigma(sizes, avt_n, avt_p) / gain) ** 2)
-        energy = vdd**2 * 2 * (first + latch)
+        # the pair's common source falls to ground at the end of each decision and is
+        # recharged through the pair in reset, from vdd, to the input less a threshold
         input_capacitance = devices.cgg_per_w("sg13_lv_nmos", corner.name, PAIR_LENGTH_UM, gm_id) * pair_width_um
+        source = 2 * input_capacitance + devices.cdrain_per_w("sg13_lv_nmos", corner.name, PAIR_LENGTH_UM,
+                                                               gm_id) * 2 * pair_width_um
+        source_swing = max(0.0, swing - devices.vth("sg13_lv_nmos", corner.name, PAIR_LENGTH_UM))
+        energy = vdd**2 * 2 * (first + latch) + vdd * source * source_swing
 
         predictions[corner.name] = {
             "noise_uv": noise * 1e6,
