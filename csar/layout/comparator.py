@@ -1,0 +1,653 @@
+"""Layout of the double-tail latch comparator (top cell "comparator").
+
+    python3 -m csar.layout.comparator OUT.gds      # DEFAULT_SIZES
+    write(sizes, path)                             # sizes merged over DEFAULT_SIZES
+
+Floorplan, bottom to top (nMOS in the p-substrate, tied by vss rails; pMOS in one NWell):
+
+    vss rail (p+ tie) ---------------------------------------------------
+    | input pair row 0 (far side down)                                  |
+    | channel: inp, inn tracks                                          |  p+ tie ring
+    | input pair row 1 (row 0 with m1, m2 swapped, turned 180 degrees)  |  around each
+    vss rail ------------------------------------------------------------  couple of rows
+    | input pair rows 2 and 3, the same                                 |
+    vss rail ------------------------------------------------------------
+      nMOS row  ready | mt1 | out buf hold latch | mcn | latch hold buf out | mt1
+      channel
+      pMOS row  mt2 | out buf reset latch | mcp | latch reset buf out | mt2 | ready
+    vdd rail (n+ tie in the NWell) --------------------------------------
+
+Input pair: m1 and m2 interdigitated in two-finger units that share a drain (ABBA along a
+row), in four rows; each couple of rows is point-symmetric with m1 and m2 exchanged, so the
+two devices share a centroid and their drains (fn, fp) see the same wiring. Every row has a
+dummy finger at each end whose gate and both diffusions are on the net it abuts, so LVS drops
+it. The logic rows are mirror images about the centre line (fn/fp, lp/ln, lpb/lnb, outp/outn),
+with the cross-coupled latch innermost and gate contacts facing the centre.
+
+Routing: every terminal leaves its device as a vertical Metal1 strip or stub; horizontal
+Metal2 tracks run over each row (nets reached only by source/drain strips) and in the channel
+beside it (nets with a gate); vertical Metal3 spines join a net's tracks across channels, at
+mirrored places for mirrored nets. Signal ports are spines carried to the bottom edge (inp,
+inn) or the top edge (clk, outp, outn, ready), labelled on Metal3; vdd and vss are the Metal1
+rails at the top and bottom, labelled there. No Metal1 is wider than 0.3 um and no Metal2 or
+Metal3 wider than 0.2 um, so the wide-metal spacings never apply.
+"""
+
+import sys
+from pathlib import Path
+
+from csar.netlist import comparator as netlist
+
+from . import layers as L
+from . import tap
+from .mos import STRIP, Mos
+from .route import Canvas, Place, pack_mirrored, snap, snap_down, via1, via2
+
+PAIR_GROUP = "input"
+SUPPLY = {"n": "vss", "p": "vdd"}
+TRACK = L.MN_W                                  # Metal2 track width
+TRACK_PITCH = TRACK + L.MN_SP                   # 0.41
+VIA_REACH = L.VIA // 2 + L.MN_END               # metal beyond a via's centre along a line
+HALF_SEP = L.M1_SP + 70                         # between the reaches of the two halves of a channel
+HIGH_CLEAR = 150                                # a row's near edge to its first high track centre
+SPINE = L.MN_W
+SPINE_PITCH = 420
+TRACK_MIN = 800                                 # Metal2 area 0.144 um2 at 0.2 um wide
+# spacing kept between neighbouring devices: (left kind, right kind) -> nm
+DEVICE_GAP = {("activ", "activ"): L.ACT_SP + 20, ("m1", "m1"): L.M1_SP + 20, ("poly", "poly"): L.GAT_SP + 20,
+              ("poly", "activ"): L.GAT_ACT + 20, ("activ", "poly"): L.GAT_ACT + 20}
+EDGE_GAP = {"m1": L.M1_SP + 20, "poly": L.GAT_ACT + 30, "activ": 250}   # rows to the ring's inner edge
+
+# placement of the logic rows. On the centre line the clock inverter (and a tail switch that
+# cannot be halved); then outwards (left, right) mirror pairs, gate contacts facing the centre,
+# the cross-coupled pair innermost; a lone name is halved into a mirror pair; the ready gate
+# (which loads lpb and lnb unequally anyway) at the left end of the nMOS row and the right
+# end of the pMOS row.
+ROWS = {
+    "nmos": (["mcn"], [("m7", "m8"), ("m9", "m10"), ("mbpn", "mbnn"), ("mopn", "monn"), "mt1"], [("mrn1", "mrn2")], []),
+    "pmos": (["mcp"], [("m5", "m6"), ("m3", "m4"), ("mbpp", "mbnp"), ("mopp", "monp"), "mt2"], [], [("mrp1", "mrp2")]),
+}
+PORTS_DOWN = {"inp", "inn"}            # signal ports that leave at the bottom edge; the rest at the top
+SIDES = [("fn", "fp"), ("lp", "ln"), ("lpb", "lnb"), ("outp", "outn"), ("inp", "inn")]
+
+
+# --- sizes -------------------------------------------------------------------------------
+
+def resolve(sizes=None):
+    """sizes merged over DEFAULT_SIZES: {group: (w per finger nm, l nm, fingers)}. ValueError names a bad group."""
+    merged = dict(netlist.DEFAULT_SIZES)
+    merged.update(sizes or {})
+    groups = {device[6] for device in netlist.DEVICES}
+    unknown = sorted(set(merged) - groups)
+    if unknown:
+        raise ValueError(f"unknown size group(s) {', '.join(unknown)}")
+    out = {}
+    for group in sorted(groups):
+        value = merged.get(group)
+        if value is None:
+            raise ValueError(f"size group {group!r} is missing")
+        try:
+            w, l, fingers = value
+        except (TypeError, ValueError):
+            raise ValueError(f"size group {group!r}: expected (w, l, fingers), got {value!r}") from None
+        if not w > 0:
+            raise ValueError(f"size group {group!r}: width {w!r} is not positive")
+        if not l > 0:
+            raise ValueError(f"size group {group!r}: length {l!r} is not positive")
+        if int(fingers) != fingers or fingers < 1:
+            raise ValueError(f"size group {group!r}: fingers {fingers!r} is not a positive integer")
+        fingers = int(fingers)
+        w_nm, l_nm = w / fingers * 1e9, l * 1e9
+        out[group] = (snap(w_nm), snap(l_nm), fingers)
+        for what, exact, drawn in (("width per finger", w_nm, out[group][0]), ("length", l_nm, out[group][1])):
+            if abs(drawn - exact) > 0.005 * exact:
+                raise ValueError(f"size group {group!r}: {what} {exact / 1000:g} um is off the {L.GRID} nm grid "
+                                 f"by more than 0.5%")
+    return out
+
+
+# --- devices -----------------------------------------------------------------------------
+
+def _devices():
+    return {d[0]: dict(zip(("name", "polarity", "d", "g", "s", "b", "group"), d)) for d in netlist.DEVICES}
+
+
+def _single(dev, sizes, both_ends=False):
+    w, l, nf = sizes[dev["group"]]
+    try:
+        return Mos(dev["name"], dev["polarity"], w, l, [dev["g"]] * nf,
+                   [dev["s"] if k % 2 == 0 else dev["d"] for k in range(nf + 1)], dev["g"],
+                   rail_nets={SUPPLY[dev["polarity"]]}, both_ends=both_ends)
+    except ValueError as error:
+        raise ValueError(f"size group {dev['group']!r}: {error}") from None
+
+
+def _two(a, b, sizes):
+    """Two one-finger devices of one size in one Activ: in series (a.s == b.d) or in parallel on a common source."""
+    wa, la, na = sizes[a["group"]]
+    if (wa, la, na) != sizes[b["group"]] or na != 1 or a["polarity"] != b["polarity"]:
+        return None
+    rail = {SUPPLY[a["polarity"]]}
+    if a["s"] == b["d"] and a["s"] not in rail:
+        diffs, local = [a["d"], a["s"], b["s"]], a["s"]
+    elif a["s"] == b["s"]:
+        diffs, local = [a["d"], a["s"], b["d"]], None
+    else:
+        return None
+    mos = Mos(f"{a['name']}+{b['name']}", a["polarity"], wa, la, [a["g"], b["g"]], diffs, a["g"], near_gate=b["g"],
+              rail_nets=rail)
+    if local:
+        mos.pins = [pin for pin in mos.pins if pin.net != local]
+    return mos
+
+
+def pair_counts(n):
+    """Fingers of (the row's first device, its second) in each row of an input pair of n fingers a side.
+
+    Four rows from four fingers a side up, in two couples. The upper row of a couple is its lower
+    row with m1 and m2 swapped and turned by 180 degrees, so a couple is point-symmetric with m1
+    and m2 exchanged: both devices share a centroid and see the same wiring. Each couple gets an
+    even share where it can, so that every row holds as many m1 as m2 fingers."""
+    if n >= 4:
+        half = n // 2
+        per_couple = [half, n - half] if half % 2 == 0 or n % 2 else [half + 1, half - 1]
+    elif n >= 2:
+        per_couple = [n]
+    else:
+        return [(1, 1)]
+    rows = []
+    for m in per_couple:
+        rows += [((m + 1) // 2, m // 2)] * 2
+    return rows
+
+
+def _units(first, second):
+    """The order of two-finger units (letters A and B) along a row: ABBA repeated, the surplus in the middle."""
+    common = min(first, second)
+    base = ["ABBA"[i % 4] for i in range(2 * common)]
+    extra = ["A" if first > second else "B"] * abs(first - second)
+    middle = len(base) // 2
+    return base[:middle] + extra + base[middle:]
+
+
+def _pair_rows(sizes, devs):
+    """The input pair as rows of one Mos each: [(Mos, mirrored)], and the number of dummy fingers.
+
+    Rows alternate between a pattern with m1 first (far side down) and that pattern with m1 and m2
+    swapped, drawn reversed and mirrored (far side up), so that inp's gate contacts are always on
+    the left and inn's on the right. Units of two fingers share a drain; an odd finger goes to a
+    row's end."""
+    a, b = devs["m1"], devs["m2"]
+    w, l, n = sizes[PAIR_GROUP]
+    tail = a["s"]
+    if b["s"] != tail:
+        raise ValueError("the input pair has no common source")
+    counts = pair_counts(n)
+    kinds = {4: [0, 1, 0, 1], 2: [0, 1], 1: [0]}[len(counts)]
+    rows = []
+    for r, (many, few) in enumerate(counts):
+        first, second = (a, b) if kinds[r] == 0 else (b, a)
+        who = {"A": first, "B": second}
+        # odd fingers go to the row's ends; the two couples put them at opposite ends, so m1's
+        # and m2's end fingers meet the far and the near gate contacts alike
+        ends = [first if many % 2 else None, second if few % 2 else None]
+        if r >= 2:
+            ends.reverse()
+        gates, diffs = [], [tail]
+        if ends[0]:
+            gates, diffs = [ends[0]["g"]], [ends[0]["d"], tail]
+        for unit in _units(many // 2, few // 2):
+            dev = who[unit]
+            gates += [dev["g"], dev["g"]]
+            diffs += [dev["d"], tail]
+        if ends[1]:
+            gates += [ends[1]["g"]]
+            diffs += [ends[1]["d"]]
+        gates = [diffs[0]] + gates + [diffs[-1]]
+        diffs = [diffs[0]] + diffs + [diffs[-1]]
+        mirrored = kinds[r] == 1
+        if mirrored:
+            gates, diffs = gates[::-1], diffs[::-1]
+        try:
+            mos = Mos(f"pair{r}", "n", w, l, gates, diffs, first["g"], near_gate=second["g"],
+                      dummies=(0, len(gates) - 1))
+        except ValueError as error:
+            raise ValueError(f"size group {PAIR_GROUP!r}: {error}") from None
+        # drains on the outer low tracks, the tail between them: m1's drain nearest the row in
+        # one row of a couple, m2's in the other
+        mos.low_order = [first["d"], tail, second["d"]]
+        rows.append((mos, mirrored))
+    return rows, 2 * len(counts)
+
+
+def _halves(dev, sizes):
+    """The device as two mirror halves in parallel, each with half the fingers; None for an odd count."""
+    w, l, nf = sizes[dev["group"]]
+    if nf % 2:
+        return None
+    out = []
+    for side in "ab":
+        part = dict(dev, name=dev["name"] + side)
+        out.append(_single(part, {dev["group"]: (w, l, nf // 2)}))
+    return tuple(out)
+
+
+# --- rows --------------------------------------------------------------------------------
+
+class Row:
+    """Devices side by side, Activ edges on the far side aligned at y_far; far side down or up."""
+
+    def __init__(self, name, items, far):
+        self.name, self.items, self.far = name, items, far      # items: [(Mos, x, mirrored)]
+        self.y_far = 0
+        self.low_order = None
+        self.near_top = max(m.near_top for m, _, _ in items)
+        self.far_m1 = min(m.far_m1 for m, _, _ in items)
+        self.far_poly = min(m.far_poly for m, _, _ in items)
+        self.clearance = max(L.M1_SP + 20 + tap.TIE // 2 - self.far_m1, 100 + tap.TIE // 2 - self.far_poly)
+
+    def place(self, x, mirrored):
+        return Place(dx=x, dy=self.y_far, sx=-1 if mirrored else 1, sy=1 if self.far == "down" else -1)
+
+    def placed(self):
+        return [(m, self.place(x, mirrored)) for m, x, mirrored in self.items]
+
+    def pins(self):
+        return [pin for m, place in self.placed() for pin in m.placed_pins(place)]
+
+    def extents(self):
+        found = {}
+        for m, x, mirrored in self.items:
+            for kind, (left, right) in m.extents(mirrored).items():
+                lo, hi = found.get(kind, (left + x, right + x))
+                found[kind] = (min(lo, left + x), max(hi, right + x))
+        return found
+
+    def near_edge(self):
+        return self.y_far + (self.near_top if self.far == "down" else -self.near_top)
+
+    def activ_span(self):
+        """(lowest, highest) y of Activ in the row."""
+        ws = [m.w for m, _, _ in self.items]
+        return (self.y_far, self.y_far + max(ws)) if self.far == "down" else (self.y_far - max(ws), self.y_far)
+
+
+def _right_of(prev, ext):
+    """Smallest x that puts a device of local extents ext right of the global right edges prev."""
+    need = max(prev[k1] + gap - ext[k2][0] for (k1, k2), gap in DEVICE_GAP.items())
+    return -snap_down(-need)
+
+
+def _left_of(prev, ext):
+    need = min(prev[k2] - gap - ext[k1][1] for (k1, k2), gap in DEVICE_GAP.items())
+    return snap_down(need)
+
+
+def _pack(centre, pairs, left_ends, right_ends):
+    """[(Mos, x, mirrored)]: centre devices left to right about x = 0; then (left, right) pairs
+    outwards, the left one the mirror image of the right, gate contacts towards the centre; then
+    the ends, outwards from the left and the right end."""
+    items, right = [], None
+    for m in centre:
+        ext = m.extents()
+        x = 0 if right is None else _right_of(right, ext)
+        items.append((m, x, False))
+        right = {kind: r + x for kind, (_, r) in ext.items()}
+    if items:
+        lo = min(l + x for m, x, _ in items for l, _ in m.extents().values())
+        hi = max(r + x for m, x, _ in items for _, r in m.extents().values())
+        shift = snap_down(-(lo + hi) // 2)
+        items = [(m, x + shift, f) for m, x, f in items]
+    # the centre group's edges, made symmetric so the mirrored halves clear both sides
+    edge = {kind: -(DEVICE_GAP[kind, kind] // 2) for kind in ("activ", "m1", "poly")}
+    for m, x, _ in items:
+        for kind, (l, r) in m.extents().items():
+            edge[kind] = max(edge[kind], r + x, -(l + x))
+    for a, b in pairs:
+        if a.extents(True) != {kind: (-r, -l) for kind, (l, r) in b.extents().items()}:
+            raise ValueError(f"{a.name} and {b.name} differ, so the halves cannot mirror")
+        ext = b.extents()
+        x = _right_of(edge, ext)
+        items.append((b, x, False))
+        items.append((a, -x, True))
+        edge = {kind: r + x for kind, (_, r) in ext.items()}
+    left = {kind: -r for kind, r in edge.items()}
+    for m in left_ends:
+        ext = m.extents()
+        x = _left_of(left, ext)
+        items.append((m, x, False))
+        left = {kind: l + x for kind, (l, _) in ext.items()}
+    right = dict(edge)
+    for m in right_ends:
+        ext = m.extents()
+        x = _right_of(right, ext)
+        items.append((m, x, False))
+        right = {kind: r + x for kind, (_, r) in ext.items()}
+    return items
+
+
+# --- the cell ----------------------------------------------------------------------------
+
+class Comparator:
+    def __init__(self, sizes=None):
+        self.sizes = resolve(sizes)
+        devs = _devices()
+        self.devs = devs
+        drawn = set()
+
+        def one(name):
+            drawn.add(name)
+            return _single(devs[name], self.sizes)
+
+        def group(entries, both_ends=False):
+            out = []
+            for entry in entries:
+                if isinstance(entry, tuple):
+                    both = _two(devs[entry[0]], devs[entry[1]], self.sizes)
+                    if both is None:
+                        out += [one(entry[0]), one(entry[1])]
+                    else:
+                        out.append(both)
+                        drawn.update(entry)
+                else:
+                    drawn.add(entry)
+                    out.append(_single(devs[entry], self.sizes, both_ends))
+            return out
+
+        def row(name, far):
+            centre, entries, left, right = ROWS[name]
+            centre, mirrored = group(centre, both_ends=True), []
+            for entry in entries:
+                if isinstance(entry, tuple):
+                    mirrored.append((one(entry[0]), one(entry[1])))
+                    continue
+                halves = _halves(devs[entry], self.sizes)
+                drawn.add(entry)
+                if halves:
+                    mirrored.append(halves)
+                else:
+                    centre.append(_single(devs[entry], self.sizes, both_ends=True))
+            return Row(name, _pack(centre, mirrored, group(left), group(right)), far)
+
+        pair, self.dummies = _pair_rows(self.sizes, devs)
+        self.pair = [m for m, _ in pair]
+        drawn.update({"m1", "m2"})
+        n_row, p_row = row("nmos", "down"), row("pmos", "up")
+        missing = set(devs) - drawn
+        if missing:
+            raise ValueError(f"the floorplan has no place for {', '.join(sorted(missing))}")
+        pair_rows = []
+        for r, (m, mirrored) in enumerate(pair):
+            half = snap_down(m.width // 2)
+            pair_rows.append(Row(m.name, [(m, half if mirrored else -half, mirrored)], "down" if r % 2 == 0 else "up"))
+            pair_rows[-1].low_order = m.low_order
+        self.couples = [pair_rows[i:i + 2] for i in range(0, len(pair_rows), 2)] + [[n_row, p_row]]
+        self.rows = pair_rows + [n_row, p_row]
+        self.n_row, self.p_row, self.pair_rows = n_row, p_row, pair_rows
+        self._route_x()
+        self._stack_y()
+
+    # routing in x: which nets have spines, where they go, and the tracks of each channel half
+    def _route_x(self):
+        halves = []
+        for couple in self.couples:
+            halves.append(("lo", couple[0]))
+            if len(couple) > 1:
+                halves.append(("hi", couple[1]))
+        self.halves = halves
+        where = {}
+        for index, (kind, row) in enumerate(halves):
+            for pin in self._half_pins(index):
+                where.setdefault(pin.net, {}).setdefault(index, []).append(pin.x)
+        for net, found in where.items():
+            if len(found) == 1 and len(next(iter(found.values()))) == 1 and net not in netlist.PORTS:
+                raise ValueError(f"net {net} has one terminal only")
+        signal_ports = [p for p in netlist.PORTS if p not in SUPPLY.values()]
+        self.spined = {net for net, found in where.items() if len(found) > 1 or net in signal_ports}
+        for port in signal_ports:
+            if port not in where:
+                raise ValueError(f"port {port} reaches no channel")
+        hulls = {net: [(min(xs), max(xs)) for xs in found.values()] for net, found in where.items()}
+
+        def cost(net, xs):
+            """Metal2 length of the net's tracks with spines at xs."""
+            return sum(max(hi, *xs) - min(lo, *xs) for lo, hi in hulls[net])
+
+        reach = max(abs(x) for found in where.values() for xs in found.values() for x in xs)
+        slots = range(1, reach // SPINE_PITCH + 3)
+        taken, spine = set(), {}
+        for a, b in (s for s in SIDES if s[0] in self.spined and s[1] in self.spined):
+            def both(k):
+                return min((cost(a, [-k * SPINE_PITCH]) + cost(b, [k * SPINE_PITCH]), -1),
+                           (cost(a, [k * SPINE_PITCH]) + cost(b, [-k * SPINE_PITCH]), 1))
+            k = min((k for k in slots if k not in taken), key=lambda k: (both(k), k))
+            taken.add(k)
+            sign = both(k)[1]
+            spine[a], spine[b] = [sign * k * SPINE_PITCH], [-sign * k * SPINE_PITCH]
+        # a net that is its own mirror image: one spine on the centre line, or a mirrored pair of spines
+        for net in sorted(self.spined - set(spine), key=lambda n: (cost(n, [0]), n)):
+            options = [(cost(net, [-k * SPINE_PITCH, k * SPINE_PITCH]), k) for k in slots if k not in taken]
+            if 0 not in taken:
+                options.append((cost(net, [0]), 0))
+            k = min(options)[1]
+            taken.add(k)
+            spine[net] = [0] if k == 0 else [-k * SPINE_PITCH, k * SPINE_PITCH]
+        self.spine = spine
+        mirror = {x: y for a, b in SIDES for x, y in ((a, b), (b, a))}
+        # In each half, nets reached only by source/drain strips get "low" tracks over the row
+        # itself (the strips run up to them); nets with a gate get "high" tracks beyond the row.
+        # A net with one spine has a segment each side of it ("L", "R"), packed apart, so that a
+        # net and its mirror image share tracks wherever they do not cross the centre line.
+        self.tracks = []
+        for index in range(len(halves)):
+            pins = self._half_pins(index)
+            row_order = halves[index][1].low_order
+            gated = {pin.net for pin in pins if pin.gate}
+            sets = {}
+            for level in ("low", "high"):
+                intervals = {}
+                for net, xs in where_items(pins):
+                    if (net in gated) != (level == "high"):
+                        continue
+                    spines = spine.get(net, [])
+                    if len(spines) == 1 and net in mirror and not (level == "low" and row_order):
+                        parts = {"L": [x for x in xs if x <= spines[0]], "R": [x for x in xs if x > spines[0]]}
+                        parts = {part: found + spines for part, found in parts.items() if found}
+                    else:
+                        parts = {"": xs + spines}
+                    for part, found in parts.items():
+                        x0, x1 = min(found) - VIA_REACH, max(found) + VIA_REACH
+                        if net not in mirror:
+                            x0, x1 = min(x0, -x1), max(x1, -x0)
+                        if x1 - x0 < TRACK_MIN:
+                            grow = snap((TRACK_MIN - (x1 - x0)) / 2 + 2)
+                            x0, x1 = x0 - grow, x1 + grow
+                        intervals[net, part] = (x0, x1)
+                mirror_parts = {(net, part): (mirror[net], {"L": "R", "R": "L", "": ""}[part])
+                                for net, part in intervals if net in mirror}
+                if level == "low" and row_order:
+                    if {net for net, _ in intervals} - set(row_order):
+                        raise ValueError(f"{halves[index][1].name}: low nets beyond {row_order}")
+                    found, count = {(net, ""): row_order.index(net) for net, _ in intervals}, len(row_order)
+                else:
+                    found, count = pack_mirrored(intervals, mirror_parts, L.MN_SP)
+                sets[level] = (intervals, found, count)
+            self.tracks.append(sets)
+
+    def _half_pins(self, index):
+        kind, row = self.halves[index]
+        return [p for p in row.pins() if p.side == ("up" if kind == "lo" else "down")]
+
+    def _offsets(self, index):
+        """Track centres of a half as distances from its row's far Activ edge, and how far the half reaches."""
+        kind, row = self.halves[index]
+        sets = self.tracks[index]
+        low_start = max(m.strip_bottom for m, _, _ in row.items) + VIA_REACH
+        low = [low_start + i * TRACK_PITCH for i in range(sets["low"][2])]
+        high_start = max([row.near_top + HIGH_CLEAR] + [y + TRACK_PITCH for y in low[-1:]])
+        high = [high_start + i * TRACK_PITCH for i in range(sets["high"][2])]
+        reach = max([row.near_top] + [y + VIA_REACH for y in low + high])
+        return {"low": low, "high": high}, reach
+
+    def _stack_y(self):
+        rails = [("vss", "p", 0)]
+        self.track_y = {}
+        half = 0
+        for c, couple in enumerate(self.couples):
+            low = couple[0]
+            low.y_far = rails[-1][2] + low.clearance
+            offsets, reach_lo = self._offsets(half)
+            self.track_y[half] = {level: [low.y_far + y for y in ys] for level, ys in offsets.items()}
+            half += 1
+            if len(couple) > 1:
+                high = couple[1]
+                offsets, reach_hi = self._offsets(half)
+                high.y_far = low.y_far + reach_lo + HALF_SEP + reach_hi
+                self.track_y[half] = {level: [high.y_far - y for y in ys] for level, ys in offsets.items()}
+                y = high.y_far + high.clearance
+                half += 1
+            else:
+                y = low.y_far + reach_lo + L.M1_SP + 50 + tap.TIE // 2
+            last = c == len(self.couples) - 1
+            rails.append(("vdd", "n", y) if last else ("vss", "p", y))
+        self.rails = rails
+
+    # drawing -------------------------------------------------------------------------
+    def draw(self):
+        canvas = Canvas()
+        # the cell's x span: rows, then the tie columns outside them
+        lo = min(min(ext[k][0] - EDGE_GAP[k] for k in EDGE_GAP) for ext in (r.extents() for r in self.rows))
+        hi = max(max(ext[k][1] + EDGE_GAP[k] for k in EDGE_GAP) for ext in (r.extents() for r in self.rows))
+        half_w = snap(max(-lo, hi)) + tap.TIE
+        x0, x1 = -half_w, half_w
+        for row in self.rows:
+            for m, place in row.placed():
+                m.draw(canvas, place)
+        rail_of = {}
+        for index, row in enumerate(self.rows):
+            couple = next(c for c in self.couples if row in c)
+            c = self.couples.index(couple)
+            rail_of[row.name] = self.rails[c][2] if row.far == "down" else self.rails[c + 1][2]
+        # supply pins run to their rail
+        for row in self.rows:
+            going = "down" if row.far == "down" else "up"
+            yc = rail_of[row.name]
+            for pin in row.pins():
+                if pin.side == going:
+                    canvas.rect(L.METAL1, pin.x - STRIP // 2, pin.y, pin.x + STRIP // 2, yc)
+        # rails, the tie ring around the pair, the NWell and pSD of the pMOS row
+        for net, kind, yc in self.rails:
+            if kind == "n":
+                tap.rail(canvas, "n", x0 + L.NW_ENC_NTIE, x1 - L.NW_ENC_NTIE, yc)
+            else:
+                tap.rail(canvas, "p", x0, x1, yc)
+        pair_rails = [yc for net, kind, yc in self.rails[:len(self.couples)]]
+        for ya, yb in zip(pair_rails, pair_rails[1:]):
+            for left in (x0, x1 - tap.TIE):
+                tap.strip(canvas, "p", left, ya - tap.TIE // 2, left + tap.TIE, yb + tap.TIE // 2, margin=tap.TIE + L.CNT_SP)
+        p_lo, p_hi = self.p_row.activ_span()
+        ext = self.p_row.extents()["activ"]
+        top_rail = self.rails[-1][2]
+        self.top = top_rail + tap.TIE // 2 + L.NW_ENC_NTIE
+        self.bottom = self.rails[0][2] - tap.TIE // 2 - tap.PSD_ENC
+        canvas.rect(L.NWELL, x0, p_lo - L.NW_ENC_P, x1, self.top)
+        canvas.rect(L.PSD, ext[0] - L.PSD_GATE, p_lo - L.PSD_GATE, ext[1] + L.PSD_GATE, p_hi + L.PSD_GATE)
+        n_top = self.n_row.activ_span()[1]
+        if p_lo - L.NW_ENC_P - n_top < L.NW_SP_N:
+            raise AssertionError("the NWell comes too near the nMOS row")
+        # channels
+        spine_ys = {}
+        for index in range(len(self.halves)):
+            track_of = {}
+            for level, (intervals, found, _) in self.tracks[index].items():
+                ys = self.track_y[index][level]
+                for (net, part), (a, b) in intervals.items():
+                    y = track_of[net, part] = ys[found[net, part]]
+                    canvas.rect(L.METAL2, a, y - TRACK // 2, b, y + TRACK // 2)
+                    for x in self.spine.get(net, []):
+                        if a < x < b:
+                            via2(canvas, x, y)
+                    spine_ys.setdefault(net, []).append(y)
+            for pin in self._half_pins(index):
+                if (pin.net, "") in track_of:
+                    y = track_of[pin.net, ""]
+                else:
+                    y = track_of[pin.net, "L" if pin.x <= self.spine[pin.net][0] else "R"]
+                end = y + VIA_REACH if pin.side == "up" else y - VIA_REACH
+                if (end - pin.y) * (1 if pin.side == "up" else -1) > 0:
+                    canvas.rect(L.METAL1, pin.x - STRIP // 2, pin.y, pin.x + STRIP // 2, end)
+                via1(canvas, pin.x, y)
+        # spines, and the signal ports they carry to an edge
+        self.port_at = {}
+        for net, xs in self.spine.items():
+            ys = spine_ys[net]
+            for x in xs:
+                a, b = min(ys) - VIA_REACH, max(ys) + VIA_REACH
+                if net in netlist.PORTS:
+                    if net in PORTS_DOWN:
+                        a = self.bottom
+                        self.port_at.setdefault(net, (L.METAL3, x, a + 100))
+                    else:
+                        b = self.top
+                        self.port_at.setdefault(net, (L.METAL3, x, b - 100))
+                canvas.rect(L.METAL3, x - SPINE // 2, a, x + SPINE // 2, b)
+        self.port_at["vss"] = (L.METAL1, x0 + tap.TIE, self.rails[0][2])
+        self.port_at["vdd"] = (L.METAL1, x0 + L.NW_ENC_NTIE + tap.TIE, self.rails[-1][2])
+        for port in netlist.PORTS:
+            metal, x, y = self.port_at[port]
+            canvas.label(metal, port, x, y)
+        self.x0, self.x1 = x0, x1
+        return canvas
+
+    def gate_fingers(self):
+        """(device fingers, dummy fingers) drawn."""
+        total = 0
+        for row in self.rows:
+            for m, _, _ in row.items:
+                total += m.gate_count()[0]
+        return total, self.dummies
+
+
+def where_items(pins):
+    found = {}
+    for pin in pins:
+        found.setdefault(pin.net, []).append(pin.x)
+    return sorted(found.items())
+
+
+def build(sizes=None):
+    """(Comparator, Canvas) for these sizes, in the cell's own frame (lower left corner at 0, 0)."""
+    comparator = Comparator(sizes)
+    canvas = comparator.draw()
+    x0, y0, x1, y1 = canvas.bbox()
+    moved = Canvas()
+    for layer, boxes in canvas.shapes.items():
+        moved.shapes[layer] = [(a - x0, b - y0, c - x0, d - y0) for a, b, c, d in boxes]
+    moved.labels = [(layer, text, x - x0, y - y0) for layer, text, x, y in canvas.labels]
+    comparator.size_um = ((x1 - x0) / 1000, (y1 - y0) / 1000)
+    return comparator, moved
+
+
+def write(sizes, path):
+    """Draw the comparator with sizes (merged over DEFAULT_SIZES) as top cell "comparator" in the GDS at path.
+
+    Returns (width um, height um)."""
+    comparator, canvas = build(sizes)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    canvas.write(path, "comparator")
+    return comparator.size_um
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m csar.layout.comparator OUT.gds", file=sys.stderr)
+        return 2
+    width, height = write(None, argv[0])
+    print(f"{argv[0]}: comparator {width:.2f} x {height:.2f} um = {width * height:.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,209 @@
+"""Fast checks of the comparator layout generator (no DRC; signoff runs the kit's decks)."""
+
+import math
+import subprocess
+import sys
+
+import gdstk
+import pytest
+
+from csar.layout import comparator, layers
+from csar.netlist import comparator as netlist
+
+METALS = {layers.METAL1: 0.3, layers.METAL2: 0.39, layers.METAL3: 0.39, layers.METAL4: 0.39, layers.METAL5: 0.39}
+
+
+def _read(path):
+    library = gdstk.read_gds(str(path))
+    tops = library.top_level()
+    assert len(tops) == 1
+    return tops[0]
+
+
+def _layer(cell, key):
+    return [p for p in cell.polygons if (p.layer, p.datatype) == key]
+
+
+def _sizes(**changes):
+    sizes = dict(netlist.DEFAULT_SIZES)
+    sizes.update(changes)
+    return sizes
+
+
+@pytest.fixture(scope="module")
+def default(tmp_path_factory):
+    path = tmp_path_factory.mktemp("layout") / "comparator.gds"
+    comparator.write(None, path)
+    return _read(path)
+
+
+def test_top_cell_is_comparator(default):
+    assert default.name == "comparator"
+
+
+def test_each_port_is_labelled_on_its_metal(default):
+    by_text = {}
+    for label in default.labels:
+        by_text.setdefault(label.text, []).append(label)
+    for port in netlist.PORTS:
+        found = by_text.get(port, [])
+        assert found, f"no label {port}"
+        for label in found:
+            key = (label.layer, label.texttype)
+            assert key in layers.LABEL_LAYERS, f"{port} is labelled on {key}"
+            metal = next(m for m, text in layers.TEXT_OF.items() if text == key)
+            assert any(p.contain(label.origin) for p in _layer(default, metal)), f"{port}'s label is off its metal"
+
+
+def test_ports_sit_at_the_edges(default):
+    (x0, y0), (x1, y1) = default.bounding_box()
+    for label in default.labels:
+        x, y = label.origin
+        assert min(x - x0, x1 - x, y - y0, y1 - y) < 1.0, f"{label.text} is {x:.2f}, {y:.2f} inside the cell"
+
+
+def test_gate_fingers_match_the_devices(default):
+    poly, activ = _layer(default, layers.GATPOLY), _layer(default, layers.ACTIV)
+    gates = gdstk.boolean(poly, activ, "and", precision=1e-3)
+    sizes = comparator.resolve(None)
+    fingers = sum(sizes[device[6]][2] for device in netlist.DEVICES)
+    drawn = comparator.Comparator(None)
+    assert drawn.gate_fingers() == (fingers, drawn.dummies)
+    assert drawn.dummies == 2 * len(drawn.pair_rows)
+    assert len(gates) == fingers + drawn.dummies
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3, 5, 9, 14, 30])
+def test_any_input_finger_count_keeps_the_halves_equal(fingers):
+    w, l, _ = netlist.DEFAULT_SIZES["input"]
+    drawn = comparator.Comparator({"input": (2e-6 * fingers, l, fingers)})
+    count = {"inp": 0, "inn": 0}
+    for row in drawn.pair_rows:
+        mos = row.items[0][0]
+        for k, gate in enumerate(mos.gates):
+            if k not in mos.dummies:
+                count[gate] += 1
+    assert count == {"inp": fingers, "inn": fingers}
+
+
+def test_larger_input_pair_gives_wider_cell(tmp_path):
+    w, l, n = netlist.DEFAULT_SIZES["input"]
+    base = comparator.write(None, tmp_path / "base.gds")
+    more = comparator.write({"input": (2 * w, l, 2 * n)}, tmp_path / "more.gds")
+    longer = comparator.write({"input": (w, 1.5 * l, n)}, tmp_path / "longer.gds")
+    assert more[0] > base[0]
+    assert longer[0] > base[0]
+    assert _read(tmp_path / "more.gds").bounding_box()[1][0] == pytest.approx(more[0])
+
+
+def test_default_area_is_compact():
+    width, height = comparator.build(None)[0].size_um
+    assert width * height < 2000
+
+
+def test_missing_size_group_is_named():
+    with pytest.raises(ValueError, match="hold"):
+        comparator.write({"hold": None}, "/nonexistent/never.gds")
+
+
+def test_group_missing_from_defaults_is_named(monkeypatch):
+    monkeypatch.setattr(netlist, "DEFAULT_SIZES", {k: v for k, v in netlist.DEFAULT_SIZES.items() if k != "buf_p"})
+    with pytest.raises(ValueError, match="buf_p"):
+        comparator.resolve(None)
+
+
+@pytest.mark.parametrize("width", [0.0, -1e-6])
+def test_non_positive_width_is_named(width):
+    with pytest.raises(ValueError, match="latch_n"):
+        comparator.resolve({"latch_n": (width, 0.5e-6, 1)})
+
+
+def test_unknown_group_and_off_grid_size_are_refused():
+    with pytest.raises(ValueError, match="latch_x"):
+        comparator.resolve({"latch_x": (1e-6, 0.5e-6, 1)})
+    with pytest.raises(ValueError, match="reset"):
+        comparator.resolve({"reset": (1e-6, 0.1337e-6, 1)})
+
+
+def test_no_metal_is_wide(default):
+    # the deck finds a wide line as what survives shrinking by half the width limit
+    for metal, limit in METALS.items():
+        shapes = _layer(default, metal)
+        if shapes:
+            assert not gdstk.offset(shapes, -(limit / 2 + 0.0005), join="miter", precision=1e-4, use_union=True), metal
+
+
+def _distance(point, polygon):
+    x, y = point
+    best = math.inf
+    points = polygon.points
+    for (ax, ay), (bx, by) in zip(points, list(points[1:]) + [points[0]]):
+        dx, dy = bx - ax, by - ay
+        t = max(0.0, min(1.0, ((x - ax) * dx + (y - ay) * dy) / (dx * dx + dy * dy)))
+        best = min(best, math.hypot(ax + t * dx - x, ay + t * dy - y))
+    return 0.0 if polygon.contain(point) else best
+
+
+def test_every_n_plus_area_is_near_a_substrate_tie(default):
+    activ, psd, nwell = (_layer(default, key) for key in (layers.ACTIV, layers.PSD, layers.NWELL))
+    outside = gdstk.boolean(activ, nwell, "not", precision=1e-3)
+    n_plus = gdstk.boolean(outside, psd, "not", precision=1e-3)
+    ties = gdstk.boolean(outside, psd, "and", precision=1e-3)
+    assert n_plus and ties
+    for area in n_plus:
+        for corner in area.points:
+            assert min(_distance(corner, tie) for tie in ties) <= layers.LU_DIST / 1000
+
+
+def test_pmos_sit_in_an_nwell_with_a_well_tie(default):
+    activ, poly, psd, nwell = (_layer(default, key) for key in (layers.ACTIV, layers.GATPOLY, layers.PSD, layers.NWELL))
+    p_gates = gdstk.boolean(gdstk.boolean(activ, poly, "and", precision=1e-3), psd, "and", precision=1e-3)
+    p_fingers = sum(netlist.DEFAULT_SIZES[d[6]][2] for d in netlist.DEVICES if d[1] == "p")
+    assert len(p_gates) == p_fingers
+    assert not gdstk.boolean(p_gates, nwell, "not", precision=1e-3)
+    well_ties = gdstk.boolean(gdstk.boolean(activ, psd, "not", precision=1e-3), nwell, "and", precision=1e-3)
+    assert well_ties
+    assert not gdstk.boolean(well_ties, poly, "and", precision=1e-3)
+
+
+def test_command_line_writes_the_default(tmp_path):
+    out = tmp_path / "cli.gds"
+    done = subprocess.run([sys.executable, "-m", "csar.layout.comparator", str(out)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert _read(out).name == "comparator"
+    assert "um2" in done.stdout
+
+
+@pytest.mark.parametrize("polarity, w, l, nf", [("n", 300, 130, 1), ("p", 2000, 500, 4), ("n", 1000, 3000, 3)])
+def test_a_lone_device_has_its_fingers_contacts_and_pins(polarity, w, l, nf):
+    from csar.layout.mos import Mos
+    from csar.layout.route import Canvas, Place
+
+    supply = {"n": "vss", "p": "vdd"}[polarity]
+    device = Mos("m", polarity, w, l, ["g"] * nf, [supply if k % 2 == 0 else "d" for k in range(nf + 1)], "g",
+                 rail_nets={supply})
+    canvas = Canvas()
+    device.draw(canvas, Place())
+    gates = gdstk.boolean([gdstk.rectangle(b[:2], b[2:]) for b in canvas.shapes[layers.GATPOLY]],
+                          [gdstk.rectangle(b[:2], b[2:]) for b in canvas.shapes[layers.ACTIV]], "and")
+    assert len(gates) == nf
+    assert {pin.net for pin in device.pins} == {supply, "d", "g"}
+    assert (layers.PSD in canvas.shapes) == (polarity == "p")
+    cuts = canvas.shapes[layers.CONT]
+    assert all(x1 - x0 == y1 - y0 == layers.CNT for x0, y0, x1, y1 in cuts)
+    for i, a in enumerate(cuts):
+        for b in cuts[i + 1:]:
+            assert max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3]) >= layers.CNT_SP
+
+
+def test_a_tie_ring_keeps_its_contacts_apart():
+    from csar.layout import tap
+    from csar.layout.route import Canvas
+
+    canvas = Canvas()
+    tap.ring(canvas, "p", 0, 0, 10000, 6000)
+    cuts = canvas.shapes[layers.CONT]
+    assert len(cuts) > 20
+    for i, a in enumerate(cuts):
+        for b in cuts[i + 1:]:
+            assert max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3]) >= layers.CNT_SP
