@@ -1,5 +1,3 @@
-"""Fast checks of the comparator layout generator (no DRC; signoff runs the kit's decks)."""
-
 import math
 import subprocess
 import sys
@@ -10,8 +8,11 @@ import pytest
 from csar.layout import comparator, layers
 from csar.netlist import comparator as netlist
 
+# wide-line limits, um
 METALS = {layers.METAL1: 0.3, layers.METAL2: 0.39, layers.METAL3: 0.39, layers.METAL4: 0.39, layers.METAL5: 0.39}
 
+
+# HELPERS
 
 def _read(path):
     library = gdstk.read_gds(str(path))
@@ -29,6 +30,8 @@ def _sizes(**changes):
     sizes.update(changes)
     return sizes
 
+
+# GENERATED CELL
 
 @pytest.fixture(scope="module")
 def default(tmp_path_factory):
@@ -72,6 +75,8 @@ def test_gate_fingers_match_the_devices(default):
     assert drawn.dummies == 2 * len(drawn.pair_rows)
     assert len(gates) == fingers + drawn.dummies
 
+
+# SIZES
 
 @pytest.mark.parametrize("fingers", [1, 2, 3, 5, 9, 14, 30])
 def test_any_input_finger_count_keeps_the_halves_equal(fingers):
@@ -125,14 +130,17 @@ def test_unknown_group_and_off_grid_size_are_refused():
         comparator.resolve({"reset": (1e-6, 0.1337e-6, 1)})
 
 
+# DESIGN RULES
+
 def test_no_metal_is_wide(default):
-    # the deck finds a wide line as what survives shrinking by half the width limit
+    # As in the DRC deck, a line is wide when something survives shrinking it by half the limit.
     for metal, limit in METALS.items():
         shapes = _layer(default, metal)
         if shapes:
             assert not gdstk.offset(shapes, -(limit / 2 + 0.0005), join="miter", precision=1e-4, use_union=True), metal
 
 
+# point to polygon distance, 0 inside
 def _distance(point, polygon):
     x, y = point
     best = math.inf
@@ -166,6 +174,8 @@ def test_pmos_sit_in_an_nwell_with_a_well_tie(default):
     assert not gdstk.boolean(well_ties, poly, "and", precision=1e-3)
 
 
+# COMMAND LINE
+
 def test_command_line_writes_the_default(tmp_path):
     out = tmp_path / "cli.gds"
     done = subprocess.run([sys.executable, "-m", "csar.layout.comparator", str(out)], capture_output=True, text=True)
@@ -173,6 +183,8 @@ def test_command_line_writes_the_default(tmp_path):
     assert _read(out).name == "comparator"
     assert "um2" in done.stdout
 
+
+# DEVICES AND TIES
 
 @pytest.mark.parametrize("polarity, w, l, nf", [("n", 300, 130, 1), ("p", 2000, 500, 4), ("n", 1000, 3000, 3)])
 def test_a_lone_device_has_its_fingers_contacts_and_pins(polarity, w, l, nf):

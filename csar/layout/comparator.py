@@ -1,38 +1,3 @@
-"""Layout of the double-tail latch comparator (top cell "comparator").
-
-    python3 -m csar.layout.comparator OUT.gds      # DEFAULT_SIZES
-    write(sizes, path)                             # sizes merged over DEFAULT_SIZES
-
-Floorplan, bottom to top (nMOS in the p-substrate, tied by vss rails; pMOS in one NWell):
-
-    vss rail (p+ tie) ---------------------------------------------------
-    | input pair row 0 (far side down)                                  |
-    | channel: inp, inn tracks                                          |  p+ tie ring
-    | input pair row 1 (row 0 with m1, m2 swapped, turned 180 degrees)  |  around each
-    vss rail ------------------------------------------------------------  couple of rows
-    | input pair rows 2 and 3, the same                                 |
-    vss rail ------------------------------------------------------------
-      nMOS row  ready | mt1 | out buf hold latch | mcn | latch hold buf out | mt1
-      channel
-      pMOS row  mt2 | out buf reset latch | mcp | latch reset buf out | mt2 | ready
-    vdd rail (n+ tie in the NWell) --------------------------------------
-
-Input pair: m1 and m2 interdigitated in two-finger units that share a drain (ABBA along a
-row), in four rows; each couple of rows is point-symmetric with m1 and m2 exchanged, so the
-two devices share a centroid and their drains (fn, fp) see the same wiring. Every row has a
-dummy finger at each end whose gate and both diffusions are on the net it abuts, so LVS drops
-it. The logic rows are mirror images about the centre line (fn/fp, lp/ln, lpb/lnb, outp/outn),
-with the cross-coupled latch innermost and gate contacts facing the centre.
-
-Routing: every terminal leaves its device as a vertical Metal1 strip or stub; horizontal
-Metal2 tracks run over each row (nets reached only by source/drain strips) and in the channel
-beside it (nets with a gate); vertical Metal3 spines join a net's tracks across channels, at
-mirrored places for mirrored nets. Signal ports are spines carried to the bottom edge (inp,
-inn) or the top edge (clk, outp, outn, ready), labelled on Metal3; vdd and vss are the Metal1
-rails at the top and bottom, labelled there. No Metal1 is wider than 0.3 um and no Metal2 or
-Metal3 wider than 0.2 um, so the wide-metal spacings never apply.
-"""
-
 import sys
 from pathlib import Path
 
@@ -45,36 +10,38 @@ from .route import Canvas, Place, pack_mirrored, snap, snap_down, via1, via2
 
 PAIR_GROUP = "input"
 SUPPLY = {"n": "vss", "p": "vdd"}
+# Metal2 tracks and Metal3 spines stay 0.2 um wide and Metal1 at most 0.3 um, to avoid the
+# wide-metal spacing rules.
 TRACK = L.MN_W                                  # Metal2 track width
-TRACK_PITCH = TRACK + L.MN_SP                   # 0.41
-VIA_REACH = L.VIA // 2 + L.MN_END               # metal beyond a via's centre along a line
-HALF_SEP = L.M1_SP + 70                         # between the reaches of the two halves of a channel
-HIGH_CLEAR = 150                                # a row's near edge to its first high track centre
+TRACK_PITCH = TRACK + L.MN_SP                   # 0.41 um
+VIA_REACH = L.VIA // 2 + L.MN_END               # line end beyond a via centre
+HALF_SEP = L.M1_SP + 70                         # between the two halves of a channel
+HIGH_CLEAR = 150                                # row near edge to first high track centre
 SPINE = L.MN_W
 SPINE_PITCH = 420
 TRACK_MIN = 800                                 # Metal2 area 0.144 um2 at 0.2 um wide
-# spacing kept between neighbouring devices: (left kind, right kind) -> nm
+# device gaps in nm, by (left kind, right kind)
 DEVICE_GAP = {("activ", "activ"): L.ACT_SP + 20, ("m1", "m1"): L.M1_SP + 20, ("poly", "poly"): L.GAT_SP + 20,
               ("poly", "activ"): L.GAT_ACT + 20, ("activ", "poly"): L.GAT_ACT + 20}
-EDGE_GAP = {"m1": L.M1_SP + 20, "poly": L.GAT_ACT + 30, "activ": 250}   # rows to the ring's inner edge
+EDGE_GAP = {"m1": L.M1_SP + 20, "poly": L.GAT_ACT + 30, "activ": 250}   # rows to the inner tie edge
 
-# placement of the logic rows. On the centre line the clock inverter (and a tail switch that
-# cannot be halved); then outwards (left, right) mirror pairs, gate contacts facing the centre,
-# the cross-coupled pair innermost; a lone name is halved into a mirror pair; the ready gate
-# (which loads lpb and lnb unequally anyway) at the left end of the nMOS row and the right
-# end of the pMOS row.
+# Logic rows as (centre, mirror pairs, left end, right end). The clock inverter sits on the
+# centre line. Mirror pairs go outwards from it with their gate contacts facing the centre and
+# the cross-coupled latch innermost. A lone name is halved into a mirror pair, or joins the
+# centre when its finger count is odd. The ready gate goes to a row end because it loads lpb
+# and lnb unequally anyway.
 ROWS = {
     "nmos": (["mcn"], [("m7", "m8"), ("m9", "m10"), ("mbpn", "mbnn"), ("mopn", "monn"), "mt1"], [("mrn1", "mrn2")], []),
     "pmos": (["mcp"], [("m5", "m6"), ("m3", "m4"), ("mbpp", "mbnp"), ("mopp", "monp"), "mt2"], [], [("mrp1", "mrp2")]),
 }
-PORTS_DOWN = {"inp", "inn"}            # signal ports that leave at the bottom edge; the rest at the top
+PORTS_DOWN = {"inp", "inn"}            # bottom edge ports, the rest leave at the top
 SIDES = [("fn", "fp"), ("lp", "ln"), ("lpb", "lnb"), ("outp", "outn"), ("inp", "inn")]
 
 
-# --- sizes -------------------------------------------------------------------------------
+# SIZES
 
 def resolve(sizes=None):
-    """sizes merged over DEFAULT_SIZES: {group: (w per finger nm, l nm, fingers)}. ValueError names a bad group."""
+    """Sizes merged over DEFAULT_SIZES as {group: (w per finger, l, fingers)}, lengths in nm."""
     merged = dict(netlist.DEFAULT_SIZES)
     merged.update(sizes or {})
     groups = {device[6] for device in netlist.DEVICES}
@@ -96,6 +63,8 @@ def resolve(sizes=None):
             raise ValueError(f"size group {group!r}: length {l!r} is not positive")
         if int(fingers) != fingers or fingers < 1:
             raise ValueError(f"size group {group!r}: fingers {fingers!r} is not a positive integer")
+
+        # snap to the grid
         fingers = int(fingers)
         w_nm, l_nm = w / fingers * 1e9, l * 1e9
         out[group] = (snap(w_nm), snap(l_nm), fingers)
@@ -106,7 +75,7 @@ def resolve(sizes=None):
     return out
 
 
-# --- devices -----------------------------------------------------------------------------
+# DEVICES
 
 def _devices():
     return {d[0]: dict(zip(("name", "polarity", "d", "g", "s", "b", "group"), d)) for d in netlist.DEVICES}
@@ -123,7 +92,7 @@ def _single(dev, sizes, both_ends=False):
 
 
 def _two(a, b, sizes):
-    """Two one-finger devices of one size in one Activ: in series (a.s == b.d) or in parallel on a common source."""
+    """Two one-finger devices of one size in one Activ, in series (a.s == b.d) or on a common source."""
     wa, la, na = sizes[a["group"]]
     if (wa, la, na) != sizes[b["group"]] or na != 1 or a["polarity"] != b["polarity"]:
         return None
@@ -136,18 +105,18 @@ def _two(a, b, sizes):
         return None
     mos = Mos(f"{a['name']}+{b['name']}", a["polarity"], wa, la, [a["g"], b["g"]], diffs, a["g"], near_gate=b["g"],
               rail_nets=rail)
-    if local:
+    if local:  # the series node stays inside
         mos.pins = [pin for pin in mos.pins if pin.net != local]
     return mos
 
 
 def pair_counts(n):
-    """Fingers of (the row's first device, its second) in each row of an input pair of n fingers a side.
+    """Fingers of (first device, second device) in each row of an input pair with n fingers a side.
 
-    Four rows from four fingers a side up, in two couples. The upper row of a couple is its lower
-    row with m1 and m2 swapped and turned by 180 degrees, so a couple is point-symmetric with m1
-    and m2 exchanged: both devices share a centroid and see the same wiring. Each couple gets an
-    even share where it can, so that every row holds as many m1 as m2 fingers."""
+    From four fingers a side there are four rows in two couples. The upper row of a couple is the
+    lower row with m1 and m2 swapped and turned by 180 degrees. Both devices then share a centroid
+    and see the same wiring. Each couple gets an even share where it can, to keep as many m1 as
+    m2 fingers in every row."""
     if n >= 4:
         half = n // 2
         per_couple = [half, n - half] if half % 2 == 0 or n % 2 else [half + 1, half - 1]
@@ -162,7 +131,7 @@ def pair_counts(n):
 
 
 def _units(first, second):
-    """The order of two-finger units (letters A and B) along a row: ABBA repeated, the surplus in the middle."""
+    """Two-finger units A and B along a row, ABBA repeated with the surplus in the middle."""
     common = min(first, second)
     base = ["ABBA"[i % 4] for i in range(2 * common)]
     extra = ["A" if first > second else "B"] * abs(first - second)
@@ -171,12 +140,11 @@ def _units(first, second):
 
 
 def _pair_rows(sizes, devs):
-    """The input pair as rows of one Mos each: [(Mos, mirrored)], and the number of dummy fingers.
+    """The input pair as ([(Mos, mirrored)], dummy finger count), one Mos per row.
 
-    Rows alternate between a pattern with m1 first (far side down) and that pattern with m1 and m2
-    swapped, drawn reversed and mirrored (far side up), so that inp's gate contacts are always on
-    the left and inn's on the right. Units of two fingers share a drain; an odd finger goes to a
-    row's end."""
+    Rows alternate between m1 first with the far side down, and m1 and m2 swapped, reversed and
+    mirrored with the far side up. This keeps the inp gate contacts on the left and the inn gate
+    contacts on the right in every row."""
     a, b = devs["m1"], devs["m2"]
     w, l, n = sizes[PAIR_GROUP]
     tail = a["s"]
@@ -188,14 +156,16 @@ def _pair_rows(sizes, devs):
     for r, (many, few) in enumerate(counts):
         first, second = (a, b) if kinds[r] == 0 else (b, a)
         who = {"A": first, "B": second}
-        # odd fingers go to the row's ends; the two couples put them at opposite ends, so m1's
-        # and m2's end fingers meet the far and the near gate contacts alike
+        # Odd fingers go to the row ends. The two couples use opposite ends so that the end
+        # fingers of m1 and m2 meet the far and the near gate contacts alike.
         ends = [first if many % 2 else None, second if few % 2 else None]
         if r >= 2:
             ends.reverse()
         gates, diffs = [], [tail]
         if ends[0]:
             gates, diffs = [ends[0]["g"]], [ends[0]["d"], tail]
+
+        # two-finger units
         for unit in _units(many // 2, few // 2):
             dev = who[unit]
             gates += [dev["g"], dev["g"]]
@@ -203,6 +173,8 @@ def _pair_rows(sizes, devs):
         if ends[1]:
             gates += [ends[1]["g"]]
             diffs += [ends[1]["d"]]
+
+        # dummy at each end
         gates = [diffs[0]] + gates + [diffs[-1]]
         diffs = [diffs[0]] + diffs + [diffs[-1]]
         mirrored = kinds[r] == 1
@@ -213,15 +185,15 @@ def _pair_rows(sizes, devs):
                       dummies=(0, len(gates) - 1))
         except ValueError as error:
             raise ValueError(f"size group {PAIR_GROUP!r}: {error}") from None
-        # drains on the outer low tracks, the tail between them: m1's drain nearest the row in
-        # one row of a couple, m2's in the other
+        # Drains take the outer low tracks with the tail between them. The drain nearest the
+        # row alternates between m1 and m2 within a couple.
         mos.low_order = [first["d"], tail, second["d"]]
         rows.append((mos, mirrored))
     return rows, 2 * len(counts)
 
 
 def _halves(dev, sizes):
-    """The device as two mirror halves in parallel, each with half the fingers; None for an odd count."""
+    """Two mirror halves in parallel with half the fingers each, or None for an odd count."""
     w, l, nf = sizes[dev["group"]]
     if nf % 2:
         return None
@@ -232,18 +204,19 @@ def _halves(dev, sizes):
     return tuple(out)
 
 
-# --- rows --------------------------------------------------------------------------------
+# ROWS
 
 class Row:
-    """Devices side by side, Activ edges on the far side aligned at y_far; far side down or up."""
+    """Devices side by side with their far Activ edges on y_far, far side down or up."""
 
     def __init__(self, name, items, far):
-        self.name, self.items, self.far = name, items, far      # items: [(Mos, x, mirrored)]
+        self.name, self.items, self.far = name, items, far      # items are (Mos, x, mirrored)
         self.y_far = 0
         self.low_order = None
         self.near_top = max(m.near_top for m, _, _ in items)
         self.far_m1 = min(m.far_m1 for m, _, _ in items)
         self.far_poly = min(m.far_poly for m, _, _ in items)
+        # rail centre to y_far
         self.clearance = max(L.M1_SP + 20 + tap.TIE // 2 - self.far_m1, 100 + tap.TIE // 2 - self.far_poly)
 
     def place(self, x, mirrored):
@@ -273,7 +246,7 @@ class Row:
 
 
 def _right_of(prev, ext):
-    """Smallest x that puts a device of local extents ext right of the global right edges prev."""
+    """Smallest x that places a device with local extents ext right of the edges prev."""
     need = max(prev[k1] + gap - ext[k2][0] for (k1, k2), gap in DEVICE_GAP.items())
     return -snap_down(-need)
 
@@ -284,9 +257,11 @@ def _left_of(prev, ext):
 
 
 def _pack(centre, pairs, left_ends, right_ends):
-    """[(Mos, x, mirrored)]: centre devices left to right about x = 0; then (left, right) pairs
-    outwards, the left one the mirror image of the right, gate contacts towards the centre; then
-    the ends, outwards from the left and the right end."""
+    """A row as [(Mos, x, mirrored)].
+
+    Centre devices go left to right about x = 0, then the (left, right) pairs outwards with the
+    left one mirrored, then the end devices outwards from each end."""
+    # centre group
     items, right = [], None
     for m in centre:
         ext = m.extents()
@@ -298,11 +273,14 @@ def _pack(centre, pairs, left_ends, right_ends):
         hi = max(r + x for m, x, _ in items for _, r in m.extents().values())
         shift = snap_down(-(lo + hi) // 2)
         items = [(m, x + shift, f) for m, x, f in items]
-    # the centre group's edges, made symmetric so the mirrored halves clear both sides
+
+    # The centre edges are made symmetric so that the mirrored halves clear both sides.
     edge = {kind: -(DEVICE_GAP[kind, kind] // 2) for kind in ("activ", "m1", "poly")}
     for m, x, _ in items:
         for kind, (l, r) in m.extents().items():
             edge[kind] = max(edge[kind], r + x, -(l + x))
+
+    # mirror pairs
     for a, b in pairs:
         if a.extents(True) != {kind: (-r, -l) for kind, (l, r) in b.extents().items()}:
             raise ValueError(f"{a.name} and {b.name} differ, so the halves cannot mirror")
@@ -311,6 +289,8 @@ def _pack(centre, pairs, left_ends, right_ends):
         items.append((b, x, False))
         items.append((a, -x, True))
         edge = {kind: r + x for kind, (_, r) in ext.items()}
+
+    # row ends
     left = {kind: -r for kind, r in edge.items()}
     for m in left_ends:
         ext = m.extents()
@@ -326,7 +306,7 @@ def _pack(centre, pairs, left_ends, right_ends):
     return items
 
 
-# --- the cell ----------------------------------------------------------------------------
+# COMPARATOR CELL
 
 class Comparator:
     def __init__(self, sizes=None):
@@ -369,6 +349,7 @@ class Comparator:
                     centre.append(_single(devs[entry], self.sizes, both_ends=True))
             return Row(name, _pack(centre, mirrored, group(left), group(right)), far)
 
+        # input pair and logic rows
         pair, self.dummies = _pair_rows(self.sizes, devs)
         self.pair = [m for m, _ in pair]
         drawn.update({"m1", "m2"})
@@ -376,6 +357,8 @@ class Comparator:
         missing = set(devs) - drawn
         if missing:
             raise ValueError(f"the floorplan has no place for {', '.join(sorted(missing))}")
+
+        # pair rows and couples
         pair_rows = []
         for r, (m, mirrored) in enumerate(pair):
             half = snap_down(m.width // 2)
@@ -387,14 +370,17 @@ class Comparator:
         self._route_x()
         self._stack_y()
 
-    # routing in x: which nets have spines, where they go, and the tracks of each channel half
+    # ROUTING
     def _route_x(self):
+        # channel halves, one per row
         halves = []
         for couple in self.couples:
             halves.append(("lo", couple[0]))
             if len(couple) > 1:
                 halves.append(("hi", couple[1]))
         self.halves = halves
+
+        # pin x by net and half
         where = {}
         for index, (kind, row) in enumerate(halves):
             for pin in self._half_pins(index):
@@ -402,6 +388,8 @@ class Comparator:
         for net, found in where.items():
             if len(found) == 1 and len(next(iter(found.values()))) == 1 and net not in netlist.PORTS:
                 raise ValueError(f"net {net} has one terminal only")
+
+        # spines
         signal_ports = [p for p in netlist.PORTS if p not in SUPPLY.values()]
         self.spined = {net for net, found in where.items() if len(found) > 1 or net in signal_ports}
         for port in signal_ports:
@@ -416,6 +404,8 @@ class Comparator:
         reach = max(abs(x) for found in where.values() for xs in found.values() for x in xs)
         slots = range(1, reach // SPINE_PITCH + 3)
         taken, spine = set(), {}
+
+        # mirror pairs of nets
         for a, b in (s for s in SIDES if s[0] in self.spined and s[1] in self.spined):
             def both(k):
                 return min((cost(a, [-k * SPINE_PITCH]) + cost(b, [k * SPINE_PITCH]), -1),
@@ -424,7 +414,8 @@ class Comparator:
             taken.add(k)
             sign = both(k)[1]
             spine[a], spine[b] = [sign * k * SPINE_PITCH], [-sign * k * SPINE_PITCH]
-        # a net that is its own mirror image: one spine on the centre line, or a mirrored pair of spines
+
+        # nets that are their own mirror
         for net in sorted(self.spined - set(spine), key=lambda n: (cost(n, [0]), n)):
             options = [(cost(net, [-k * SPINE_PITCH, k * SPINE_PITCH]), k) for k in slots if k not in taken]
             if 0 not in taken:
@@ -434,10 +425,11 @@ class Comparator:
             spine[net] = [0] if k == 0 else [-k * SPINE_PITCH, k * SPINE_PITCH]
         self.spine = spine
         mirror = {x: y for a, b in SIDES for x, y in ((a, b), (b, a))}
-        # In each half, nets reached only by source/drain strips get "low" tracks over the row
-        # itself (the strips run up to them); nets with a gate get "high" tracks beyond the row.
-        # A net with one spine has a segment each side of it ("L", "R"), packed apart, so that a
-        # net and its mirror image share tracks wherever they do not cross the centre line.
+
+        # In each half, nets reached only by source/drain strips get low tracks over the row, and
+        # nets with a gate get high tracks beyond it. A net with one spine is split into segments
+        # either side of it ("L", "R") so that a net and its mirror can share tracks wherever they
+        # do not cross the centre line.
         self.tracks = []
         for index in range(len(halves)):
             pins = self._half_pins(index)
@@ -465,6 +457,8 @@ class Comparator:
                         intervals[net, part] = (x0, x1)
                 mirror_parts = {(net, part): (mirror[net], {"L": "R", "R": "L", "": ""}[part])
                                 for net, part in intervals if net in mirror}
+
+                # fixed low order in pair rows
                 if level == "low" and row_order:
                     if {net for net, _ in intervals} - set(row_order):
                         raise ValueError(f"{halves[index][1].name}: low nets beyond {row_order}")
@@ -478,6 +472,7 @@ class Comparator:
         kind, row = self.halves[index]
         return [p for p in row.pins() if p.side == ("up" if kind == "lo" else "down")]
 
+    # VERTICAL STACK
     def _offsets(self, index):
         """Track centres of a half as distances from its row's far Activ edge, and how far the half reaches."""
         kind, row = self.halves[index]
@@ -512,30 +507,44 @@ class Comparator:
             rails.append(("vdd", "n", y) if last else ("vss", "p", y))
         self.rails = rails
 
-    # drawing -------------------------------------------------------------------------
+    # DRAWING
+
+    # Floorplan, bottom to top, with four input pair rows:
+    #
+    #   vss rail (p+ tie)
+    #   input pair rows 0 and 1 with their channel    p+ tie columns left and right
+    #   vss rail
+    #   input pair rows 2 and 3 with their channel    p+ tie columns left and right
+    #   vss rail
+    #   nMOS row, channel, pMOS row                   pMOS row in the NWell
+    #   vdd rail (n+ tie in the NWell)
     def draw(self):
         canvas = Canvas()
-        # the cell's x span: rows, then the tie columns outside them
+        # cell width with tie columns
         lo = min(min(ext[k][0] - EDGE_GAP[k] for k in EDGE_GAP) for ext in (r.extents() for r in self.rows))
         hi = max(max(ext[k][1] + EDGE_GAP[k] for k in EDGE_GAP) for ext in (r.extents() for r in self.rows))
         half_w = snap(max(-lo, hi)) + tap.TIE
         x0, x1 = -half_w, half_w
+
+        # devices
         for row in self.rows:
             for m, place in row.placed():
                 m.draw(canvas, place)
+
+        # supply pins to their rail
         rail_of = {}
         for index, row in enumerate(self.rows):
             couple = next(c for c in self.couples if row in c)
             c = self.couples.index(couple)
             rail_of[row.name] = self.rails[c][2] if row.far == "down" else self.rails[c + 1][2]
-        # supply pins run to their rail
         for row in self.rows:
             going = "down" if row.far == "down" else "up"
             yc = rail_of[row.name]
             for pin in row.pins():
                 if pin.side == going:
                     canvas.rect(L.METAL1, pin.x - STRIP // 2, pin.y, pin.x + STRIP // 2, yc)
-        # rails, the tie ring around the pair, the NWell and pSD of the pMOS row
+
+        # rails and tie columns
         for net, kind, yc in self.rails:
             if kind == "n":
                 tap.rail(canvas, "n", x0 + L.NW_ENC_NTIE, x1 - L.NW_ENC_NTIE, yc)
@@ -545,6 +554,8 @@ class Comparator:
         for ya, yb in zip(pair_rails, pair_rails[1:]):
             for left in (x0, x1 - tap.TIE):
                 tap.strip(canvas, "p", left, ya - tap.TIE // 2, left + tap.TIE, yb + tap.TIE // 2, margin=tap.TIE + L.CNT_SP)
+
+        # pMOS well and implant
         p_lo, p_hi = self.p_row.activ_span()
         ext = self.p_row.extents()["activ"]
         top_rail = self.rails[-1][2]
@@ -555,6 +566,7 @@ class Comparator:
         n_top = self.n_row.activ_span()[1]
         if p_lo - L.NW_ENC_P - n_top < L.NW_SP_N:
             raise AssertionError("the NWell comes too near the nMOS row")
+
         # channels
         spine_ys = {}
         for index in range(len(self.halves)):
@@ -568,6 +580,8 @@ class Comparator:
                         if a < x < b:
                             via2(canvas, x, y)
                     spine_ys.setdefault(net, []).append(y)
+
+            # pins to their tracks
             for pin in self._half_pins(index):
                 if (pin.net, "") in track_of:
                     y = track_of[pin.net, ""]
@@ -577,7 +591,8 @@ class Comparator:
                 if (end - pin.y) * (1 if pin.side == "up" else -1) > 0:
                     canvas.rect(L.METAL1, pin.x - STRIP // 2, pin.y, pin.x + STRIP // 2, end)
                 via1(canvas, pin.x, y)
-        # spines, and the signal ports they carry to an edge
+
+        # spines and port labels
         self.port_at = {}
         for net, xs in self.spine.items():
             ys = spine_ys[net]
@@ -591,6 +606,8 @@ class Comparator:
                         b = self.top
                         self.port_at.setdefault(net, (L.METAL3, x, b - 100))
                 canvas.rect(L.METAL3, x - SPINE // 2, a, x + SPINE // 2, b)
+
+        # supply labels on the rails
         self.port_at["vss"] = (L.METAL1, x0 + tap.TIE, self.rails[0][2])
         self.port_at["vdd"] = (L.METAL1, x0 + L.NW_ENC_NTIE + tap.TIE, self.rails[-1][2])
         for port in netlist.PORTS:
@@ -629,9 +646,7 @@ def build(sizes=None):
 
 
 def write(sizes, path):
-    """Draw the comparator with sizes (merged over DEFAULT_SIZES) as top cell "comparator" in the GDS at path.
-
-    Returns (width um, height um)."""
+    """Write top cell "comparator" to the GDS at path and return its (width, height) in um."""
     comparator, canvas = build(sizes)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

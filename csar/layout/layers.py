@@ -1,11 +1,4 @@
-"""IHP SG13G2 GDS layers (number, datatype) and the design rules the generators use.
-
-Layers are read off the kit's sg13g2.lyp / sg13g2.map; a metal's net label is text on
-datatype 25 of that metal (KLayout's LVS deck reads labels(8, 25) and Magic's cifinput
-reads MET1TXT = 8/25 as a label on m1). Rule values are from SG13G2_os_layout_rules.pdf,
-in integer nanometres; every coordinate we draw is on the 5 nm grid.
-"""
-
+# LAYERS
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
@@ -22,7 +15,9 @@ METAL4 = (50, 0)
 VIA4 = (66, 0)
 METAL5 = (67, 0)
 
-# net labels, one text layer per metal
+# NET LABELS
+# Labels go on datatype 25 of their metal, where both KLayout's LVS deck and
+# Magic's CIF input read them (Metal1 labels are 8/25).
 METAL1_TEXT = (8, 25)
 METAL2_TEXT = (10, 25)
 METAL3_TEXT = (30, 25)
@@ -34,7 +29,8 @@ LABEL_LAYERS = set(TEXT_OF.values())
 
 GRID = 5  # nm
 
-# --- rules, nm -------------------------------------------------------------
+# DESIGN RULES (nm)
+# Values are from the SG13G2 Layout Rules. Every drawn coordinate is on GRID.
 CNT = 160             # Cnt.a contact size
 CNT_SP = 180          # Cnt.b
 ACT_CNT = 70          # Cnt.c Activ enclosure of Cont
@@ -48,7 +44,7 @@ GAT_EXT = 180         # Gat.c end cap over Activ
 GAT_ACT = 70          # Gat.d GatPoly to Activ
 M1_W = 160            # M1.a
 M1_SP = 180           # M1.b
-M1_WIDE = 300         # M1.e: lines above this need M1_SP_WIDE
+M1_WIDE = 300         # M1.e, wider lines need M1_SP_WIDE
 M1_SP_WIDE = 220
 M1_END = 50           # M1.c1 / V1.c1 endcap
 MN_W = 200            # Mn.a

@@ -1,36 +1,16 @@
-"""Multi-finger sg13_lv nMOS and pMOS, drawn by our own code.
-
-Local frame of one device: Activ spans x 0..width, y 0..w (w per finger). Gates are vertical
-GatPoly fingers. +y is the "near" side (towards the routing channel), -y the "far" side
-(towards the supply rail and its ties).
-
-Every diffusion gets one column of contacts and a vertical Metal1 strip 0.21 um wide (wide
-enough for a Via1). A strip's net leaves as a pin: towards the rail (far) when the net is in
-rail_nets, else towards the channel (near). Gate fingers of one net are joined by a GatPoly
-bar: the far bar is contacted at its left end, the near bar (optional, for a second gate net
-in interdigitated rows) at its right end; both contacts leave as near pins beside the Activ.
-A device on a symmetry line may have its far bar contacted at both ends (both_ends).
-A dummy finger (end fingers only) has its gate tied by a Metal1 plate on the far side to the
-diffusions on both its sides, which must carry the same net as the plate: all three terminals
-on one net, so LVS drops it.
-
-A pMOS gets pSD and an NWell around it; its well tie, and the substrate ties of an nMOS, are
-tap.py's.
-"""
-
 from dataclasses import dataclass
 
 from . import layers as L
 from .route import snap_down
 
-END_DIFF = L.ACT_CNT + L.CNT + L.CNT_ACT_POLY          # 0.34: outer source/drain
-MID_DIFF = 2 * L.CNT_ACT_POLY + L.CNT                  # 0.38: between two fingers
-STRIP = 210                                            # Metal1 strip over a contact column
+END_DIFF = L.ACT_CNT + L.CNT + L.CNT_ACT_POLY          # 0.34 um outer source/drain
+MID_DIFF = 2 * L.CNT_ACT_POLY + L.CNT                  # 0.38 um between two fingers
+STRIP = 210                                            # Metal1 strip, wide enough for a Via1
 STRIP_ENC = (STRIP - L.CNT) // 2
 STRIP_MIN = 450                                        # 0.21 x 0.45 > 0.09 um2 (M1.d)
-PAD = L.CNT + 2 * L.POLY_CNT                           # 0.30 GatPoly pad around one contact
+PAD = L.CNT + 2 * L.POLY_CNT                           # 0.30 um GatPoly pad around one contact
 MARGIN = 20                                            # kept beyond the tightest spacings
-GATE_X = STRIP // 2 + L.M1_SP + MARGIN - (L.ACT_CNT + L.CNT // 2 - STRIP // 2)   # gate stub centre left of the Activ
+GATE_X = STRIP // 2 + L.M1_SP + MARGIN - (L.ACT_CNT + L.CNT // 2 - STRIP // 2)   # gate contact centre left of the Activ
 DUMMY_PAD_TOP = -L.GAT_ACT                             # a dummy's GatPoly pad below the Activ
 DUMMY_PLATE = (-350, -50)                              # y of the Metal1 plate that ties a dummy
 
@@ -38,15 +18,15 @@ DUMMY_PLATE = (-350, -50)                              # y of the Metal1 plate t
 @dataclass
 class Pin:
     net: str
-    x: int          # centre of the Metal1 that leaves
-    y: int          # where the Metal1 ends now; the router goes on from here
+    x: int          # centre of the leaving Metal1
+    y: int          # Metal1 end, where the router continues
     side: str       # "near" (+y) or "far" (-y), in the device's own frame
     what: str       # e.g. "m1.d1" or "m1.g"
-    gate: bool = False  # a gate contact's stub (else a source/drain strip)
+    gate: bool = False  # gate contact, not a source/drain strip
 
 
 def contact_rows(length):
-    """Bottom edges of the contacts in a column along an Activ of this length (nm), centred."""
+    """Bottom edges of a centred contact column along an Activ of this length (nm)."""
     count = max(1, (length - 2 * L.ACT_CNT + L.CNT_SP) // (L.CNT + L.CNT_SP))
     span = count * L.CNT + (count - 1) * L.CNT_SP
     start = snap_down((length - span) // 2)
@@ -56,7 +36,12 @@ def contact_rows(length):
 
 
 class Mos:
-    """One row of fingers. gates: net of each finger; diffs: net of each diffusion (len(gates) + 1)."""
+    """One row of fingers. gates holds the net of each finger and diffs the net of each diffusion.
+
+    In the device's own frame the Activ spans x from 0 to width and y from 0 to w. The near side
+    (+y) faces the routing channel and the far side (-y) faces the supply rail and its ties. The
+    far gate bar is contacted at its left end. The optional near bar, for a second gate net in
+    interdigitated rows, is contacted at its right end."""
 
     def __init__(self, name, polarity, w, l, gates, diffs, far_gate, near_gate=None, dummies=(), rail_nets=(),
                  both_ends=False):
@@ -84,7 +69,7 @@ class Mos:
         self.shapes, self.pins = [], []
         self._draw(rail_nets)
 
-    # geometry --------------------------------------------------------------
+    # GEOMETRY
     def _rect(self, layer, x0, y0, x1, y1):
         self.shapes.append((layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
 
@@ -95,11 +80,14 @@ class Mos:
         aw = self.width
         centres = [L.ACT_CNT + L.CNT // 2] + [gx + l + MID_DIFF // 2 for gx in self.gate_x[:-1]] + [aw - L.ACT_CNT - L.CNT // 2]
         self.strip_x = centres
+
         self._rect(L.ACTIV, 0, 0, aw, w)
         rows = contact_rows(w)
         top, bottom = rows[-1] + L.CNT + L.M1_END, rows[0] - L.M1_END
         top = max(top, bottom + STRIP_MIN)  # Metal1 area (M1.d) of a narrow finger's strip
         self.strip_bottom = bottom
+
+        # dummy ties and bar heights
         tied = {0} if 0 in self.dummies else set()
         tied |= {nf} if nf - 1 in self.dummies else set()
         near_dummy = {k for d in self.dummies for k in (d, d + 1)}
@@ -119,7 +107,7 @@ class Mos:
             self._rect(L.METAL1, cx - STRIP // 2, y0, cx + STRIP // 2, top)
             if k in tied:
                 continue
-            side = "far" if net in rail_nets else "near"
+            side = "far" if net in rail_nets else "near"  # supply strips leave towards the rail
             self.pins.append(Pin(net, cx, top if side == "near" else y0, side, f"{self.name}.{'s' if k % 2 == 0 else 'd'}{k}"))
 
         # fingers
@@ -127,6 +115,8 @@ class Mos:
         near_left = min((gx for k, gx in enumerate(self.gate_x) if self.gates[k] == self.near_gate and k not in self.dummies), default=None)
         for k, gx in enumerate(self.gate_x):
             if k in self.dummies:
+                # A dummy's gate is tied by a Metal1 plate on the far side to the diffusions on
+                # both sides, which carry the same net, so LVS drops the dummy.
                 self._rect(L.GATPOLY, gx, DUMMY_PAD_TOP - PAD, gx + l, w + L.GAT_EXT)
                 px = gx - snap_down(max(0, PAD - l) // 2)
                 pw = max(PAD, l)
@@ -141,7 +131,7 @@ class Mos:
             else:
                 self._rect(L.GATPOLY, gx, -L.GAT_EXT, gx + l, nb_lo + PAD)
 
-        # far bar, contacted at its left end
+        # far gate bar
         self.m1_left, self.poly_left = -GATE_X - STRIP // 2, -GATE_X - PAD // 2
         self.m1_right, self.poly_right = centres[-1] + STRIP // 2, self.gate_x[-1] + l
         if self.far_gate is not None and far_right is not None:
@@ -150,14 +140,15 @@ class Mos:
             self._rect(L.CONT, -GATE_X - L.CNT // 2, cy, -GATE_X + L.CNT // 2, cy + L.CNT)
             self._rect(L.METAL1, -GATE_X - STRIP // 2, cy - L.M1_END, -GATE_X + STRIP // 2, cy + L.CNT + L.M1_END)
             self.pins.append(Pin(self.far_gate, -GATE_X, cy + L.CNT + L.M1_END, "near", f"{self.name}.g", True))
-            if self.both_ends:  # a second contact at the right end, for a device on a symmetry line
+            if self.both_ends:  # second contact for a device on the centre line
                 gx = aw + GATE_X
                 self._rect(L.GATPOLY, far_right, fb_hi - PAD, gx + PAD // 2, fb_hi)
                 self._rect(L.CONT, gx - L.CNT // 2, cy, gx + L.CNT // 2, cy + L.CNT)
                 self._rect(L.METAL1, gx - STRIP // 2, cy - L.M1_END, gx + STRIP // 2, cy + L.CNT + L.M1_END)
                 self.pins.append(Pin(self.far_gate, gx, cy + L.CNT + L.M1_END, "near", f"{self.name}.g1", True))
                 self.m1_right, self.poly_right = gx + STRIP // 2, gx + PAD // 2
-        # near bar, contacted at its right end
+
+        # near gate bar
         if self.near_gate is not None and near_left is not None:
             gx = aw + GATE_X
             self._rect(L.GATPOLY, near_left, nb_lo, gx + PAD // 2, nb_lo + PAD)
@@ -167,19 +158,22 @@ class Mos:
             self.pins.append(Pin(self.near_gate, gx, cy + L.CNT + L.M1_END, "near", f"{self.name}.g2", True))
             self.m1_right, self.poly_right = gx + STRIP // 2, gx + PAD // 2
 
-        # how far things reach on each side (excluding pins that go on)
+        # near reach before routing
         self.near_top = max(y1 for layer, (x0, y0, x1, y1) in self.shapes)
-        # a pMOS brings its implant and well: pSD 0.3 um round its gates, NWell 0.31 um round its Activ
+
+        # pMOS implant and well
         if self.polarity == "p":
             self._rect(L.PSD, -L.PSD_GATE, -L.PSD_GATE, aw + L.PSD_GATE, w + L.PSD_GATE)
             self._rect(L.NWELL, -L.NW_ENC_P, -L.NW_ENC_P, aw + L.NW_ENC_P, w + L.NW_ENC_P)
+
+        # far reach
         far_m1 = [y0 for layer, (x0, y0, x1, y1) in self.shapes if layer == L.METAL1]
         far_poly = [y0 for layer, (x0, y0, x1, y1) in self.shapes if layer == L.GATPOLY]
         self.far_m1, self.far_poly = min(far_m1), min(far_poly)
 
-    # placement helpers -----------------------------------------------------
+    # PLACEMENT
     def extents(self, mirror_x=False):
-        """{kind: (left, right)} of Activ, Metal1 and GatPoly relative to the placement x."""
+        """Left and right reach of Activ, Metal1 and GatPoly relative to the placement x."""
         found = {"activ": (0, self.width), "m1": (self.m1_left, self.m1_right), "poly": (self.poly_left, self.poly_right)}
         if mirror_x:
             found = {kind: (-right, -left) for kind, (left, right) in found.items()}
@@ -190,7 +184,7 @@ class Mos:
             canvas.rect(layer, *box, place=place)
 
     def placed_pins(self, place):
-        """Pins in the placement's frame: (Pin with x, y placed and side 'up'/'down')."""
+        """Pins in the placement's frame, with side "up" or "down"."""
         out = []
         for pin in self.pins:
             x, y = place.point(pin.x, pin.y)

@@ -1,5 +1,3 @@
-"""Drawing helpers: a canvas of rectangles in integer nanometres, placements, vias and track packing."""
-
 from collections import defaultdict
 
 import gdstk
@@ -7,8 +5,9 @@ import gdstk
 from . import layers as L
 
 
+# GRID
+
 def snap(value, grid=L.GRID):
-    """value (nm) rounded to the nearest grid point."""
     return int(round(value / grid)) * grid
 
 
@@ -16,8 +15,10 @@ def snap_down(value, grid=L.GRID):
     return (int(value) // grid) * grid
 
 
+# PLACEMENT AND CANVAS
+
 class Place:
-    """x' = sx * x + dx, y' = sy * y + dy (a mirror and a shift)."""
+    """A mirror and a shift, x' = sx * x + dx and y' = sy * y + dy."""
 
     def __init__(self, dx=0, dy=0, sx=1, sy=1):
         self.dx, self.dy, self.sx, self.sy = dx, dy, sx, sy
@@ -32,7 +33,7 @@ class Place:
 
 
 class Canvas:
-    """Rectangles and labels by layer, in nm, optionally drawn through a Place."""
+    """Rectangles and labels by layer, in nm."""
 
     def __init__(self):
         self.shapes = defaultdict(list)
@@ -59,6 +60,8 @@ class Canvas:
 
     def gds_cell(self, name):
         cell = gdstk.Cell(name)
+        # Every layer except the cuts is merged. Cuts stay single squares because the
+        # cut rules (Cnt.a, V1.a) fix their size.
         cuts = {L.CONT, L.VIA1, L.VIA2, L.VIA3, L.VIA4}
         for (layer, datatype), boxes in sorted(self.shapes.items()):
             polygons = [gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer, datatype=datatype)
@@ -66,6 +69,8 @@ class Canvas:
             if (layer, datatype) not in cuts:
                 polygons = gdstk.boolean(polygons, [], "or", precision=1e-3, layer=layer, datatype=datatype)
             cell.add(*polygons)
+
+        # labels, nm to um
         for (layer, texttype), text, x, y in self.labels:
             cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer, texttype=texttype))
         return cell
@@ -76,10 +81,10 @@ class Canvas:
         library.write_gds(str(path))
 
 
-# --- vias --------------------------------------------------------------------
+# VIAS
 
 def via1(canvas, x, y):
-    """A Via1 cut centred at (x, y); the metals around it are the caller's."""
+    """A Via1 cut centred at (x, y). The caller draws the metals around it."""
     h = L.VIA // 2
     canvas.rect(L.VIA1, x - h, y - h, x - h + L.VIA, y - h + L.VIA)
 
@@ -89,15 +94,15 @@ def via2(canvas, x, y):
     canvas.rect(L.VIA2, x - h, y - h, x - h + L.VIA, y - h + L.VIA)
 
 
-# --- channel tracks ----------------------------------------------------------
+# CHANNEL TRACKS
 
 def pack_mirrored(intervals, mirror, space):
-    """Track assignment that keeps a layout symmetric about x = 0.
+    """First-fit track assignment, leftmost first, that keeps the layout symmetric about x = 0.
 
-    intervals: {key: (x0, x1)}, a key being a net or (net, part); mirror: {key: its mirror key}. A
-    key and its mirror image share a track when they do not overlap; a key with no mirror is
-    expected to be symmetric itself. Parts of one net may overlap. Items go first fit, leftmost
-    first. Returns ({key: track}, track count)."""
+    A key is a net or a (net, part) tuple, and mirror maps a key to its mirror key. A key shares
+    a track with its mirror when the two do not overlap, and a key without a mirror must be
+    symmetric itself. Parts of one net may overlap. Returns ({key: track}, track count)."""
+    # mirror pairs sharing a track
     items, done = [], set()
     for net in sorted(intervals):
         if net in done:
@@ -114,6 +119,8 @@ def pack_mirrored(intervals, mirror, space):
         else:
             items.append([net])
     items.sort(key=lambda item: (min(intervals[n][0] for n in item), item))
+
+    # first fit
     tracks, found = [], {}
     for item in items:
         for index, used in enumerate(tracks):
