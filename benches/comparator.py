@@ -19,7 +19,8 @@ SEARCH_RANGE = 20e-3
 SEARCH_STEPS = 16
 SCURVE_CYCLES = 800
 SCURVE_SPAN = 3.0  # ramp half-width in predicted sigmas
-NOISE_STEP = 50e-12  # trnoise sample interval, at most a sixth of the integration time
+NOISE_STEP = 100e-12  # trnoise sample interval, at most an eighth of the integration time
+RESET = 3e-9  # low phase of the S-curve clock, long enough to recharge the first stage
 START = 1.013e-9  # off the trnoise grid: coinciding breakpoints stall ngspice
 DECISION_INPUT = 1e-3
 
@@ -206,8 +207,12 @@ def integration_time(env):
 # TRANSIENT S-CURVE WITH INJECTED NOISE
 
 def scurve(env, density, offset, sigma_guess, decision, integration):
-    step = min(NOISE_STEP, round(integration / 6, 12))
-    period = 2 * max(2e-9, math.ceil(1.6 * decision * 1e10) * 1e-10)
+    # a 10 ps grid keeps the noise breakpoints off the clock edges, which sit 13 ps past it
+    step = min(NOISE_STEP, math.floor(integration / 8 / 10e-12) * 10e-12)
+    if step <= 0:
+        raise BenchError(f"integration time {integration} s is too short for the noise grid")
+    evaluate = max(2e-9, math.ceil(1.6 * decision * 1e10) * 1e-10)
+    period = evaluate + RESET
 
     # trnoise of rms a at interval h has a one-sided density of 2 a^2 h
     amplitude = math.sqrt(density**2 / (2 * step))
@@ -215,7 +220,7 @@ def scurve(env, density, offset, sigma_guess, decision, integration):
     high = offset + SCURVE_SPAN * sigma_guess
     start = START
     stop = start + SCURVE_CYCLES * period
-    deck = top(env, "comparator transient S-curve") + f"""vclk clk 0 pulse(0 {{vdd}} {start} {RISE} {RISE} {period / 2 - RISE} {period})
+    deck = top(env, "comparator transient S-curve") + f"""vclk clk 0 pulse(0 {{vdd}} {start} {RISE} {RISE} {evaluate - RISE} {period})
 vramp ramp 0 pwl(0 {low} {stop} {high})
 vnoise d ramp dc 0 trnoise({amplitude} {step} 0 0)
 {differential('d')}.save v(outp)
@@ -229,7 +234,7 @@ wrdata scurve.txt v(outp)
     data = np.loadtxt(env["dir"] / "scurve.txt", ndmin=2)
     time, out = data[:, 0], data[:, 1]
     edges = start + np.arange(SCURVE_CYCLES) * period
-    strobes = edges + 0.9 * period / 2
+    strobes = edges + 0.9 * evaluate
     if strobes[-1] > time[-1]:
         raise BenchError("S-curve transient ended before its last strobe")
     inputs = low + (high - low) * edges / stop
