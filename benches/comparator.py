@@ -16,11 +16,12 @@ RISE = 50e-12
 NOISE_BAND = (30e6, 300e6)  # flat part of the input-referred density
 INTEGRATION_BIAS = 0.7  # first-stage outputs held at this fraction of vdd for .noise
 SEARCH_RANGE = 20e-3
-SEARCH_STEPS = 16
-SCURVE_CYCLES = 800
+SEARCH_STEPS = 13  # 5 uV resolution over the search range
+SCURVE_CYCLES = 600
 SCURVE_SPAN = 3.0  # ramp half-width in predicted sigmas
 NOISE_STEP = 100e-12  # trnoise sample interval, at most an eighth of the integration time
-RESET = 3e-9  # low phase of the S-curve clock, long enough to recharge the first stage
+RESET = 5e-9  # low phase of the S-curve clock, long enough to recharge the first stage at slow
+UNRESOLVED = 0.02  # share of S-curve decisions that may still be open at the strobe
 START = 1.013e-9  # off the trnoise grid: coinciding breakpoints stall ngspice
 DECISION_INPUT = 1e-3
 
@@ -174,16 +175,19 @@ print energy
     if value(text, "outp_high") < env["vdd"] / 2:
         raise BenchError("outp stayed low with the positive input ahead: swapped output sense")
     env["energy"] = value(text, "energy")
-    return offset, value(text, "decision"), integration_time(env)
+    decision = value(text, "decision")
+    return offset, decision, integration_time(env, decision)
 
 
-def integration_time(env):
-    """Effective integration window of the first stage.
+def integration_time(env, decision):
+    """Effective window over which white input noise reaches the decision.
 
     The pair current follows the fall rate of the first-stage outputs, so
-    with gm proportional to current the window that white input noise sees
-    is (integral of i)^2 / (integral of i^2), taken from the peak that the
-    clock edge kicks the outputs to, down to the latch trip at vdd/2.
+    with gm proportional to current the window is (integral of i)^2 over
+    (integral of i^2), taken from the peak that the clock edge kicks the
+    outputs to until ready rises. The pair still steers the latch after the
+    outputs pass vdd/2, and a window that stops there came out 25 to 33%
+    short of the S-curve.
     """
     data = np.loadtxt(env["dir"] / "integration.txt", ndmin=2)
     if data.shape[1] < 6 or data.shape[0] < 100:
@@ -194,13 +198,15 @@ def integration_time(env):
     rising = np.flatnonzero(clock > env["vdd"] / 2)
     if rising.size == 0:
         raise BenchError("the clock never rose in the timing run")
-    peak = rising[0] + int(np.argmax(common[rising[0]:]))
-    tripped = np.flatnonzero(common[peak:] < env["vdd"] / 2)
-    if tripped.size == 0:
-        raise BenchError("the first stage never fell to vdd/2")
-    end = peak + int(tripped[0])
-    rate = np.diff(common[peak:end + 1]) / (time[1] - time[0])
+    ready = time[rising[0]] + decision
+    if not 0 < decision or ready > time[-1]:
+        raise BenchError(f"decision time {decision} s lies outside the timing run")
+    end = int(np.searchsorted(time, ready))
+    peak = rising[0] + int(np.argmax(common[rising[0]:end + 1]))
     swing = common[peak] - common[end]
+    if swing < 0.05 * env["vdd"]:
+        raise BenchError("the first stage did not fall before ready rose")
+    rate = np.diff(common[peak:end + 1]) / (time[1] - time[0])
     return swing**2 / (np.sum(rate**2) * (time[1] - time[0]))
 
 
@@ -211,7 +217,8 @@ def scurve(env, density, offset, sigma_guess, decision, integration):
     step = min(NOISE_STEP, math.floor(integration / 8 / 10e-12) * 10e-12)
     if step <= 0:
         raise BenchError(f"integration time {integration} s is too short for the noise grid")
-    evaluate = max(2e-9, math.ceil(1.6 * decision * 1e10) * 1e-10)
+    # decisions near the threshold take longer than the 1 mV figure
+    evaluate = math.ceil((1.5 * decision + 2e-9) * 1e10) * 1e-10
     period = evaluate + RESET
 
     # trnoise of rms a at interval h has a one-sided density of 2 a^2 h
@@ -223,23 +230,30 @@ def scurve(env, density, offset, sigma_guess, decision, integration):
     deck = top(env, "comparator transient S-curve") + f"""vclk clk 0 pulse(0 {{vdd}} {start} {RISE} {RISE} {evaluate - RISE} {period})
 vramp ramp 0 pwl(0 {low} {stop} {high})
 vnoise d ramp dc 0 trnoise({amplitude} {step} 0 0)
-{differential('d')}.save v(outp)
+{differential('d')}.save v(outp) v(outn) v(ready)
 .control
 tran {step} {stop}
-wrdata scurve.txt v(outp)
+wrdata scurve.txt v(outp) v(outn) v(ready)
 .endc
 .end
 """
     run(env["dir"], "scurve", deck)
     data = np.loadtxt(env["dir"] / "scurve.txt", ndmin=2)
-    time, out = data[:, 0], data[:, 1]
+    if data.shape[1] < 6:
+        raise BenchError("scurve.txt lacks outn or ready")
+    time = data[:, 0]
     edges = start + np.arange(SCURVE_CYCLES) * period
     strobes = edges + 0.9 * evaluate
     if strobes[-1] > time[-1]:
         raise BenchError("S-curve transient ended before its last strobe")
     inputs = low + (high - low) * edges / stop
-    decisions = (np.interp(strobes, time, out) > env["vdd"] / 2).astype(int)
-    return fit(inputs, decisions)
+    positive = np.interp(strobes, time, data[:, 1])
+    negative = np.interp(strobes, time, data[:, 3])
+    ready = np.interp(strobes, time, data[:, 5])
+    open_share = float(np.mean(ready < env["vdd"] / 2))
+    if open_share > UNRESOLVED:
+        raise BenchError(f"{open_share:.1%} of the S-curve decisions were still open at the strobe")
+    return fit(inputs, (positive > negative).astype(int))
 
 
 def main():

@@ -23,8 +23,17 @@ def test_linear_fall_gives_its_own_duration(tmp_path):
     clock = np.where(time > 0.5e-9, 1.2, 0.0)
     common = np.clip(1.2 - (time - 1e-9) * 0.6e9, 0, 1.2)
     write_waveform(tmp_path, time, common, clock)
-    # from 1.2 V to 0.6 V at 0.6 V/ns
-    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}) == pytest.approx(1e-9, rel=0.01)
+    # ready at 2 ns, so from 1.2 V to 0.6 V at 0.6 V/ns
+    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 1.5e-9) == pytest.approx(1e-9, rel=0.01)
+
+
+def test_window_ends_at_ready(tmp_path):
+    time = np.linspace(0, 4e-9, 4001)
+    clock = np.where(time > 0.5e-9, 1.2, 0.0)
+    common = np.clip(1.2 - (time - 1e-9) * 0.6e9, 0, 1.2)
+    write_waveform(tmp_path, time, common, clock)
+    # a linear fall is its own window, however far it runs
+    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 2e-9) == pytest.approx(1.5e-9, rel=0.01)
 
 
 def test_uneven_fall_shortens_the_window(tmp_path):
@@ -35,14 +44,22 @@ def test_uneven_fall_shortens_the_window(tmp_path):
     write_waveform(tmp_path, time, common, clock)
     # (0.6)^2 / (5^2 * 0.1 + (1/9)^2 * 0.9) in V and ns
     expected = 0.36 / (25 * 0.1 + 0.9 / 81) * 1e-9
-    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}) == pytest.approx(expected, rel=0.02)
+    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 1.5e-9) == pytest.approx(expected, rel=0.02)
 
 
 def test_no_fall_is_an_error(tmp_path):
     time = np.linspace(0, 4e-9, 4001)
     write_waveform(tmp_path, time, np.full_like(time, 1.2), np.where(time > 1e-9, 1.2, 0.0))
-    with pytest.raises(bench.BenchError, match="never fell"):
-        bench.integration_time({"dir": tmp_path, "vdd": 1.2})
+    with pytest.raises(bench.BenchError, match="did not fall"):
+        bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 1e-9)
+
+
+def test_decision_past_the_run_is_an_error(tmp_path):
+    time = np.linspace(0, 4e-9, 4001)
+    clock = np.where(time > 0.5e-9, 1.2, 0.0)
+    write_waveform(tmp_path, time, np.clip(1.2 - time * 0.6e9, 0, 1.2), clock)
+    with pytest.raises(bench.BenchError, match="outside the timing run"):
+        bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 3.6e-9)
 
 
 def test_missing_environment_is_an_error(monkeypatch):

@@ -73,3 +73,21 @@ def test_committed_netlist_is_generated(tmp_path):
     assert cli.main(["netlist", "--sizing", str(out), "--out", str(tmp_path / "comparator.spice")]) == 0
     assert (tmp_path / "comparator.spice").read_text() == open("cells/comparator.spice").read()
     assert json.loads(out.read_text())["comparator"]["sizes"]["input"]["fingers"] == 28
+
+
+def test_reset_time_at_one_point(design, sizing):
+    # slow: 114 fF charged through 1.08 V / (94 uA/um x 2.5 um), over ln(1.08 V / 0.1 mV) time constants
+    slow = sizing["predictions"][design.comparator.corner]
+    assert sizing["sizes"]["reset"]["w_um"] == 2.5
+    expected = slow["first_stage_node_ff"] * 1e-15 * 1.08 / (94e-6 * 2.5) * 9.287
+    assert slow["reset_ns"] == pytest.approx(expected * 1e9, rel=0.02)
+    assert slow["reset_ns"] == pytest.approx(4.88, abs=0.1)
+
+
+def test_reset_is_the_narrowest_that_fits(design, sizing):
+    sizes = comparator.sizes_from(sizing)
+    width, length, fingers = sizes["reset"]
+    narrower = dict(sizes, reset=(width - comparator.RESET_STEP_UM * 1e-6, length, fingers))
+    slow = next(corner for corner in design.corners if corner.name == design.comparator.corner)
+    assert comparator._reset_time(slow, sizes) <= comparator.RESET_TIME_NS * 1e-9
+    assert comparator._reset_time(slow, narrower) > comparator.RESET_TIME_NS * 1e-9

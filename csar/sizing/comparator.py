@@ -12,6 +12,9 @@ PAIR_GM_ID = 9.0  # moderate inversion: noise and offset per area against speed
 PAIR_OFFSET_SHARE = 0.45  # of the offset variance; the latch and its hold devices take the rest
 TAIL_LENGTH_UM = 0.5
 MINIMUM_WIDTH_UM = 0.3
+RESET_TIME_NS = 5.0  # low phase of clk that the controller leaves between decisions
+RESET_RESIDUAL_V = 1e-4  # first-stage outputs this close to vdd when the next decision starts
+RESET_STEP_UM = 0.5
 
 
 def _stage_two_sigma(sizes, avt_n, avt_p):
@@ -49,6 +52,32 @@ def _table_length(length):
     return min(lengths, key=lambda candidate: abs(candidate - length * 1e6))
 
 
+def _reset_time(corner, sizes):
+    """Time for the reset pMOS to bring a first-stage output from ground to within the residual of vdd.
+
+    The device is taken as a resistor of vdd over its saturation current, which
+    overstates its triode resistance and leaves margin."""
+    width, length, fingers = sizes["reset"]
+    node = _node_capacitance(corner.name, sizes,
+                             drains=[("input", "sg13_lv_nmos"), ("reset", "sg13_lv_pmos")],
+                             gates=[("hold", "sg13_lv_nmos")])
+    current = _at_vgs("sg13_lv_pmos", corner.name, _table_length(length), corner.vdd_v)["id_per_w"] * width * 1e6
+    return node * corner.vdd_v / current * math.log(corner.vdd_v / RESET_RESIDUAL_V)
+
+
+def _reset_size(spec, sizes):
+    """Narrowest reset pMOS, on a half-micron step, that resets at every corner within the reset time."""
+    width, length, fingers = sizes["reset"]
+    trial = dict(sizes)
+    while True:
+        trial["reset"] = (width, length, fingers)
+        if max(_reset_time(corner, trial) for corner in spec.corners) <= RESET_TIME_NS * 1e-9:
+            return trial["reset"]
+        width = round(width + RESET_STEP_UM * 1e-6, 9)
+        if width > 20e-6:
+            raise ValueError(f"no reset pMOS up to 20 um resets the first stage in {RESET_TIME_NS} ns")
+
+
 def size(spec):
     """Sizes of the double-tail comparator and its predictions at each corner."""
     target = spec.comparator
@@ -70,6 +99,8 @@ def size(spec):
     tail_density = _at_vgs("sg13_lv_nmos", typical, TAIL_LENGTH_UM, spec.typical.vdd_v)["id_per_w"]
     tail_width_um = max(MINIMUM_WIDTH_UM, round(2 * pair_current / tail_density, 2))
     sizes["tail1"] = (tail_width_um * 1e-6, TAIL_LENGTH_UM * 1e-6, 1)
+
+    sizes["reset"] = _reset_size(spec, sizes)
 
     pair_sigma = math.sqrt(2) * avt_n / math.sqrt(pair_width_um * PAIR_LENGTH_UM)
     predictions = {}
@@ -115,6 +146,7 @@ def size(spec):
 
         predictions[corner.name] = {
             "noise_uv": noise * 1e6,
+            "reset_ns": _reset_time(corner, sizes) * 1e9,
             "offset_sigma_mv": offset * 1e3,
             "integration_ns": integration * 1e9,
             "decision_ns": decision * 1e9,
