@@ -9,18 +9,24 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from csar import devices, spec  # noqa: E402
 from csar.model.scurve import ScurveError, fit  # noqa: E402
+from csar.sizing.comparator import RESET_TIME_NS  # noqa: E402
 
+DESIGN = Path(__file__).resolve().parent.parent / "designs/sar8.toml"
 PERIOD = 20e-9  # offset search clock, its high phase twice the 10 ns decision target
 RISE = 50e-12
 NOISE_BAND = (30e6, 300e6)  # flat part of the input-referred density
 INTEGRATION_BIAS = 0.7  # first-stage outputs held at this fraction of vdd for .noise
 SEARCH_RANGE = 20e-3
 SEARCH_STEPS = 13  # 5 uV resolution over the search range
-SCURVE_CYCLES = 600
+SCURVE_CYCLES = 1000  # sigma to 5% (one standard deviation of the probit fit)
 SCURVE_SPAN = 3.0  # ramp half-width in predicted sigmas
-NOISE_STEP = 100e-12  # trnoise sample interval, at most an eighth of the integration time
-RESET = 5e-9  # low phase of the S-curve clock, long enough to recharge the first stage at slow
+NOISE_STEPS = 8  # trnoise samples in one integration window; a boxcar window then loses 3% of its noise
+RESET = RESET_TIME_NS * 1e-9  # low phase of clk, as the reset pMOS are sized for
+MEMORY_RANGE = 2e-3
+MEMORY_STEPS = 9  # 7.8 uV resolution
+MEMORY_KICK = 5e-3  # input of the decision before the one searched
 UNRESOLVED = 0.02  # share of S-curve decisions that may still be open at the strobe
 START = 1.013e-9  # off the trnoise grid: coinciding breakpoints stall ngspice
 DECISION_INPUT = 1e-3
@@ -175,19 +181,34 @@ print energy
     if value(text, "outp_high") < env["vdd"] / 2:
         raise BenchError("outp stayed low with the positive input ahead: swapped output sense")
     env["energy"] = value(text, "energy")
-    decision = value(text, "decision")
-    return offset, decision, integration_time(env, decision)
+    return offset, value(text, "decision")
 
 
-def integration_time(env, decision):
+def hold_threshold(env, netlist_text):
+    """Threshold of the hold nMOS at this corner, from the kit's gm/Id tables."""
+    design = spec.load(DESIGN)
+    corners = [corner for corner in design.corners
+               if abs(corner.vdd_v - env["vdd"]) < 1e-6 and abs(corner.temp_c - env["temp"]) < 1e-6]
+    if len(corners) != 1:
+        raise BenchError(f"{len(corners)} corners of {DESIGN} run at {env['vdd']} V and {env['temp']} C")
+    body = netlist_text.split(".subckt comparator", 1)[-1].split(".ends", 1)[0]
+    # dummy fingers tie every terminal to fn and are left out
+    lengths = {float(length) for drain, source, length in
+               re.findall(r"(?mi)^x\S*\s+(\S+)\s+fn\s+(\S+)\s+\S+\s+sg13_lv_nmos\b.*?\sl=([0-9.]+)u", body)
+               if "fn" not in (drain.lower(), source.lower())}
+    if len(lengths) != 1:
+        raise BenchError(f"the nMOS gated by fn have {len(lengths)} lengths, expected one")
+    return devices.vth("sg13_lv_nmos", corners[0].name, lengths.pop())
+
+
+def integration_time(env, level):
     """Effective window over which white input noise reaches the decision.
 
     The pair current follows the fall rate of the first-stage outputs, so
     with gm proportional to current the window is (integral of i)^2 over
-    (integral of i^2), taken from the peak that the clock edge kicks the
-    outputs to until ready rises. The pair still steers the latch after the
-    outputs pass vdd/2, and a window that stops there came out 25 to 33%
-    short of the S-curve.
+    (integral of i^2). It runs from the peak that the clock edge kicks the
+    outputs to, until they fall to the threshold of the hold nMOS, which
+    then release the latch.
     """
     data = np.loadtxt(env["dir"] / "integration.txt", ndmin=2)
     if data.shape[1] < 6 or data.shape[0] < 100:
@@ -198,27 +219,76 @@ def integration_time(env, decision):
     rising = np.flatnonzero(clock > env["vdd"] / 2)
     if rising.size == 0:
         raise BenchError("the clock never rose in the timing run")
-    ready = time[rising[0]] + decision
-    if not 0 < decision or ready > time[-1]:
-        raise BenchError(f"decision time {decision} s lies outside the timing run")
-    end = int(np.searchsorted(time, ready))
-    peak = rising[0] + int(np.argmax(common[rising[0]:end + 1]))
-    swing = common[peak] - common[end]
-    if swing < 0.05 * env["vdd"]:
-        raise BenchError("the first stage did not fall before ready rose")
+    peak = rising[0] + int(np.argmax(common[rising[0]:]))
+    released = np.flatnonzero(common[peak:] < level)
+    if released.size == 0:
+        raise BenchError(f"the first stage never fell to {level:.3f} V")
+    end = peak + int(released[0])
     rate = np.diff(common[peak:end + 1]) / (time[1] - time[0])
+    swing = common[peak] - common[end]
     return swing**2 / (np.sum(rate**2) * (time[1] - time[0]))
+
+
+def evaluation_time(decision):
+    # decisions near the threshold take longer than the 1 mV figure
+    return math.ceil((1.5 * decision + 2e-9) * 1e10) * 1e-10
+
+
+# MEMORY OF THE LAST DECISION
+
+def memory(env, offset, decision):
+    """Threshold shift of a decision that follows one at -5 mV, positive towards repeating it."""
+    evaluate = evaluation_time(decision)
+    period = evaluate + RESET
+    switch = START + evaluate + RESET / 2
+    strobe = START + period + 0.9 * evaluate
+    deck = top(env, "comparator memory of the last decision") + f"""vclk clk 0 pulse(0 {{vdd}} {START} {RISE} {RISE} {evaluate - RISE} {period})
+vkick d step pwl(0 {-MEMORY_KICK} {switch} {-MEMORY_KICK} {switch + RISE} 0)
+vstep step 0 dc 0
+{differential('d')}.control
+let lo = {offset - MEMORY_RANGE}
+let hi = {offset + MEMORY_RANGE}
+let step = 0
+while step < {MEMORY_STEPS}
+  let mid = (lo + hi) / 2
+  alter vstep dc = $&mid
+  tran 5p {strobe}
+  meas tran first find v(outn) at={START + 0.9 * evaluate}
+  meas tran positive find v(outp) at={strobe}
+  meas tran negative find v(outn) at={strobe}
+  if first < {env['vdd'] / 2}
+    echo kick_lost
+  end
+  if positive > negative
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy
+  let step = step + 1
+end
+let threshold = (lo + hi) / 2
+print threshold
+.endc
+.end
+"""
+    text = run(env["dir"], "memory", deck)
+    if "kick_lost" in text:
+        raise BenchError("the -5 mV decision before the memory search did not go to outn")
+    shift = value(text, "threshold") - offset
+    if abs(shift) > 0.95 * MEMORY_RANGE:
+        raise BenchError(f"memory {shift} V is at the edge of the search range")
+    return shift
 
 
 # TRANSIENT S-CURVE WITH INJECTED NOISE
 
 def scurve(env, density, offset, sigma_guess, decision, integration):
     # a 10 ps grid keeps the noise breakpoints off the clock edges, which sit 13 ps past it
-    step = min(NOISE_STEP, math.floor(integration / 8 / 10e-12) * 10e-12)
+    step = math.floor(integration / NOISE_STEPS / 10e-12) * 10e-12
     if step <= 0:
         raise BenchError(f"integration time {integration} s is too short for the noise grid")
-    # decisions near the threshold take longer than the 1 mV figure
-    evaluate = math.ceil((1.5 * decision + 2e-9) * 1e10) * 1e-10
+    evaluate = evaluation_time(decision)
     period = evaluate + RESET
 
     # trnoise of rms a at interval h has a one-sided density of 2 a^2 h
@@ -264,11 +334,12 @@ def main():
     fn = inner(netlist_text, "fn")
     fp = inner(netlist_text, "fp")
 
-    offset, decision, integration = offset_and_timing(env, fn, fp)
+    offset, decision = offset_and_timing(env, fn, fp)
     print(f"offset_mv = {offset * 1e3:.5f}")
     if env["sample"]:
         return 0
 
+    integration = integration_time(env, hold_threshold(env, netlist_text))
     density = noise_density(env, fn, fp)
     if integration <= 0:
         raise BenchError(f"integration time {integration} s is not positive")
@@ -278,6 +349,7 @@ def main():
     print(f"decision_ns = {decision * 1e9:.4f}")
     print(f"energy_pj = {env['energy'] * 1e12:.4f}")
     print(f"noise_predicted_uv = {predicted * 1e6:.3f}")
+    print(f"memory_uv = {memory(env, offset, decision) * 1e6:.2f}")
 
     mean, sigma = scurve(env, density, offset, predicted, decision, integration)
     print(f"noise_uv = {sigma * 1e6:.3f}")
@@ -289,6 +361,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ScurveError, OSError, ValueError) as error:
+    except (BenchError, ScurveError, OSError, ValueError, devices.KitError, devices.TableError) as error:
         print(f"comparator bench: {error}", file=sys.stderr)
         sys.exit(1)

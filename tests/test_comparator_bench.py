@@ -1,11 +1,13 @@
 import importlib.util
 import os
+import re
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from csar import devices
 from csar.netlist.comparator import subcircuit
 
 spec = importlib.util.spec_from_file_location("comparator_bench", Path("benches/comparator.py"))
@@ -23,17 +25,17 @@ def test_linear_fall_gives_its_own_duration(tmp_path):
     clock = np.where(time > 0.5e-9, 1.2, 0.0)
     common = np.clip(1.2 - (time - 1e-9) * 0.6e9, 0, 1.2)
     write_waveform(tmp_path, time, common, clock)
-    # ready at 2 ns, so from 1.2 V to 0.6 V at 0.6 V/ns
-    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 1.5e-9) == pytest.approx(1e-9, rel=0.01)
+    # from 1.2 V to 0.6 V at 0.6 V/ns
+    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 0.6) == pytest.approx(1e-9, rel=0.01)
 
 
-def test_window_ends_at_ready(tmp_path):
+def test_window_ends_at_the_hold_threshold(tmp_path):
     time = np.linspace(0, 4e-9, 4001)
     clock = np.where(time > 0.5e-9, 1.2, 0.0)
     common = np.clip(1.2 - (time - 1e-9) * 0.6e9, 0, 1.2)
     write_waveform(tmp_path, time, common, clock)
     # a linear fall is its own window, however far it runs
-    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 2e-9) == pytest.approx(1.5e-9, rel=0.01)
+    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 0.3) == pytest.approx(1.5e-9, rel=0.01)
 
 
 def test_uneven_fall_shortens_the_window(tmp_path):
@@ -44,22 +46,30 @@ def test_uneven_fall_shortens_the_window(tmp_path):
     write_waveform(tmp_path, time, common, clock)
     # (0.6)^2 / (5^2 * 0.1 + (1/9)^2 * 0.9) in V and ns
     expected = 0.36 / (25 * 0.1 + 0.9 / 81) * 1e-9
-    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 1.5e-9) == pytest.approx(expected, rel=0.02)
+    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 0.6) == pytest.approx(expected, rel=0.02)
 
 
 def test_no_fall_is_an_error(tmp_path):
     time = np.linspace(0, 4e-9, 4001)
     write_waveform(tmp_path, time, np.full_like(time, 1.2), np.where(time > 1e-9, 1.2, 0.0))
-    with pytest.raises(bench.BenchError, match="did not fall"):
-        bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 1e-9)
+    with pytest.raises(bench.BenchError, match="never fell"):
+        bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 0.25)
 
 
-def test_decision_past_the_run_is_an_error(tmp_path):
-    time = np.linspace(0, 4e-9, 4001)
-    clock = np.where(time > 0.5e-9, 1.2, 0.0)
-    write_waveform(tmp_path, time, np.clip(1.2 - time * 0.6e9, 0, 1.2), clock)
-    with pytest.raises(bench.BenchError, match="outside the timing run"):
-        bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 3.6e-9)
+def test_hold_threshold_follows_the_corner():
+    typical = bench.hold_threshold({"vdd": 1.2, "temp": 27.0}, subcircuit())
+    slow = bench.hold_threshold({"vdd": 1.08, "temp": 125.0}, subcircuit())
+    assert typical == pytest.approx(devices.vth("sg13_lv_nmos", "typical", 0.5))
+    assert slow == pytest.approx(devices.vth("sg13_lv_nmos", "slow", 0.5))
+    assert typical != slow
+
+
+def test_hold_threshold_needs_a_corner_and_a_hold_device():
+    with pytest.raises(bench.BenchError, match="0 corners"):
+        bench.hold_threshold({"vdd": 1.2, "temp": 85.0}, subcircuit())
+    without_hold = "\n".join(line for line in subcircuit().splitlines() if not line.startswith("xm9 "))
+    with pytest.raises(bench.BenchError, match="0 lengths"):
+        bench.hold_threshold({"vdd": 1.2, "temp": 27.0}, without_hold)
 
 
 def test_missing_environment_is_an_error(monkeypatch):
@@ -93,6 +103,33 @@ def test_known_offset_is_found_with_its_sign(tmp_path):
     header.write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
     env = {"dir": tmp_path, "header": header, "netlist": netlist, "vdd": 1.2, "temp": 27.0, "sample": False}
     bench.write_spiceinit(tmp_path)
-    offset, decision, integration = bench.offset_and_timing(env, "x1.xcore.fn", "x1.xcore.fp")
+    offset, decision = bench.offset_and_timing(env, "x1.xcore.fn", "x1.xcore.fp")
     assert offset == pytest.approx(1e-3, abs=0.02e-3)
-    assert 0 < integration < decision < 10e-9
+    assert 0 < decision < 10e-9
+
+
+def _schematic_env(folder, reset_width_um):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    netlist = folder / "cells.spice"
+    netlist.write_text(re.sub(r"(xm[34] f[np] clk vdd vdd sg13_lv_pmos) w=\S+", rf"\1 w={reset_width_um}u",
+                              subcircuit()))
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    header = folder / "header.spice"
+    header.write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    bench.write_spiceinit(folder)
+    return {"dir": folder, "header": header, "netlist": netlist, "vdd": 1.2, "temp": 27.0, "sample": False}
+
+
+def test_reset_as_sized_leaves_no_memory(tmp_path):
+    assert abs(bench.memory(_schematic_env(tmp_path, 2.5), 0.0, 3.5e-9)) < 10e-6
+
+
+def test_narrow_reset_repeats_the_last_decision(tmp_path):
+    # a 0.6 um reset pMOS leaves fn and fp apart after 5 ns, about 0.13 mV at typical
+    assert bench.memory(_schematic_env(tmp_path, 0.6), 0.0, 3.5e-9) > 50e-6
+
+
+def test_memory_past_the_search_range_is_an_error(tmp_path):
+    with pytest.raises(bench.BenchError, match="edge of the search range"):
+        bench.memory(_schematic_env(tmp_path, 0.3), 0.0, 3.5e-9)
