@@ -144,7 +144,7 @@ let step = 0
 while step < {SEARCH_STEPS}
   let mid = (lo + hi) / 2
   alter vd dc = $&mid
-  tran 5p {strobe}
+  tran 5p {START + high}
   meas tran positive find v(outp) at={strobe}
   meas tran negative find v(outn) at={strobe}
   if positive > negative
@@ -241,6 +241,7 @@ def memory(env, offset, decision):
     evaluate = evaluation_time(decision)
     period = evaluate + RESET
     switch = START + evaluate + RESET / 2
+    # the transient runs past the strobe, because a measure at its last point can fall out of range
     strobe = START + period + 0.9 * evaluate
     deck = top(env, "comparator memory of the last decision") + f"""vclk clk 0 pulse(0 {{vdd}} {START} {RISE} {RISE} {evaluate - RISE} {period})
 vkick d step pwl(0 {-MEMORY_KICK} {switch} {-MEMORY_KICK} {switch + RISE} 0)
@@ -252,7 +253,7 @@ let step = 0
 while step < {MEMORY_STEPS}
   let mid = (lo + hi) / 2
   alter vstep dc = $&mid
-  tran 5p {strobe}
+  tran 5p {START + period + evaluate}
   meas tran first find v(outn) at={START + 0.9 * evaluate}
   meas tran positive find v(outp) at={strobe}
   meas tran negative find v(outn) at={strobe}

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The sar8 architecture has had two design reviews. The first found ten faults, and each was fixed in the plan before design work began. The second added four cases that the plan still lets through, and the comparator work raised three findings of our own. Every finding names the test or run that covers it. Until the part that carries it is built and that test or run passes, the finding keeps a row in signoff/pending under the key given in its last column.
+The sar8 architecture has had two design reviews. The first found ten faults, and each was fixed in the plan before design work began. The second added four cases that the plan still lets through, and the comparator work raised five findings of our own. Every finding names the test or run that covers it. Until the part that carries it is built and that test or run passes, the finding keeps a row in signoff/pending under the key given in its last column.
 
 First review
 ------------
@@ -122,7 +122,7 @@ The second review was filed as the issue "Cases from a second review of the plan
 Comparator work
 ---------------
 
-These findings came from sizing the comparator with csar and simulating its schematic at typical, slow and fast, with 30 mismatch samples at typical (``signoff sim signoff/sar8.toml comparator --schematic``).
+These findings came from sizing the comparator with csar and simulating its schematic at typical, slow and fast, with 30 mismatch samples at typical (``signoff sim signoff/sar8.toml comparator --schematic``), and from the extracted comparator in ``make``.
 
 .. list-table::
    :header-rows: 1
@@ -142,13 +142,25 @@ These findings came from sizing the comparator with csar and simulating its sche
      - csar writes input_capacitance_ff for each corner to sizing.json. The track_hold bench and the budget with the larger C_p are not built yet and stand under csar:comparator_input_capacitance.
    * - B
      - Comparator energy
-     - csar predicts 0.57 to 0.94 pJ a decision over the corners, against the 0.125 pJ that the plan allows (1.0 pJ for eight decisions). Eight decisions then take 4.5 to 7.5 pJ a conversion, against a total budget of 5 pJ and the 10 uW power row.
+     - The extracted comparator takes 1.6 to 3.0 pJ a decision from slow to fast, against the 0.125 pJ that the plan allows (1.0 pJ for eight decisions). csar predicts 1.2 to 2.1 pJ. Most of it recharges the common source of the input pair, about 1.4 pF swinging by some 0.4 V each cycle, and the rest is crowbar current in the latch. Eight decisions then take 13 to 24 pJ a conversion, against a total budget of 5 pJ and the 10 uW power row.
      - high for the power row
-     - None yet, because the power row that decides it is not built. csar's prediction must replace the 1.0 pJ in the power budget.
-     - csar writes energy_per_decision_pj for each corner to sizing.json. The power row is not built yet, and the finding stands under csar:comparator_energy.
+     - None yet, because the power row that decides it is not built. The measured figure must replace the 1.0 pJ in the power budget, and a smaller pair (against finding A) is the main lever.
+     - The comparator bench prints energy_pj at every corner, and csar writes energy_per_decision_pj to sizing.json. The power row is not built yet, and the finding stands under csar:comparator_energy.
    * - C
      - Code-dependent offset in the budget table
      - The plan lists the code-dependent offset as 0.4 mV on the basis of 1.125 V_os at 0.8 mV, which is 0.9 mV.
      - low
      - The table takes the 0.9 mV that csar computes. The noise budget then totals 1.89 mV, still within 2.16 mV.
      - tests/test_budget.py holds the computed 0.9 mV (built and run). The noise budget in designs/sar8.toml still carries 0.4 mV and a total of 1.70 mV, so the finding stands under csar:budget_code_offset.
+   * - D
+     - Memory of the last decision
+     - With 1 um reset pMOS and a 5 ns reset phase, fn and fp were still 1.6 mV apart at the next clock edge at slow. A search like the memory search now in benches/comparator.py, run on the schematic at slow, found that the next decision repeated the last one up to 0.15 mV, and on the extracted layout the transient S-curve at slow never crossed over 600 decisions spanning 0.65 mV.
+     - high for the dnl row, which would see it as a code-dependent offset
+     - csar sizes the reset pMOS so that fn and fp come within 0.1 mV of vdd in 5 ns at every corner, which gives 2.5 um. The controller must leave the comparator at least 5 ns of reset.
+     - The own row comparator_memory (at most 50 uV either way) runs at every corner on the extracted layout, and tests/test_comparator_bench.py holds a narrow reset to a memory above 50 uV. The controller's share stands under csar:logic.
+   * - E
+     - Decision time model
+     - csar predicts 0.35 to 0.99 ns at 1 mV from fast to slow, and the extracted comparator takes 2.9 to 7.3 ns. The model counts the first stage down to vdd/2 and then the latch, but the latch only starts once the hold nMOS release it near their threshold.
+     - low, because the 10 ns target is still met
+     - None yet. The agreement row will compare each prediction with the extracted figure.
+     - Stands under csar:comparator_decision_model and sar8:spec:agreement.
