@@ -133,3 +133,28 @@ def test_narrow_reset_repeats_the_last_decision(tmp_path):
 def test_memory_past_the_search_range_is_an_error(tmp_path):
     with pytest.raises(bench.BenchError, match="edge of the search range"):
         bench.memory(_schematic_env(tmp_path, 0.3), 0.0, 3.5e-9)
+
+
+def test_decision_time_and_energy_of_a_known_stub(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    # ready is clk delayed by 3 ns, outp follows the input sign, and 12 kohm loads vdd
+    stub = """.subckt comparator vdd vss clk inp inn outp outn ready
+tdelay clk vss ready vss z0=1meg td=3n
+rend ready vss 1meg
+boutp outp vss v = v(inp) > v(inn) ? v(vdd) : 0
+boutn outn vss v = v(inp) > v(inn) ? 0 : v(vdd)
+rload vdd vss 12k
+rfn fn vss 1k
+rfp fp vss 1k
+.ends comparator
+"""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(stub)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    env = {"dir": tmp_path, "header": header, "netlist": netlist, "vdd": 1.2, "temp": 27.0, "sample": False}
+    bench.write_spiceinit(tmp_path)
+    offset, decision = bench.offset_and_timing(env, "x1.fn", "x1.fp")
+    assert decision == pytest.approx(3e-9, rel=0.01)
+    # 1.2 V^2 / 12 kohm over the 20 ns period, and 1.2 V^2 / 2 Mohm for the 10 ns that clk is high
+    assert env["energy"] == pytest.approx(1.44 / 12e3 * 20e-9 + 1.44 / 2e6 * 10e-9, rel=0.02)

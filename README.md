@@ -6,7 +6,7 @@ csar is the Python tool that sizes the converter from equations, writes its ngsp
 
 ## Status
 
-The comparator is sized, drawn and signed off by extraction at the three corners of the specification. The track-and-hold, the DAC, the controller and the whole converter are not built yet. Everything that is not built or not met is listed in `signoff/pending` with its reason.
+The comparator is sized and drawn, and signoff runs DRC, LVS, extraction and its testbench on it at the three corners of the specification. The track-and-hold, the DAC, the controller and the whole converter are not built yet, so `signoff run` ends in `SIGNOFF OPEN` and nothing is signed off. Everything that is not built or not met is listed in `signoff/pending` with its reason.
 
 | Block | State |
 |---|---|
