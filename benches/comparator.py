@@ -22,13 +22,13 @@ SEARCH_RANGE = 20e-3
 SEARCH_STEPS = 13  # 5 uV resolution over the search range
 SCURVE_CYCLES = 1000  # sigma to 5% (one standard deviation of the probit fit)
 SCURVE_SPAN = 3.0  # ramp half-width in predicted sigmas
-NOISE_STEPS = 8  # trnoise samples in one integration window; a boxcar window then loses 3% of its noise
+NOISE_STEPS = 8  # noise samples in one integration window; a boxcar window then sees 2% less sigma
 RESET = RESET_TIME_NS * 1e-9  # low phase of clk, as the reset pMOS are sized for
 MEMORY_RANGE = 2e-3
 MEMORY_STEPS = 9  # 7.8 uV resolution
 MEMORY_KICK = 5e-3  # input of the decision before the one searched
 UNRESOLVED = 0.02  # share of S-curve decisions that may still be open at the strobe
-START = 1.013e-9  # off the trnoise grid: coinciding breakpoints stall ngspice
+START = 1.013e-9  # off the noise grid: coinciding breakpoints stall ngspice
 DECISION_INPUT = 1e-3
 
 
@@ -292,7 +292,8 @@ def scurve(env, density, offset, sigma_guess, decision, integration):
     evaluate = evaluation_time(decision)
     period = evaluate + RESET
 
-    # trnoise of rms a at interval h has a one-sided density of 2 a^2 h
+    # trnoise does not repeat under a fixed seed, so the noise is trrandom: Gaussian values
+    # of rms a, each held for h, with a one-sided density of 2 a^2 h
     amplitude = math.sqrt(density**2 / (2 * step))
     low = offset - SCURVE_SPAN * sigma_guess
     high = offset + SCURVE_SPAN * sigma_guess
@@ -300,7 +301,7 @@ def scurve(env, density, offset, sigma_guess, decision, integration):
     stop = start + SCURVE_CYCLES * period
     deck = top(env, "comparator transient S-curve") + f"""vclk clk 0 pulse(0 {{vdd}} {start} {RISE} {RISE} {evaluate - RISE} {period})
 vramp ramp 0 pwl(0 {low} {stop} {high})
-vnoise d ramp dc 0 trnoise({amplitude} {step} 0 0)
+vnoise d ramp dc 0 trrandom(2 {step} 0 {amplitude} 0)
 {differential('d')}.save v(outp) v(outn) v(ready)
 .control
 tran {step} {stop}

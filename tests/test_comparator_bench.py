@@ -158,3 +158,34 @@ rfp fp vss 1k
     assert decision == pytest.approx(3e-9, rel=0.01)
     # 1.2 V^2 / 12 kohm over the 20 ns period, and 1.2 V^2 / 2 Mohm for the 10 ns that clk is high
     assert env["energy"] == pytest.approx(1.44 / 12e3 * 20e-9 + 1.44 / 2e6 * 10e-9, rel=0.02)
+
+
+def _sampler(folder):
+    # an instant comparator: the S-curve then sees the held noise values themselves
+    stub = """.subckt comparator vdd vss clk inp inn outp outn ready
+boutp outp vss v = v(inp) > v(inn) ? v(vdd) : 0
+boutn outn vss v = v(inp) > v(inn) ? 0 : v(vdd)
+bready ready vss v = v(vdd)
+.ends comparator
+"""
+    (folder / "cells.spice").write_text(stub)
+    (folder / "header.spice").write_text(".option seed=1\n.temp 27\n.param vdd=1.2\n")
+    bench.write_spiceinit(folder)
+    return {"dir": folder, "header": folder / "header.spice", "netlist": folder / "cells.spice", "vdd": 1.2,
+            "temp": 27.0, "sample": False}
+
+
+def test_scurve_of_an_instant_comparator_repeats_its_noise(tmp_path, monkeypatch):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    monkeypatch.setattr(bench, "SCURVE_CYCLES", 1000)
+    # 80 ps steps of a 10 nV/rtHz density hold values of 10 nV / sqrt(2 x 80 ps) = 0.79 mV rms
+    density, integration = 10e-9, 0.64e-9
+    sigmas = []
+    for run in ("first", "second"):
+        folder = tmp_path / run
+        folder.mkdir()
+        mean, sigma = bench.scurve(_sampler(folder), density, 0.0, 0.8e-3, 1e-9, integration)
+        assert abs(mean) < 0.2e-3
+        sigmas.append(sigma)
+    assert sigmas[0] == pytest.approx(0.79e-3, rel=0.15)
+    assert sigmas[0] == sigmas[1]
