@@ -114,7 +114,7 @@ The cell is drawn by ``csar/layout/comparator.py`` with our own MOS and tie gene
 Results
 -------
 
-Every figure below comes from ``make`` at commit 239c35d, which ran ``signoff run signoff/sar8.toml`` on the extracted layout (Magic, capacitance only, 241 fF of wiring) and ended in SIGNOFF OPEN with only the items of signoff/pending open. DRC, LVS and extraction passed. The corners are those of the locked specification.
+Every figure below comes from ``make`` at commit 8c1b910, which ran ``signoff run signoff/sar8.toml`` on the extracted layout (Magic, capacitance only, 241 fF of wiring) and ended in SIGNOFF OPEN with only the items of signoff/pending open. DRC, LVS and extraction passed. The corners are those of the locked specification.
 
 .. list-table::
    :header-rows: 1
@@ -125,9 +125,9 @@ Every figure below comes from ``make`` at commit 239c35d, which ran ``signoff ru
      - fast (ff, 1.32 V, -40 C)
      - Limit
    * - noise, sigma of the S-curve (uV)
-     - 71.6
-     - 82.9
-     - 64.1
+     - 70.8
+     - 88.4
+     - 60.2
      - 400 (comparator_noise)
    * - noise from .noise and the window (uV)
      - 69.1
@@ -135,9 +135,9 @@ Every figure below comes from ``make`` at commit 239c35d, which ran ``signoff ru
      - 55.2
      -
    * - S-curve against .noise (%)
-     - 3.7
-     - 1.3
-     - 16.0
+     - 2.6
+     - 5.3
+     - 9.0
      - 20 (own row)
    * - decision time at 1 mV, clk to ready (ns)
      - 4.35
@@ -170,12 +170,14 @@ How the bench measures
 - The offset is found by a 13-step binary search over plus and minus 20 mV, with one decision per step and a 20 ns clock.
 - The decision time is taken at the offset plus 1 mV, from clk to ready at vdd/2. Energy is the supply charge over one 20 ns cycle times vdd, plus the energy drawn from the clock source.
 - The input-referred density is the median of ``.noise`` from 30 MHz to 300 MHz, with inductors holding ``fn`` and ``fp`` at 0.7 vdd. The window that white noise sees is (integral of i)^2 over (integral of i^2), with i the fall rate of the first-stage common mode, from its peak until it falls to the threshold of the hold nMOS (0.23 V to 0.25 V from the kit's tables). The prediction is the density over the square root of twice that window.
-- The S-curve applies a ramp of plus and minus three predicted sigmas about the offset, with a trnoise source of the measured density and a sample interval of an eighth of the window, and fits a Gaussian to 1000 decisions. The fit carries about 5% of statistical spread. The interpolated noise loses about 3% of its power in a window with sharp edges, so the S-curve reads a little low.
+- The S-curve applies a ramp of plus and minus three predicted sigmas about the offset, with Gaussian noise of the measured density held for an eighth of the window at a time, and fits a Gaussian to 1000 decisions. The fit carries about 5% of statistical spread. In a window with sharp edges the held noise gives about 2% less sigma than white noise, so the S-curve reads a little low. The noise is a trrandom source, which repeats under the fixed seed of the header. A trnoise source does not, and two runs of the same bench and layout with it (commits 239c35d and c67ef4a) gave 82.9 uV and 96.8 uV at slow.
 - The memory is the threshold of a decision that follows one at -5 mV, after the 5 ns reset, less the offset. It is searched in 9 steps over plus and minus 2 mV (7.8 uV resolution), so 3.9 uV means below resolution. A positive figure favours repeating the last decision.
+
+As a hand check of the density at typical, the pair alone gives sqrt(2 x 4kT x (2/3) / gm) = 3.46 nV/rtHz with gm = 1.85 mS a device (205 uA at gm/Id = 9 from the kit's tables), against 4.68 nV/rtHz from ``.noise``. The remaining share was not broken down.
 
 The end of the window was chosen on the double-tail's operation, where the latch starts once the hold nMOS release it. Two earlier ends, at vdd/2 and at the rise of ready, were run while the reset pMOS were still 1 um wide. Those S-curves carried memory of the last decision, which narrows them, so their figures are not used.
 
-On the schematic (``signoff sim signoff/sar8.toml comparator --schematic`` at the same commit), the S-curve gives 84.8, 121.9 and 70.0 uV at typical, slow and fast, and the offset sigma is 0.83 mV over the same 30 samples. The schematic misses the own noise-check row at slow (24.3%), and that miss stands in signoff/pending under csar:noise_window_schematic. The extracted wiring adds capacitance to ``fn`` and ``fp``, which lowers the noise.
+On the schematic (``signoff sim signoff/sar8.toml comparator --schematic`` at commit 8c1b910), the S-curve gives 88.1, 120.1 and 65.6 uV at typical, slow and fast, and the offset sigma is 0.83 mV over the same 30 samples. The schematic misses the own noise-check row at slow (22.4%), and that miss stands in signoff/pending under csar:noise_window_schematic. The extracted wiring adds capacitance to ``fn`` and ``fp``, which lowers the noise.
 
 Predictions of csar
 ~~~~~~~~~~~~~~~~~~~
@@ -193,7 +195,7 @@ csar's figures in build/sar8/sizing.json, against the extracted layout.
      - 0.69 at typical
    * - noise (uV)
      - 131 / 163 / 108
-     - 72 / 83 / 64
+     - 71 / 88 / 60
    * - decision time (ns)
      - 0.54 / 0.99 / 0.35
      - 4.35 / 7.32 / 2.87
@@ -201,7 +203,7 @@ csar's figures in build/sar8/sizing.json, against the extracted layout.
      - 1.62 / 1.23 / 2.13
      - 2.23 / 1.63 / 3.01
 
-The noise model in csar is conservative by a factor of about 1.8, because it counts the integration only down to vdd/2. The decision time model is 5 to 8 times short, because it starts the latch at vdd/2 on ``fn`` and ``fp``, where the hold nMOS are still on. That miss stands in signoff/pending under csar:comparator_decision_model. Energy is 30% to 40% above csar's figure, mostly from crowbar current in the latch.
+The noise model in csar is conservative by a factor of about 1.8, because it counts the integration only down to vdd/2. The decision time model is 5 to 8 times short, because it starts the latch at vdd/2 on ``fn`` and ``fp``, where the hold nMOS are still on. That miss stands in signoff/pending under csar:comparator_decision_model. Energy is 30% to 40% above csar's figure, and the difference was not broken down.
 
 Planted fault
 ~~~~~~~~~~~~~
@@ -214,4 +216,4 @@ tests/faults/halved_comparator_pair.patch halves the input pair after csar has s
 
 No binding row moves past its limit. The noise stays far below 400 uV, and the offset row is a stretch row at 1.5 mV. The dnl row will see the larger offset once it is built. The fault is caught by the sizing test (``test_offset_prediction_meets_target_at_typical``, the [[fault]] halved_pair_sizing), and the miss stands in signoff/pending under csar:fault_halved_pair_rows.
 
-A patched copy was run on the schematic with ``signoff sim signoff/sar8.toml comparator --schematic``. The offset sigma went from 0.83 mV to 1.02 mV over the 30 samples, and the slow S-curve from 121.9 uV to 128.9 uV. The offset moved as calculated. The noise moved in the calculated direction by 6% against 14%, which is within the statistical spread of two S-curves, and the bench's own prediction from .noise moved from 98 uV to 112 uV.
+A patched copy of commit 8c1b910 was run on the schematic with ``signoff sim signoff/sar8.toml comparator --schematic``. The offset sigma went from 0.83 mV to 1.02 mV over the 30 samples (20% calculated, 23% simulated), and the slow S-curve from 120.1 uV to 134.8 uV (14% calculated, 12% simulated).

@@ -142,7 +142,7 @@ These findings came from sizing the comparator with csar and simulating its sche
      - csar writes input_capacitance_ff for each corner to sizing.json. The track_hold bench and the budget with the larger C_p are not built yet and stand under csar:comparator_input_capacitance.
    * - B
      - Comparator energy
-     - The extracted comparator takes 1.6 to 3.0 pJ a decision from slow to fast, against the 0.125 pJ that the plan allows (1.0 pJ for eight decisions). csar predicts 1.2 to 2.1 pJ. Most of it recharges the common source of the input pair, about 1.4 pF swinging by some 0.4 V each cycle, and the rest is crowbar current in the latch. Eight decisions then take 13 to 24 pJ a conversion, against a total budget of 5 pJ and the 10 uW power row.
+     - The extracted comparator takes 1.6 to 3.0 pJ a decision from slow to fast, against the 0.125 pJ that the plan allows (1.0 pJ for eight decisions). csar predicts 1.2 to 2.1 pJ. In csar's model about half of it recharges the common source of the input pair, about 1.4 pF swinging by some 0.4 V each cycle. Eight decisions then take 13 to 24 pJ a conversion, against a total budget of 5 pJ and the 10 uW power row.
      - high for the power row
      - None yet, because the power row that decides it is not built. The measured figure must replace the 1.0 pJ in the power budget, and a smaller pair (against finding A) is the main lever.
      - The comparator bench prints energy_pj at every corner, and csar writes energy_per_decision_pj to sizing.json. The power row is not built yet, and the finding stands under csar:comparator_energy.
