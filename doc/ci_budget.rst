@@ -1,7 +1,7 @@
 CI budget
 =========
 
-``.ci/run`` was timed on a clean clone of commit c67ef4a with an empty HOME and CI=true, held to two cores of this machine by ``taskset -c 0,1``. signoff takes its core count from the process affinity, so it ran two jobs at a time. The run ended in SIGNOFF OPEN, exit 0, after 2500 s (41.7 minutes), which leaves 18 minutes of the 60-minute limit. The S-curve's noise source was changed from trnoise to trrandom after this run, at commit 8c1b910, and that run has not been timed on two cores here.
+``.ci/run`` was timed on a clean clone of commit c67ef4a with an empty HOME and CI=true, held to two cores of this machine by ``taskset -c 0,1``. signoff takes its core count from the process affinity, so it ran two jobs at a time. The run ended in SIGNOFF OPEN, exit 0, after 2500 s (41.7 minutes), which leaves 18 minutes of the 60-minute limit. The S-curve's noise source was changed from trnoise to trrandom after this run. A second two-core run, on a clean clone of commit c79546f with trrandom, also ended in SIGNOFF OPEN with exit 0, after 2478 s (41.3 minutes). In that run the tests took 93 s, the three corner runs 901, 851 and 848 s, and the 30 samples 69 s each.
 
 .. list-table::
    :header-rows: 1

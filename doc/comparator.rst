@@ -203,7 +203,7 @@ csar's figures in build/sar8/sizing.json, against the extracted layout.
      - 1.62 / 1.23 / 2.13
      - 2.23 / 1.63 / 3.01
 
-The noise model in csar is conservative by a factor of about 1.8, because it counts the integration only down to vdd/2. The decision time model is 5 to 8 times short, because it starts the latch at vdd/2 on ``fn`` and ``fp``, where the hold nMOS are still on. That miss stands in signoff/pending under csar:comparator_decision_model. Energy is 30% to 40% above csar's figure, and the difference was not broken down.
+The noise model in csar reads about 1.8 times high. Its integration ends at vdd/2, while the bench's window runs on to the hold threshold. The decision time model is 5 to 8 times short. It starts the latch at vdd/2 on ``fn`` and ``fp``, where the hold nMOS are still on, which is the likeliest cause but was not simulated on its own. That miss stands in signoff/pending under csar:comparator_decision_model. Energy is 30% to 40% above csar's figure, and the difference was not broken down.
 
 Planted fault
 ~~~~~~~~~~~~~
@@ -212,7 +212,8 @@ tests/faults/halved_comparator_pair.patch halves the input pair after csar has s
 
 - Offset. The pair's share grows by the square root of 2, from 0.52 mV to 0.74 mV. The latch share, 0.59 mV at the input, is unchanged. The total goes from 0.78 mV to 0.94 mV at typical.
 - Noise. The first-stage node loses half of the pair's drain capacitance, from 114 fF to 87 fF at slow, and the noise grows as one over the square root of it, from 163 uV to 186 uV.
-- Decision time falls a little with the lighter node. Memory and the noise check do not depend on the pair size.
+- Decision time grows, because the pair carries half the current into a node that loses only a quarter of its capacitance. On the schematic it went from 5.57 ns to 6.95 ns at slow, still inside 10 ns.
+- Memory can only fall with the lighter node, and the noise check measures the bench rather than the design.
 
 No binding row moves past its limit. The noise stays far below 400 uV, and the offset row is a stretch row at 1.5 mV. The dnl row will see the larger offset once it is built. The fault is caught by the sizing test (``test_offset_prediction_meets_target_at_typical``, the [[fault]] halved_pair_sizing), and the miss stands in signoff/pending under csar:fault_halved_pair_rows.
 
