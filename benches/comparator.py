@@ -132,20 +132,17 @@ wrdata density.txt inoise_spectrum
 
 # OFFSET SEARCH AND DECISION TIME
 
-def offset_and_timing(env, fn, fp):
-    high = PERIOD / 2
-    strobe = START + 0.9 * high
-    deck = top(env, "comparator offset search and decision time") + f"""vclk clk 0 pulse(0 {{vdd}} {START} {RISE} {RISE} {high - RISE} {PERIOD})
-vd d 0 dc 0
-{differential('d')}.control
-let lo = {-SEARCH_RANGE}
-let hi = {SEARCH_RANGE}
+def bisection(source, low, high, steps, stop, strobe, check=""):
+    """Control lines that search the dc value of source for the threshold, leaving it between lo and hi."""
+    # the transient stops past the strobe, because a measure at its last point can fall out of range
+    return f"""let lo = {low}
+let hi = {high}
 let step = 0
-while step < {SEARCH_STEPS}
+while step < {steps}
   let mid = (lo + hi) / 2
-  alter vd dc = $&mid
-  tran 5p {START + high}
-  meas tran positive find v(outp) at={strobe}
+  alter {source} dc = $&mid
+  tran 5p {stop}
+{check}  meas tran positive find v(outp) at={strobe}
   meas tran negative find v(outn) at={strobe}
   if positive > negative
     let hi = mid
@@ -155,7 +152,16 @@ while step < {SEARCH_STEPS}
   destroy
   let step = step + 1
 end
-let offset = (lo + hi) / 2
+"""
+
+
+def offset_and_timing(env, fn, fp):
+    high = PERIOD / 2
+    strobe = START + 0.9 * high
+    deck = top(env, "comparator offset search and decision time") + f"""vclk clk 0 pulse(0 {{vdd}} {START} {RISE} {RISE} {high - RISE} {PERIOD})
+vd d 0 dc 0
+{differential('d')}.control
+{bisection("vd", -SEARCH_RANGE, SEARCH_RANGE, SEARCH_STEPS, START + high, strobe)}let offset = (lo + hi) / 2
 print offset
 let drive = offset + {DECISION_INPUT}
 alter vd dc = $&drive
@@ -241,34 +247,16 @@ def memory(env, offset, decision):
     evaluate = evaluation_time(decision)
     period = evaluate + RESET
     switch = START + evaluate + RESET / 2
-    # the transient runs past the strobe, because a measure at its last point can fall out of range
     strobe = START + period + 0.9 * evaluate
+    kick = (f"  meas tran first find v(outn) at={START + 0.9 * evaluate}\n"
+            f"  if first < {env['vdd'] / 2}\n    echo kick_lost\n  end\n")
+    search = bisection("vstep", offset - MEMORY_RANGE, offset + MEMORY_RANGE, MEMORY_STEPS,
+                       START + period + evaluate, strobe, kick)
     deck = top(env, "comparator memory of the last decision") + f"""vclk clk 0 pulse(0 {{vdd}} {START} {RISE} {RISE} {evaluate - RISE} {period})
 vkick d step pwl(0 {-MEMORY_KICK} {switch} {-MEMORY_KICK} {switch + RISE} 0)
 vstep step 0 dc 0
 {differential('d')}.control
-let lo = {offset - MEMORY_RANGE}
-let hi = {offset + MEMORY_RANGE}
-let step = 0
-while step < {MEMORY_STEPS}
-  let mid = (lo + hi) / 2
-  alter vstep dc = $&mid
-  tran 5p {START + period + evaluate}
-  meas tran first find v(outn) at={START + 0.9 * evaluate}
-  meas tran positive find v(outp) at={strobe}
-  meas tran negative find v(outn) at={strobe}
-  if first < {env['vdd'] / 2}
-    echo kick_lost
-  end
-  if positive > negative
-    let hi = mid
-  else
-    let lo = mid
-  end
-  destroy
-  let step = step + 1
-end
-let threshold = (lo + hi) / 2
+{search}let threshold = (lo + hi) / 2
 print threshold
 .endc
 .end

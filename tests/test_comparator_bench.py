@@ -20,22 +20,14 @@ def write_waveform(folder, time, common, clock):
     np.savetxt(folder / "integration.txt", data)
 
 
-def test_linear_fall_gives_its_own_duration(tmp_path):
+@pytest.mark.parametrize("level, window", [(0.6, 1e-9), (0.3, 1.5e-9)])
+def test_linear_fall_is_its_own_window(tmp_path, level, window):
     time = np.linspace(0, 4e-9, 4001)
     clock = np.where(time > 0.5e-9, 1.2, 0.0)
     common = np.clip(1.2 - (time - 1e-9) * 0.6e9, 0, 1.2)
     write_waveform(tmp_path, time, common, clock)
-    # from 1.2 V to 0.6 V at 0.6 V/ns
-    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 0.6) == pytest.approx(1e-9, rel=0.01)
-
-
-def test_window_ends_at_the_hold_threshold(tmp_path):
-    time = np.linspace(0, 4e-9, 4001)
-    clock = np.where(time > 0.5e-9, 1.2, 0.0)
-    common = np.clip(1.2 - (time - 1e-9) * 0.6e9, 0, 1.2)
-    write_waveform(tmp_path, time, common, clock)
-    # a linear fall is its own window, however far it runs
-    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}, 0.3) == pytest.approx(1.5e-9, rel=0.01)
+    # from 1.2 V down to the level at 0.6 V/ns
+    assert bench.integration_time({"dir": tmp_path, "vdd": 1.2}, level) == pytest.approx(window, rel=0.01)
 
 
 def test_uneven_fall_shortens_the_window(tmp_path):
