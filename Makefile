@@ -1,14 +1,30 @@
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+INSTALLED = $(VENV)/installed
 DESIGN = designs/sar8.toml
 SIZING = build/sar8/sizing.json
 
-.PHONY: all sizing netlists layouts signoff test clean
+.PHONY: all venv sizing netlists layouts signoff comparator-long test clean
 
 all: signoff
 
+# PYTHON ENVIRONMENT
+# The stamp is written last, so an install that fails is tried again on the next run.
+venv: $(INSTALLED)
+
+$(INSTALLED): requirements.txt
+	@echo "venv: $(VENV) from requirements.txt"
+	@$(SYSTEM_PYTHON) -m venv --clear $(VENV) || { \
+	  echo "make: $(SYSTEM_PYTHON) -m venv failed, Python 3.11 or later with its venv module is needed" >&2; exit 1; }
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt || { \
+	  echo "make: pip could not install requirements.txt into $(VENV)" >&2; exit 1; }
+	@touch $@
+
+# BUILD
 sizing: $(SIZING)
 
-$(SIZING): $(DESIGN) $(wildcard csar/*.py csar/sizing/*.py csar/data/*.csv)
+$(SIZING): $(INSTALLED) $(DESIGN) $(wildcard csar/*.py csar/sizing/*.py csar/netlist/*.py csar/data/*.csv)
 	$(PYTHON) -m csar size $(DESIGN) --out $@
 
 netlists: $(SIZING)
@@ -20,7 +36,13 @@ layouts: $(SIZING)
 signoff: netlists layouts
 	signoff run signoff/sar8.toml
 
-test:
+# LONG FORM
+# 1000-decision S-curves and the calibrated offset at more held common modes, on the
+# extracted comparator at every corner and over the samples. CI does not run it.
+comparator-long: netlists layouts
+	CSAR_BENCH_FORM=long signoff sim signoff/sar8.toml comparator --out build/signoff/comparator-long
+
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -7,34 +8,45 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from csar import devices, spec  # noqa: E402
 from csar.model.scurve import ScurveError, fit  # noqa: E402
-from csar.sizing.comparator import RESET_TIME_NS  # noqa: E402
+from csar.sizing.comparator import RESET_TIME_NS, TRIM_SIGMAS  # noqa: E402
 
-DESIGN = Path(__file__).resolve().parent.parent / "designs/sar8.toml"
-PERIOD = 20e-9  # offset search clock, its high phase twice the 10 ns decision target
+DESIGN = ROOT / "designs/sar8.toml"
+SIZING = ROOT / "build/sar8/sizing.json"
 RISE = 50e-12
+START = 0.213e-9  # off the 10 ps noise grid: coinciding breakpoints stall ngspice
+RESET = RESET_TIME_NS * 1e-9  # low phase of clk, as the reset pMOS are sized for
+SEARCH_HIGH = 16e-9  # clk high time until the decision time is known, past 7.7 ns at slow
+ENERGY_HIGH = 30e-9  # clk high time of the energy run
+MAX_STEP = "200p"  # larger steps damp the latch regeneration near balance and leave it undecided
 NOISE_BAND = (30e6, 300e6)  # flat part of the input-referred density
 INTEGRATION_BIAS = 0.7  # first-stage outputs held at this fraction of vdd for .noise
-SEARCH_RANGE = 20e-3
-SEARCH_STEPS = 13  # 5 uV resolution over the search range
-SCURVE_CYCLES = 1000  # sigma to 5% (one standard deviation of the probit fit)
-SCURVE_SPAN = 3.0  # ramp half-width in predicted sigmas
 NOISE_STEPS = 8  # noise samples in one integration window; a boxcar window then sees 2% less sigma
-RESET = RESET_TIME_NS * 1e-9  # low phase of clk, as the reset pMOS are sized for
-MEMORY_RANGE = 2e-3
-MEMORY_STEPS = 9  # 7.8 uV resolution
-MEMORY_KICK = 5e-3  # input of the decision before the one searched
-UNRESOLVED = 0.02  # share of S-curve decisions that may still be open at the strobe
-START = 1.013e-9  # off the noise grid: coinciding breakpoints stall ngspice
 DECISION_INPUT = 1e-3
+RAW_RANGE, RAW_STEPS = 24e-3, 9  # 94 uV resolution
+CAL_RANGE, CAL_STEPS = 0.75e-3, 7  # 12 uV
+REACH_RANGE, REACH_STEPS = 48e-3, 6  # 1.5 mV
+STEP_RANGE, STEP_STEPS = 0.5e-3, 7  # 8 uV, about the two codes of the MSB transition
+MEMORY_RANGE, MEMORY_STEPS = 1e-3, 8  # 7.8 uV
+MEMORY_KICK = 5e-3  # input of the decision before the one searched
+MAJORITY = 31  # comparisons for each of the last bits of the trim search
+MAJORITY_BITS = 3
+SCURVE_CYCLES = 450
+LONG_SCURVE_CYCLES = 1000
+LONG_CM_FRACTIONS = (-0.45, -0.3, -0.15, 0.1)  # of k, beside -0.6 and +0.2, in the long form only
+SCURVE_SPAN = 3.0  # ramp half-width in predicted sigmas
+UNRESOLVED = 0.02  # share of S-curve decisions that may still be open at the strobe
 
 
 class BenchError(RuntimeError):
     pass
 
+
+# ENVIRONMENT
 
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
@@ -48,7 +60,18 @@ def environment():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "temp": float(os.environ["SIGNOFF_TEMP"]),
         "sample": bool(os.environ.get("SIGNOFF_SEED")),
+        "seed": _seed(os.environ.get("SIGNOFF_SEED", "")),
+        "decisions": 0,
     }
+
+
+def _seed(text):
+    if not text:
+        return 1
+    try:
+        return abs(int(text))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_SEED {text!r} is not an integer") from None
 
 
 def write_spiceinit(folder):
@@ -61,15 +84,66 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def corner_name(env):
+    design = spec.load(DESIGN)
+    corners = [corner for corner in design.corners
+               if abs(corner.vdd_v - env["vdd"]) < 1e-6 and abs(corner.temp_c - env["temp"]) < 1e-6]
+    if len(corners) != 1:
+        raise BenchError(f"{len(corners)} corners of {DESIGN} run at {env['vdd']} V and {env['temp']} C")
+    return corners[0].name
+
+
+def _body(netlist_text):
+    parts = re.split(r"(?mi)^\.subckt\s+comparator\b", netlist_text, maxsplit=1)
+    if len(parts) < 2:
+        raise BenchError("netlist has no subcircuit comparator")
+    return parts[1].split(".ends", 1)[0]
+
+
+def trim_elements(netlist_text):
+    """Number of trim ports trim0, trim1, ... on the comparator subcircuit."""
+    header = " ".join(re.split(r"\n(?!\+)", _body(netlist_text), maxsplit=1)[0].replace("\n+", " ").split())
+    found = sorted(int(number) for number in re.findall(r"\btrim(\d+)\b", header))
+    if not found:
+        raise BenchError("the comparator subcircuit has no trim ports")
+    if found != list(range(len(found))):
+        raise BenchError(f"trim ports {found} are not numbered from 0 without a gap")
+    return len(found)
+
+
 def inner(netlist_text, net):
     """Hierarchical name of an inner net of x1, as the netlist spells it."""
-    body = netlist_text.split(".subckt comparator", 1)
-    if len(body) < 2:
-        raise BenchError("netlist has no subcircuit comparator")
-    if not re.search(rf"(?m)^[^*].*\s{net}(\s|$)", body[1].split(".ends", 1)[0]):
+    if not re.search(rf"(?m)^[^*].*\s{net}(\s|$)", _body(netlist_text)):
         raise BenchError(f"net {net} is not in the comparator netlist")
     return f"x1.{net}"
 
+
+def hold_threshold(env, netlist_text, corner):
+    """Threshold of the hold nMOS (gated by fn, pulling a latch node) at this corner."""
+    body = _body(netlist_text)
+    # the trim capacitors have fn on their gate too, with drain and source tied; dummies tie everything to fn
+    lengths = {float(length) for drain, source, length in
+               re.findall(r"(?mi)^x\S*\s+(\S+)\s+fn\s+(\S+)\s+\S+\s+sg13_lv_nmos\b.*?\sl=([0-9.]+)u", body)
+               if "fn" not in (drain.lower(), source.lower()) and drain.lower() != source.lower()}
+    if len(lengths) != 1:
+        raise BenchError(f"the nMOS gated by fn have {len(lengths)} lengths, expected one")
+    return devices.vth("sg13_lv_nmos", corner, lengths.pop())
+
+
+def predictions(corner, path=SIZING):
+    """csar's predictions for this corner, and the held common-mode factor k."""
+    if not Path(path).is_file():
+        raise BenchError(f"{path} is missing; run make sizing")
+    try:
+        sizing = json.loads(Path(path).read_text())["comparator"]
+        found = dict(sizing["predictions"][corner])
+        found["held_cm_k"] = float(sizing["held_cm_k"])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path} lacks the comparator predictions at {corner}: {error}") from None
+    return found
+
+
+# NGSPICE
 
 def run(folder, name, deck):
     path = folder / f"{name}.sp"
@@ -83,16 +157,25 @@ def run(folder, name, deck):
 
 
 def value(text, name):
-    match = re.search(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)", text)
+    match = re.search(rf"(?m)^\s*(?:\w+\.)?{name}\s*=\s*([-+0-9.eE]+)", text)
     if not match:
         raise BenchError(f"ngspice printed no {name}")
     return float(match.group(1))
 
 
-def top(env, title):
+def levels(code, elements, vdd, half=True):
+    """Trim port voltages for a code of the bits trim1 and up, with trim0 for the half step."""
+    if not 0 <= code < 2 ** (elements - 1):
+        raise BenchError(f"trim code {code} is outside 0 to {2 ** (elements - 1) - 1}")
+    return [vdd if half else 0.0] + [vdd if code >> (k - 1) & 1 else 0.0 for k in range(1, elements)]
+
+
+def top(env, title, elements, trims, cm_shift=0.0):
+    sources = "".join(f"vtrim{k} trim{k} 0 dc {level:g}\n" for k, level in enumerate(trims))
+    ports = " ".join(f"trim{k}" for k in range(elements))
     return (f"* {title}\n.include {env['header']}\n.include {env['netlist']}\n"
-            "vdd vdd 0 {vdd}\nvss vss 0 0\nvcm cm 0 {vdd/2}\n"
-            "x1 vdd vss clk inp inn outp outn ready comparator\n")
+            f"vdd vdd 0 {{vdd}}\nvss vss 0 0\nvcm cm 0 {{vdd/2+{cm_shift:g}}}\n{sources}"
+            f"x1 vdd vss clk inp inn outp outn ready {ports} comparator\n")
 
 
 def differential(source_node):
@@ -100,20 +183,151 @@ def differential(source_node):
             f"ein inn cm {source_node} 0 -0.5\n")
 
 
+def clock(high, period, start=START):
+    return f"vclk clk 0 pulse(0 {{vdd}} {start} {RISE} {RISE} {high - RISE} {period})\n"
+
+
+def last_point(index=""):
+    return (f"let last = length(time) - 1\nlet p{index} = v(outp)[last]\nlet n{index} = v(outn)[last]\n"
+            f"let r{index} = v(ready)[last]\n")
+
+
+def bisection(source, low, high, steps, strobe, result, check=""):
+    """Control lines that search the dc value of source for the threshold and let result be the midpoint.
+
+    Each transient runs to the strobe, and the outputs are read at its last point."""
+    return f"""let lo = {low}
+let hi = {high}
+let step = 0
+while step < {steps}
+  let mid = (lo + hi) / 2
+  alter {source} dc = $&mid
+  tran {MAX_STEP} {strobe}
+{check}  let last = length(time) - 1
+  let positive = v(outp)[last]
+  let negative = v(outn)[last]
+  if positive > negative
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy
+  let step = step + 1
+end
+let {result} = (lo + hi) / 2
+print {result}
+"""
+
+
+def evaluation_time(decision):
+    # decisions near the threshold take longer than the 1 mV figure
+    return math.ceil(round((1.5 * decision + 2e-9) * 1e10, 6)) * 1e-10
+
+
+def _edge_checked(found, limit, what):
+    if abs(found) > 0.95 * limit:
+        raise BenchError(f"{what} {found * 1e3:.4f} mV is at the edge of its search range")
+    return found
+
+
+# RAW OFFSET AND TIMING AT THE MIDDLE CODE
+
+def timing_lines(env, stop, energy_from, high_until, energy_to):
+    # A clock driver draws the charge that it puts on clk from vdd, and returns none of it
+    # when clk falls, so the clock takes vdd times the charge of its rise and high phase.
+    return f"""tran {MAX_STEP} {stop}
+meas tran tclk when v(clk)={env['vdd'] / 2} rise=1
+meas tran tready when v(ready)={env['vdd'] / 2} rise=1
+let decision = tready - tclk
+print decision
+wrdata integration.txt v(x1.fn) v(x1.fp) v(clk)
+meas tran supply_charge integ i(vdd) from={energy_from} to={energy_to}
+meas tran clock_charge integ i(vclk) from={energy_from} to={high_until}
+let clock_energy = -clock_charge * {env['vdd']}
+let energy = -supply_charge * {env['vdd']} + clock_energy
+print energy
+print clock_energy
+"""
+
+
+def timing(env, elements, trims, drive, name):
+    """Decision time and energy of one decision at a dc input, in a deck of its own.
+
+    clk stays high until every node has settled, as in a decision that the
+    controller leaves running, and the energy counts the decision and its reset."""
+    period = ENERGY_HIGH + RESET
+    deck = top(env, "comparator decision time and energy", elements, trims) + f"""{clock(ENERGY_HIGH, period)}vd d 0 dc {drive:.6g}
+{differential('d')}.control
+{timing_lines(env, START + period, START, START + ENERGY_HIGH, START + period)}.endc
+.end
+"""
+    text = run(env["dir"], name, deck)
+    env["decisions"] += 1
+    return value(text, "decision"), value(text, "energy")
+
+
+def raw_offset(env, elements, middle):
+    """Offset at the middle code, then the decision time and the first-stage fall at 1 mV past it."""
+    strobe = START + 0.9 * SEARCH_HIGH
+    trims = levels(middle, elements, env["vdd"])
+    deck = top(env, "comparator raw offset", elements, trims) + f"""{clock(SEARCH_HIGH, SEARCH_HIGH + RESET)}vd d 0 dc 0
+{differential('d')}.control
+{bisection("vd", -RAW_RANGE, RAW_RANGE, RAW_STEPS, strobe, "offset")}.endc
+.end
+"""
+    text = run(env["dir"], "raw", deck)
+    env["decisions"] += RAW_STEPS
+    offset = _edge_checked(value(text, "offset"), RAW_RANGE, "raw offset")
+    decision, _ = timing(env, elements, trims, offset + DECISION_INPUT, "timing_raw")
+    return offset, decision
+
+
+def integration_time(env, level):
+    """Effective window over which white input noise reaches the decision.
+
+    The pair current follows the fall rate of the first-stage outputs, so
+    with gm proportional to current the window is (integral of i)^2 over
+    (integral of i^2). It runs from the peak that the clock edge kicks the
+    outputs to, until they fall to the threshold of the hold nMOS, which
+    then release the latch.
+    """
+    data = np.loadtxt(env["dir"] / "integration.txt", ndmin=2)
+    if data.shape[1] < 6 or data.shape[0] < 20:
+        raise BenchError("integration.txt holds too few points")
+    time = np.linspace(data[0, 0], data[-1, 0], 200001)
+    common = np.interp(time, data[:, 0], (data[:, 1] + data[:, 3]) / 2)
+    clock_wave = np.interp(time, data[:, 0], data[:, 5])
+    rising = np.flatnonzero(clock_wave > env["vdd"] / 2)
+    if rising.size == 0:
+        raise BenchError("the clock never rose in the timing run")
+    peak = rising[0] + int(np.argmax(common[rising[0]:]))
+    released = np.flatnonzero(common[peak:] < level)
+    if released.size == 0:
+        raise BenchError(f"the first stage never fell to {level:.3f} V")
+    end = peak + int(released[0])
+    rate = np.diff(common[peak:end + 1]) / (time[1] - time[0])
+    swing = common[peak] - common[end]
+    window = swing**2 / (np.sum(rate**2) * (time[1] - time[0]))
+    if not window > 0:
+        raise BenchError(f"integration window {window} s is not positive")
+    return window
+
+
 # .NOISE AT THE INTEGRATION BIAS
 
-def noise_density(env, fn, fp):
+def noise_density(env, elements, middle):
     # inductors hold the first-stage outputs at their mid-integration level
     # for the operating point and open at the analysis frequencies
-    deck = top(env, "comparator .noise at the integration bias") + f"""vclk clk 0 {{vdd}}
+    deck = top(env, "comparator .noise at the integration bias", elements,
+               levels(middle, elements, env["vdd"])) + f"""vclk clk 0 {{vdd}}
 vip inp cm dc 0 ac 1
 vin inn cm 0
-lfn {fn} bfn 1e6
-lfp {fp} bfp 1e6
+lfn x1.fn bfn 1e6
+lfp x1.fp bfp 1e6
 vbn bfn 0 {{{INTEGRATION_BIAS}*vdd}}
 vbp bfp 0 {{{INTEGRATION_BIAS}*vdd}}
 .control
-noise v({fp}, {fn}) vip dec 40 1e6 1e10
+noise v(x1.fp, x1.fn) vip dec 40 1e6 1e10
 setplot noise1
 wrdata density.txt inoise_spectrum
 .endc
@@ -130,179 +344,253 @@ wrdata density.txt inoise_spectrum
     return density
 
 
-# OFFSET SEARCH AND DECISION TIME
-
-def bisection(source, low, high, steps, stop, strobe, check=""):
-    """Control lines that search the dc value of source for the threshold, leaving it between lo and hi."""
-    # the transient stops past the strobe, because a measure at its last point can fall out of range
-    return f"""let lo = {low}
-let hi = {high}
-let step = 0
-while step < {steps}
-  let mid = (lo + hi) / 2
-  alter {source} dc = $&mid
-  tran 5p {stop}
-{check}  meas tran positive find v(outp) at={strobe}
-  meas tran negative find v(outn) at={strobe}
-  if positive > negative
-    let hi = mid
-  else
-    let lo = mid
-  end
-  destroy
-  let step = step + 1
-end
-"""
+def noise_source(density, integration):
+    """trrandom step and amplitude for a white density: Gaussian values of rms a, each held for h,
+    have a one-sided density of 2 a^2 h. A 10 ps grid keeps the noise breakpoints off the clock edges."""
+    step = math.floor(integration / NOISE_STEPS / 10e-12) * 10e-12
+    if step <= 0:
+        raise BenchError(f"integration time {integration} s is too short for the noise grid")
+    return step, math.sqrt(density**2 / (2 * step))
 
 
-def offset_and_timing(env, fn, fp):
-    high = PERIOD / 2
-    strobe = START + 0.9 * high
-    deck = top(env, "comparator offset search and decision time") + f"""vclk clk 0 pulse(0 {{vdd}} {START} {RISE} {RISE} {high - RISE} {PERIOD})
-vd d 0 dc 0
+# TRIM SEARCH
+
+def decision_noise(sigma, count, seed):
+    """One Gaussian input value per decision, reproducible from the seed.
+
+    The trim search takes the comparator's noise as one value held over each
+    decision, with the sigma that .noise and the integration window give."""
+    return np.random.default_rng(seed).normal(0.0, sigma, count)
+
+
+def search_script(elements, vdd, evaluate, sigma, seed, majority=MAJORITY, majority_bits=MAJORITY_BITS):
+    """Control lines of the binary trim search, from the top bit down, with trim0 low.
+
+    A bit stays set when outp wins, because outp at zero input means the
+    threshold is still below zero and a set bit raises it. The top bits take
+    one decision each and the last ones the majority of several. Every
+    decision starts from the reset operating point, as one a clock period
+    does in the converter. Decisions still open at the strobe count against
+    the bit and are printed as unresolved."""
+    bits = list(range(elements - 1, 0, -1))
+    strobe = START + 0.9 * evaluate
+    lines = ["let unresolved = 0", f"let vdd_half = {vdd / 2:g}"]
+    for index, bit in enumerate(bits):
+        count = majority if index >= len(bits) - majority_bits else 1
+        lines += [f"alter vtrim{bit} dc = {vdd:g}", "let wins = 0"]
+        for noise in decision_noise(sigma, count, seed * 1000 + bit):
+            lines += [f"alter vnoise dc = {noise:.6g}", f"tran {MAX_STEP} {strobe:.6g}"]
+            lines += last_point().strip().split("\n")
+            lines += ["if p > n", "  let wins = wins + 1", "end",
+                      "if r < vdd_half", "  let unresolved = unresolved + 1", "end", "destroy"]
+        lines += [f"if wins > {count // 2}", f"  let bit{bit} = 1", "else", f"  let bit{bit} = 0",
+                  f"  alter vtrim{bit} dc = 0", "end", f"print bit{bit}"]
+    lines.append("print unresolved")
+    return "\n".join(lines) + "\n"
+
+
+def trim_search(env, elements, sigma, evaluate, seed, majority=MAJORITY, majority_bits=MAJORITY_BITS):
+    """Code of the bits trim1 and up that the search settles on, with its noise source on."""
+    deck = top(env, "comparator trim search", elements, [0.0] * elements) + f"""{clock(evaluate, evaluate + RESET)}vnoise d 0 dc 0
 {differential('d')}.control
-{bisection("vd", -SEARCH_RANGE, SEARCH_RANGE, SEARCH_STEPS, START + high, strobe)}let offset = (lo + hi) / 2
-print offset
-let drive = offset + {DECISION_INPUT}
-alter vd dc = $&drive
-tran 5p {START + PERIOD}
-meas tran tclk when v(clk)={env['vdd'] / 2} rise=1
-meas tran tready when v(ready)={env['vdd'] / 2} rise=1
-let decision = tready - tclk
-print decision
-wrdata integration.txt v({fn}) v({fp}) v(clk)
-meas tran outp_high find v(outp) at={strobe}
-meas tran supply_charge integ i(vdd) from={START} to={START + PERIOD}
-let clock_power = -v(clk) * i(vclk)
-meas tran clock_energy integ clock_power from={START} to={START + PERIOD}
-let energy = -supply_charge * {env['vdd']} + clock_energy
-print energy
-.endc
+{search_script(elements, env['vdd'], evaluate, sigma, seed, majority, majority_bits)}.endc
 .end
 """
-    text = run(env["dir"], "offset", deck)
-    offset = value(text, "offset")
-    if abs(offset) > 0.95 * SEARCH_RANGE:
-        raise BenchError(f"offset {offset} V is at the edge of the search range")
-    if value(text, "outp_high") < env["vdd"] / 2:
-        raise BenchError("outp stayed low with the positive input ahead: swapped output sense")
-    env["energy"] = value(text, "energy")
-    return offset, value(text, "decision")
+    text = run(env["dir"], "search", deck)
+    searched = list(range(elements - 1, 0, -1))
+    env["decisions"] += sum(majority if index >= len(searched) - majority_bits else 1
+                            for index in range(len(searched)))
+    code = 0
+    for bit in searched:
+        found = value(text, f"bit{bit}")
+        if found not in (0.0, 1.0):
+            raise BenchError(f"the search printed bit{bit} = {found}")
+        code |= int(found) << (bit - 1)
+    unresolved = value(text, "unresolved")
+    if unresolved > UNRESOLVED * majority * majority_bits:
+        raise BenchError(f"{unresolved:g} search decisions were still open at the strobe")
+    return code
 
 
-def hold_threshold(env, netlist_text):
-    """Threshold of the hold nMOS at this corner, from the kit's gm/Id tables."""
-    design = spec.load(DESIGN)
-    corners = [corner for corner in design.corners
-               if abs(corner.vdd_v - env["vdd"]) < 1e-6 and abs(corner.temp_c - env["temp"]) < 1e-6]
-    if len(corners) != 1:
-        raise BenchError(f"{len(corners)} corners of {DESIGN} run at {env['vdd']} V and {env['temp']} C")
-    body = netlist_text.split(".subckt comparator", 1)[-1].split(".ends", 1)[0]
-    # dummy fingers tie every terminal to fn and are left out
-    lengths = {float(length) for drain, source, length in
-               re.findall(r"(?mi)^x\S*\s+(\S+)\s+fn\s+(\S+)\s+\S+\s+sg13_lv_nmos\b.*?\sl=([0-9.]+)u", body)
-               if "fn" not in (drain.lower(), source.lower())}
-    if len(lengths) != 1:
-        raise BenchError(f"the nMOS gated by fn have {len(lengths)} lengths, expected one")
-    return devices.vth("sg13_lv_nmos", corners[0].name, lengths.pop())
+# CALIBRATED OFFSET, TRIM REACH AND MSB STEP
+
+def bench_form():
+    form = os.environ.get("CSAR_BENCH_FORM", "short")
+    if form not in ("short", "long"):
+        raise BenchError(f"CSAR_BENCH_FORM is {form!r}, expected short or long")
+    return form
 
 
-def integration_time(env, level):
-    """Effective window over which white input noise reaches the decision.
+def calibrated(env, elements, code, k_factor, evaluate, corner_run, raw=0.0, extra_shifts=()):
+    """Thresholds at the searched code: at VcmS and at both ends of the held common mode, the reach
+    of the trim at the lowest and highest codes, and on a corner run the MSB step and the timing."""
+    vdd = env["vdd"]
+    period = evaluate + RESET
+    strobe = START + 0.9 * evaluate
+    low_shift, high_shift = -0.6 * k_factor, 0.2 * k_factor
+    full = 2 ** (elements - 1) - 1
+    middle = 2 ** (elements - 2)
 
-    The pair current follows the fall rate of the first-stage outputs, so
-    with gm proportional to current the window is (integral of i)^2 over
-    (integral of i^2). It runs from the peak that the clock edge kicks the
-    outputs to, until they fall to the threshold of the hold nMOS, which
-    then release the latch.
-    """
-    data = np.loadtxt(env["dir"] / "integration.txt", ndmin=2)
-    if data.shape[1] < 6 or data.shape[0] < 100:
-        raise BenchError("integration.txt holds too few points")
-    time = np.linspace(data[0, 0], data[-1, 0], 200001)
-    common = np.interp(time, data[:, 0], (data[:, 1] + data[:, 3]) / 2)
-    clock = np.interp(time, data[:, 0], data[:, 5])
-    rising = np.flatnonzero(clock > env["vdd"] / 2)
-    if rising.size == 0:
-        raise BenchError("the clock never rose in the timing run")
-    peak = rising[0] + int(np.argmax(common[rising[0]:]))
-    released = np.flatnonzero(common[peak:] < level)
-    if released.size == 0:
-        raise BenchError(f"the first stage never fell to {level:.3f} V")
-    end = peak + int(released[0])
-    rate = np.diff(common[peak:end + 1]) / (time[1] - time[0])
-    swing = common[peak] - common[end]
-    return swing**2 / (np.sum(rate**2) * (time[1] - time[0]))
+    def set_code(levels_now):
+        return "".join(f"alter vtrim{k} dc = {level:g}\n" for k, level in enumerate(levels_now))
+
+    lines = bisection("vd", -CAL_RANGE, CAL_RANGE, CAL_STEPS, strobe, "cal")
+    lines += f"alter vcm dc = {vdd / 2 + low_shift:g}\n"
+    lines += bisection("vd", -CAL_RANGE, CAL_RANGE, CAL_STEPS, strobe, "cal_low")
+    lines += f"alter vcm dc = {vdd / 2 + high_shift:g}\n"
+    lines += bisection("vd", -CAL_RANGE, CAL_RANGE, CAL_STEPS, strobe, "cal_high")
+    for index, shift in enumerate(extra_shifts):
+        lines += f"alter vcm dc = {vdd / 2 + shift:g}\n"
+        lines += bisection("vd", -CAL_RANGE, CAL_RANGE, CAL_STEPS, strobe, f"cal_cm{index}")
+    lines += f"alter vcm dc = {vdd / 2:g}\n"
+    lines += set_code(levels(0, elements, vdd, half=False))
+    lines += bisection("vd", -REACH_RANGE, REACH_RANGE, REACH_STEPS, strobe, "reach_low")
+    lines += set_code(levels(full, elements, vdd, half=True))
+    lines += bisection("vd", -REACH_RANGE, REACH_RANGE, REACH_STEPS, strobe, "reach_high")
+    decisions = (3 + len(extra_shifts)) * CAL_STEPS + 2 * REACH_STEPS
+    if corner_run:
+        # the largest element against all the others; the search starts from the raw offset
+        below = levels(middle - 1, elements, vdd)
+        lines += set_code(below)
+        lines += bisection("vd", raw - STEP_RANGE * 2, raw + STEP_RANGE * 2, STEP_STEPS + 1, strobe, "below_msb")
+        lines += set_code(levels(middle, elements, vdd))
+        lines += bisection("vd", "below_msb - " + str(STEP_RANGE), "below_msb + " + str(STEP_RANGE),
+                           STEP_STEPS, strobe, "at_msb")
+        decisions += 2 * STEP_STEPS + 1
+    deck = top(env, "comparator calibrated offset", elements, levels(code, elements, vdd)) + (
+        f"{clock(evaluate, period)}vd d 0 dc 0\n{differential('d')}.control\n{lines}.endc\n.end\n")
+    text = run(env["dir"], "calibrated", deck)
+    env["decisions"] += decisions
+    found = {
+        "cal": _edge_checked(value(text, "cal"), CAL_RANGE, "calibrated offset"),
+        "cal_low": _edge_checked(value(text, "cal_low"), CAL_RANGE, "calibrated offset at the low common mode"),
+        "cal_high": _edge_checked(value(text, "cal_high"), CAL_RANGE, "calibrated offset at the high common mode"),
+        "reach_low": _edge_checked(value(text, "reach_low"), REACH_RANGE, "threshold at the lowest code"),
+        "reach_high": _edge_checked(value(text, "reach_high"), REACH_RANGE, "threshold at the highest code"),
+    }
+    for index, _ in enumerate(extra_shifts):
+        found[f"cal_cm{index}"] = _edge_checked(value(text, f"cal_cm{index}"), CAL_RANGE, "calibrated offset")
+    if corner_run:
+        found["below_msb"] = value(text, "below_msb")
+        if abs(found["below_msb"] - raw) > 0.95 * 2 * STEP_RANGE:
+            raise BenchError("the threshold below the MSB is at the edge of its search range")
+        found["msb_step"] = _edge_checked(value(text, "at_msb") - found["below_msb"], STEP_RANGE, "MSB step")
+        found["decision"], found["energy"] = timing(env, elements, levels(code, elements, vdd),
+                                                    found["cal"] + DECISION_INPUT, "timing")
+    return found
 
 
-def evaluation_time(decision):
-    # decisions near the threshold take longer than the 1 mV figure
-    return math.ceil((1.5 * decision + 2e-9) * 1e10) * 1e-10
+def trim_margin(reach_low, reach_high, resolution=2 * REACH_RANGE / 2**REACH_STEPS):
+    """How far past zero the trim can move the threshold on its weaker side, less half the search resolution."""
+    if reach_high <= reach_low:
+        raise BenchError(f"the threshold at the highest code ({reach_high * 1e3:.3f} mV) is not above "
+                         f"the one at the lowest ({reach_low * 1e3:.3f} mV)")
+    return min(reach_high, -reach_low) - resolution / 2
+
+
+def sigma_margin(raw, reach_low, reach_high, sigma, resolution=2 * REACH_RANGE / 2**REACH_STEPS):
+    """Reach of the trim on its weaker side from the raw offset, less TRIM_SIGMAS predicted sigmas."""
+    if reach_high <= reach_low:
+        raise BenchError("the trim reach is empty")
+    if not sigma > 0:
+        raise BenchError(f"predicted raw offset sigma {sigma} is not positive")
+    return min(reach_high - raw, raw - reach_low) - resolution / 2 - TRIM_SIGMAS * sigma
 
 
 # MEMORY OF THE LAST DECISION
 
-def memory(env, offset, decision):
-    """Threshold shift of a decision that follows one at -5 mV, positive towards repeating it."""
-    evaluate = evaluation_time(decision)
+def memory(env, elements, code, offset, evaluate, kick):
+    """Threshold shift of a decision that follows one at the given kick, positive towards repeating it."""
     period = evaluate + RESET
     switch = START + evaluate + RESET / 2
     strobe = START + period + 0.9 * evaluate
-    kick = (f"  meas tran first find v(outn) at={START + 0.9 * evaluate}\n"
-            f"  if first < {env['vdd'] / 2}\n    echo kick_lost\n  end\n")
+    first = "outn" if kick < 0 else "outp"
+    check = (f"  meas tran first find v({first}) at={START + 0.9 * evaluate}\n"
+             f"  if first < {env['vdd'] / 2}\n    echo kick_lost\n  end\n")
     search = bisection("vstep", offset - MEMORY_RANGE, offset + MEMORY_RANGE, MEMORY_STEPS,
-                       START + period + evaluate, strobe, kick)
-    deck = top(env, "comparator memory of the last decision") + f"""vclk clk 0 pulse(0 {{vdd}} {START} {RISE} {RISE} {evaluate - RISE} {period})
-vkick d step pwl(0 {-MEMORY_KICK} {switch} {-MEMORY_KICK} {switch + RISE} 0)
+                       strobe, "threshold", check)
+    deck = top(env, "comparator memory of the last decision", elements,
+               levels(code, elements, env["vdd"])) + f"""{clock(evaluate, period)}vkick d step pwl(0 {kick} {switch} {kick} {switch + RISE} 0)
 vstep step 0 dc 0
 {differential('d')}.control
-{search}let threshold = (lo + hi) / 2
-print threshold
-.endc
+{search}.endc
 .end
 """
-    text = run(env["dir"], "memory", deck)
+    name = "memory_after_high" if kick > 0 else "memory_after_low"
+    text = run(env["dir"], name, deck)
+    env["decisions"] += 2 * MEMORY_STEPS
     if "kick_lost" in text:
-        raise BenchError("the -5 mV decision before the memory search did not go to outn")
+        raise BenchError(f"the {kick * 1e3:+g} mV decision before the memory search did not go to {first}")
     shift = value(text, "threshold") - offset
     if abs(shift) > 0.95 * MEMORY_RANGE:
         raise BenchError(f"memory {shift} V is at the edge of the search range")
-    return shift
+    # a threshold that moves away from the last decision's side makes it more likely to repeat
+    return -shift if kick > 0 else shift
+
+
+def split_memory(after_low, after_high):
+    """The part of the two shifts that follows the last decision, and the part that does not.
+
+    Each shift is taken towards repeating the last decision. A decision that
+    follows another sees the tail nodes where a 5 ns reset leaves them, not
+    where a long reset does, which moves the threshold the same way after
+    either decision. That common part is the clocking shift, and only the
+    rest is memory."""
+    return (after_low + after_high) / 2, (after_low - after_high) / 2
+
+
+# INPUT CAPACITANCE
+
+def input_capacitance(env, elements, code):
+    """Capacitance of one input in reset, driven with the other (common mode) and against it held."""
+    results = {}
+    for mode, other in (("cm", 1), ("dm", 0)):
+        deck = top(env, f"comparator input capacitance, {mode}", elements,
+                   levels(code, elements, env["vdd"])) + f"""vclk clk 0 0
+vip inp cm dc 0 ac 1
+vin inn cm dc 0 ac {other}
+.control
+ac lin 1 1e6 1e6
+let cin = imag(-i(vip)) / (2 * 3.141592653589793 * 1e6)
+print cin
+.endc
+.end
+"""
+        results[mode] = value(run(env["dir"], f"capacitance_{mode}", deck), "cin")
+        if not results[mode] > 0:
+            raise BenchError(f"input capacitance ({mode}) {results[mode]} F is not positive")
+    return results
 
 
 # TRANSIENT S-CURVE WITH INJECTED NOISE
 
-def scurve(env, density, offset, sigma_guess, decision, integration):
-    # a 10 ps grid keeps the noise breakpoints off the clock edges, which sit 13 ps past it
-    step = math.floor(integration / NOISE_STEPS / 10e-12) * 10e-12
-    if step <= 0:
-        raise BenchError(f"integration time {integration} s is too short for the noise grid")
-    evaluate = evaluation_time(decision)
-    period = evaluate + RESET
+def scurve(env, elements, code, density, offset, sigma_guess, evaluate, integration, cycles=SCURVE_CYCLES):
+    """Gaussian fit of decisions over a slow ramp of inputs, with white noise of the .noise density.
 
-    # trnoise does not repeat under a fixed seed, so the noise is trrandom: Gaussian values
-    # of rms a, each held for h, with a one-sided density of 2 a^2 h
-    amplitude = math.sqrt(density**2 / (2 * step))
+    The decisions follow each other on the bench clock, and a trrandom source,
+    which repeats under the fixed seed, holds Gaussian values on a 10 ps grid
+    that keeps its steps off the clock edges."""
+    step, amplitude = noise_source(density, integration)
+    period = evaluate + RESET
     low = offset - SCURVE_SPAN * sigma_guess
     high = offset + SCURVE_SPAN * sigma_guess
-    start = START
-    stop = start + SCURVE_CYCLES * period
-    deck = top(env, "comparator transient S-curve") + f"""vclk clk 0 pulse(0 {{vdd}} {start} {RISE} {RISE} {evaluate - RISE} {period})
-vramp ramp 0 pwl(0 {low} {stop} {high})
-vnoise d ramp dc 0 trrandom(2 {step} 0 {amplitude} 0)
+    stop = START + cycles * period
+    deck = top(env, "comparator transient S-curve", elements, levels(code, elements, env["vdd"])) + f"""{clock(evaluate, period)}vramp ramp 0 pwl(0 {low:.6g} {stop:.6g} {high:.6g})
+vnoise d ramp dc 0 trrandom(2 {step:.4g} 0 {amplitude:.6g} 0)
 {differential('d')}.save v(outp) v(outn) v(ready)
 .control
-tran {step} {stop}
+tran {step:.4g} {stop:.6g}
 wrdata scurve.txt v(outp) v(outn) v(ready)
 .endc
 .end
 """
     run(env["dir"], "scurve", deck)
+    env["decisions"] += cycles
     data = np.loadtxt(env["dir"] / "scurve.txt", ndmin=2)
     if data.shape[1] < 6:
         raise BenchError("scurve.txt lacks outn or ready")
     time = data[:, 0]
-    edges = start + np.arange(SCURVE_CYCLES) * period
+    edges = START + np.arange(cycles) * period
     strobes = edges + 0.9 * evaluate
     if strobes[-1] > time[-1]:
         raise BenchError("S-curve transient ended before its last strobe")
@@ -316,35 +604,98 @@ wrdata scurve.txt v(outp) v(outn) v(ready)
     return fit(inputs, (positive > negative).astype(int))
 
 
+def model_error_pct(predicted, measured):
+    if not measured > 0 or not predicted > 0:
+        raise BenchError(f"model error of {predicted} against {measured} needs two positive figures")
+    return abs(predicted - measured) / measured * 100
+
+
+# MAIN
+
 def main():
     env = environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
     write_spiceinit(env["dir"])
     netlist_text = env["netlist"].read_text()
-    fn = inner(netlist_text, "fn")
-    fp = inner(netlist_text, "fp")
+    elements = trim_elements(netlist_text)
+    inner(netlist_text, "fn")
+    inner(netlist_text, "fp")
+    corner = corner_name(env)
+    csar = predictions(corner)
+    middle = 2 ** (elements - 2)
 
-    offset, decision = offset_and_timing(env, fn, fp)
-    print(f"offset_mv = {offset * 1e3:.5f}")
+    raw, decision_raw = raw_offset(env, elements, middle)
+    evaluate = evaluation_time(decision_raw)
+    integration = integration_time(env, hold_threshold(env, netlist_text, corner))
+    density = noise_density(env, elements, middle)
+    predicted = density / math.sqrt(2 * integration)
+    code = trim_search(env, elements, predicted, evaluate, env["seed"])
+    long_form = bench_form() == "long"
+    shifts = [fraction * csar["held_cm_k"] for fraction in LONG_CM_FRACTIONS] if long_form else []
+    found = calibrated(env, elements, code, csar["held_cm_k"], evaluate, not env["sample"], raw, shifts)
+
+    print(f"offset_raw_mv = {raw * 1e3:.5f}")
+    print(f"trim_code = {code}")
+    print(f"offset_mv = {found['cal'] * 1e3:.5f}")
+    print(f"cal_offset_abs_mv = {abs(found['cal']) * 1e3:.5f}")
+    print(f"cal_offset_low_mv = {found['cal_low'] * 1e3:.5f}")
+    print(f"cal_offset_high_mv = {found['cal_high'] * 1e3:.5f}")
+    print(f"cal_offset_low_abs_mv = {abs(found['cal_low']) * 1e3:.5f}")
+    print(f"cal_offset_high_abs_mv = {abs(found['cal_high']) * 1e3:.5f}")
+    print(f"held_cm_low_mv = {-0.6 * csar['held_cm_k'] * 1e3:.3f}")
+    print(f"held_cm_high_mv = {0.2 * csar['held_cm_k'] * 1e3:.3f}")
+    for index, shift in enumerate(shifts):
+        print(f"cal_offset_cm{index}_mv = {found[f'cal_cm{index}'] * 1e3:.5f}")
+        print(f"held_cm{index}_mv = {shift * 1e3:.3f}")
+    print(f"trim_low_mv = {found['reach_low'] * 1e3:.3f}")
+    print(f"trim_high_mv = {found['reach_high'] * 1e3:.3f}")
+    print(f"trim_margin_mv = {trim_margin(found['reach_low'], found['reach_high']) * 1e3:.3f}")
     if env["sample"]:
+        print(f"decisions = {env['decisions']}")
         return 0
 
-    integration = integration_time(env, hold_threshold(env, netlist_text))
-    density = noise_density(env, fn, fp)
-    if integration <= 0:
-        raise BenchError(f"integration time {integration} s is not positive")
-    predicted = density / math.sqrt(2 * integration)
+    sigma = csar["offset_raw_sigma_mv"] * 1e-3
+    print(f"trim_sigma_margin_mv = {sigma_margin(raw, found['reach_low'], found['reach_high'], sigma) * 1e3:.3f}")
+    print(f"trim_step_mv = {found['msb_step'] * 1e3:.4f}")
+    print(f"trim_step_csar_mv = {csar['trim_step_mv']:.4f}")
+    print(f"trim_reach_csar_mv = {csar['trim_reach_mv']:.3f}")
+    print(f"offset_raw_sigma_csar_mv = {csar['offset_raw_sigma_mv']:.3f}")
+
+    decision, energy = found["decision"], found["energy"]
+    print(f"decision_ns = {decision * 1e9:.4f}")
+    print(f"decision_csar_ns = {csar['decision_ns']:.4f}")
+    print(f"decision_model_pct = {model_error_pct(csar['decision_ns'], decision * 1e9):.1f}")
+    print(f"energy_pj = {energy * 1e12:.4f}")
+    print(f"energy_csar_pj = {csar['energy_per_decision_pj']:.4f}")
+    print(f"energy_model_pct = {model_error_pct(csar['energy_per_decision_pj'], energy * 1e12):.1f}")
+
+    capacitance = input_capacitance(env, elements, code)
+    print(f"input_capacitance_cm_ff = {capacitance['cm'] * 1e15:.3f}")
+    print(f"input_capacitance_dm_ff = {capacitance['dm'] * 1e15:.3f}")
+    largest = max(capacitance.values())
+    print(f"input_capacitance_ff = {largest * 1e15:.3f}")
+    print(f"input_capacitance_csar_ff = {csar['input_capacitance_ff']:.3f}")
+    print(f"input_capacitance_model_pct = {model_error_pct(csar['input_capacitance_ff'], largest * 1e15):.1f}")
+
+    after_low = memory(env, elements, code, found["cal"], evaluate, -MEMORY_KICK)
+    after_high = memory(env, elements, code, found["cal"], evaluate, MEMORY_KICK)
+    remembered, clocking = split_memory(after_low, after_high)
+    print(f"memory_after_low_uv = {after_low * 1e6:.2f}")
+    print(f"memory_after_high_uv = {after_high * 1e6:.2f}")
+    print(f"memory_uv = {remembered * 1e6:.2f}")
+    print(f"clocking_shift_uv = {clocking * 1e6:.2f}")
+
     print(f"noise_density_nv = {density * 1e9:.4f}")
     print(f"integration_ns = {integration * 1e9:.4f}")
-    print(f"decision_ns = {decision * 1e9:.4f}")
-    print(f"energy_pj = {env['energy'] * 1e12:.4f}")
     print(f"noise_predicted_uv = {predicted * 1e6:.3f}")
-    print(f"memory_uv = {memory(env, offset, decision) * 1e6:.2f}")
-
-    mean, sigma = scurve(env, density, offset, predicted, decision, integration)
-    print(f"noise_uv = {sigma * 1e6:.3f}")
+    cycles = LONG_SCURVE_CYCLES if long_form else SCURVE_CYCLES
+    mean, sigma_noise = scurve(env, elements, code, density, found["cal"], predicted, evaluate, integration, cycles)
+    print(f"noise_uv = {sigma_noise * 1e6:.3f}")
     print(f"scurve_offset_mv = {mean * 1e3:.5f}")
-    print(f"noise_check_pct = {abs(sigma - predicted) / predicted * 100:.2f}")
+    print(f"noise_check_pct = {abs(sigma_noise - predicted) / predicted * 100:.2f}")
+    print(f"noise_csar_uv = {csar['noise_uv']:.3f}")
+    print(f"noise_model_pct = {model_error_pct(csar['noise_uv'], sigma_noise * 1e6):.1f}")
+    print(f"decisions = {env['decisions']}")
     return 0
 
 

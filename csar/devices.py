@@ -13,6 +13,9 @@ DEFAULT_KIT = "ihp-sg13g2"
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 GMID_TABLE = Path(__file__).parent / "data" / "gmid_sg13_lv.csv"
 GMID_COLUMNS = ("corner", "device", "l_um", "vgs", "id_per_w", "gm_id", "gm_gds", "cgg_per_w", "vth", "cdrain_per_w")
+TRIODE_TABLE = Path(__file__).parent / "data" / "triode_sg13_lv.csv"
+BODY_TABLE = Path(__file__).parent / "data" / "body_sg13_lv.csv"
+BODY_COLUMNS = ("corner", "device", "l_um", "vsb", "vth", "vth_body")
 
 
 class KitError(Exception):
@@ -20,7 +23,7 @@ class KitError(Exception):
 
 
 class TableError(Exception):
-    """The committed gm/Id table is missing or garbled."""
+    """A committed device table is missing or garbled."""
 
 
 @dataclass(frozen=True)
@@ -496,40 +499,79 @@ def clock_energy(cell, corner="typical", slew=18.6e-12, kit=DEFAULT_KIT):
     return energy * energy_unit + capacitance * units["capacitance"] * units["vdd"] ** 2
 
 
-# GM/ID TABLES
+# DEVICE TABLES
+
+def _table_rows(path, what):
+    """Header and numbered data rows of a committed CSV table, comment lines skipped."""
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TableError(f"cannot read the {what} {path}: {error}") from error
+    numbered = [(number, next(csv.reader([line]))) for number, line in enumerate(lines, start=1)
+                if line.strip() and not line.startswith("#")]
+    if not numbered:
+        return (), []
+    return tuple(numbered[0][1]), numbered[1:]
+
+
+def _row_values(row, columns, number, path, zero=()):
+    """Corner, device and numbers of one data row. Numbers must be above zero, or at least zero for fields in zero."""
+    if len(row) != len(columns):
+        raise TableError(f"line {number} of {path} has {len(row)} fields, expected {len(columns)}")
+    corner, device = row[0], row[1]
+    if corner not in CORNERS:
+        raise TableError(f"field corner on line {number} of {path} is {corner!r}")
+    if device not in DEVICES:
+        raise TableError(f"field device on line {number} of {path} is {device!r}")
+    values = []
+    for field, text in zip(columns[2:], row[2:]):
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or value < 0 or (value == 0 and field not in zero):
+            raise TableError(f"field {field} on line {number} of {path} is {text!r}")
+        values.append(value)
+    return corner, device, values
+
+
+def _frozen(columns):
+    for column in columns.values():
+        column.setflags(write=False)
+    return columns
+
+
+def _table_file(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{what} is missing: {path}")
+    return path
+
+
+def _length_weights(lengths, l, what, device, corner):
+    """Indices into the sorted lengths and their weights, logarithmic in l between neighbours."""
+    if not lengths[0] <= l <= lengths[-1]:
+        raise ValueError(f"l = {l} um is outside the {what} of {device} at {corner} ({lengths[0]} to {lengths[-1]} um)")
+    upper = int(np.searchsorted(lengths, l))
+    if math.isclose(lengths[upper], l, rel_tol=1e-9):
+        return [(upper, 1.0)]
+    short, long = lengths[upper - 1], lengths[upper]
+    weight = math.log(l / short) / math.log(long / short)
+    return [(upper - 1, 1.0 - weight), (upper, weight)]
+
+
+# GM/ID TABLE
 
 @functools.lru_cache(maxsize=4)
 def _load_table(key):
     path = Path(key[0])
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise TableError(f"cannot read the gm/Id table {path}: {error}") from error
-
-    numbered = [(number, line) for number, line in enumerate(lines, start=1)
-                if line.strip() and not line.startswith("#")]
-    if not numbered or tuple(next(csv.reader([numbered[0][1]]))) != GMID_COLUMNS:
+    header, rows = _table_rows(path, "gm/Id table")
+    if header != GMID_COLUMNS:
         raise TableError(f"header of {path} is not {','.join(GMID_COLUMNS)}")
 
     data = {}
-    for number, line in numbered[1:]:
-        row = next(csv.reader([line]))
-        if len(row) != len(GMID_COLUMNS):
-            raise TableError(f"line {number} of {path} has {len(row)} fields, expected {len(GMID_COLUMNS)}")
-        corner, device = row[0], row[1]
-        if corner not in CORNERS:
-            raise TableError(f"field corner on line {number} of {path} is {corner!r}")
-        if device not in DEVICES:
-            raise TableError(f"field device on line {number} of {path} is {device!r}")
-        values = []
-        for field, text in zip(GMID_COLUMNS[2:], row[2:]):
-            try:
-                value = float(text)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value) or (field != "vgs" and value <= 0):
-                raise TableError(f"field {field} on line {number} of {path} is {text!r}")
-            values.append(value)
+    for number, row in rows:
+        corner, device, values = _row_values(row, GMID_COLUMNS, number, path, zero=("vgs",))
         data.setdefault((corner, device), []).append(values)
 
     tables = {}
@@ -542,9 +584,7 @@ def _load_table(key):
             if rows.sum() < 2 or np.any(np.diff(columns["vgs"][rows]) <= 0) or np.any(np.diff(columns["gm_id"][rows]) >= 0):
                 raise TableError(f"gm_id of {device} at {corner}, l = {length:g} um, does not fall "
                                  f"strictly with vgs in {path}")
-        for column in columns.values():
-            column.setflags(write=False)
-        tables[corner, device] = columns
+        tables[corner, device] = _frozen(columns)
     return tables
 
 
@@ -555,9 +595,7 @@ def gm_id_table(device, corner, path=GMID_TABLE):
     """
     _check_device(device, "gm_id_table")
     corner_of(corner)
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"gm/Id table is missing: {path}")
+    path = _table_file(path, "gm/Id table")
     tables = _load_table(_file_key(path))
     if (corner, device) not in tables:
         raise TableError(f"no rows for {device} at corner {corner} in {path}")
@@ -567,16 +605,7 @@ def gm_id_table(device, corner, path=GMID_TABLE):
 def _curves(device, corner, l, path):
     table = gm_id_table(device, corner, path)
     lengths = np.unique(table["l_um"])
-    if not lengths[0] <= l <= lengths[-1]:
-        raise ValueError(f"l = {l} um is outside the table of {device} at {corner} ({lengths[0]} to {lengths[-1]} um)")
-    upper = int(np.searchsorted(lengths, l))
-    if math.isclose(lengths[upper], l, rel_tol=1e-9):
-        chosen = [(lengths[upper], 1.0)]
-    else:
-        short, long = lengths[upper - 1], lengths[upper]
-        weight = math.log(l / short) / math.log(long / short)
-        chosen = [(short, 1.0 - weight), (long, weight)]
-    return table, chosen
+    return table, [(lengths[index], weight) for index, weight in _length_weights(lengths, l, "table", device, corner)]
 
 
 def _lookup(device, corner, l, gm_id, column, logarithmic, path):
@@ -622,3 +651,122 @@ def vth(device, corner, l, path=GMID_TABLE):
     """Threshold voltage magnitude in V reported by the model at length l (um)."""
     table, chosen = _curves(device, corner, l, path)
     return sum(weight * float(table["vth"][table["l_um"] == length][0]) for length, weight in chosen)
+
+
+# TRIODE TABLE
+
+_TRIODE_LENGTH = re.compile(r"id_per_w_l(\d+(?:\.\d+)?)")
+
+
+def triode_columns(lengths):
+    """Header of the triode table, one current column for every length in um."""
+    return ("corner", "device", "vds") + tuple(f"id_per_w_l{length:g}" for length in lengths)
+
+
+@functools.lru_cache(maxsize=4)
+def _load_triode(key):
+    path = Path(key[0])
+    header, rows = _table_rows(path, "triode table")
+    matches = [_TRIODE_LENGTH.fullmatch(name) for name in header[3:]]
+    lengths = [float(match.group(1)) for match in matches if match]
+    if (header[:3] != ("corner", "device", "vds") or len(lengths) < 2 or not all(matches)
+            or any(later <= earlier for earlier, later in zip(lengths, lengths[1:]))):
+        raise TableError(f"header of {path} is not corner,device,vds followed by id_per_w_l<length> "
+                         f"columns in rising length")
+
+    columns = triode_columns(lengths)
+    data = {}
+    for number, row in rows:
+        corner, device, values = _row_values(row, columns, number, path, zero=columns[2:])
+        data.setdefault((corner, device), []).append(values)
+
+    tables = {}
+    for (corner, device), values in data.items():
+        array = np.array(values)
+        array = array[np.argsort(array[:, 0], kind="stable")]
+        vds, current = array[:, 0], array[:, 1:]
+        if len(vds) < 2 or np.any(np.diff(vds) <= 0):
+            raise TableError(f"vds of {device} at {corner} does not rise strictly in {path}")
+        for index, length in enumerate(lengths):
+            if np.any(np.diff(current[:, index]) <= 0):
+                raise TableError(f"id_per_w of {device} at {corner}, l = {length:g} um, does not rise "
+                                 f"strictly with vds in {path}")
+        tables[corner, device] = _frozen({"l_um": np.array(lengths), "vds": vds, "id_per_w": current})
+    return tables
+
+
+def triode_table(device, corner, path=TRIODE_TABLE):
+    """Arrays l_um, vds and id_per_w (one row per vds, one column per length) at |Vgs| = vdd and Vsb = 0.
+
+    The pMOS values are magnitudes.
+    """
+    _check_device(device, "triode_table")
+    corner_of(corner)
+    path = _table_file(path, "triode table")
+    tables = _load_triode(_file_key(path))
+    if (corner, device) not in tables:
+        raise TableError(f"no rows for {device} at corner {corner} in {path}")
+    return dict(tables[corner, device])
+
+
+def triode_id_per_w(device, corner, l, vds, path=TRIODE_TABLE):
+    """Drain current per width in A/um with the gate at the corner's vdd, at length l (um) and |Vds| = vds (V)."""
+    table = triode_table(device, corner, path)
+    chosen = _length_weights(table["l_um"], l, "triode table", device, corner)
+    low, high = table["vds"][0], table["vds"][-1]
+    if not low <= vds <= high:
+        raise ValueError(f"vds = {vds} V is outside the triode table of {device} at {corner} ({low:g} to {high:g} V)")
+
+    # The current is blended geometrically between lengths, as id_per_w does, and is exactly zero at Vds = 0.
+    result = 1.0
+    for index, weight in chosen:
+        result *= float(np.interp(vds, table["vds"], table["id_per_w"][:, index])) ** weight
+    return result
+
+
+# BODY EFFECT TABLE
+
+@functools.lru_cache(maxsize=4)
+def _load_body(key):
+    path = Path(key[0])
+    header, rows = _table_rows(path, "body-effect table")
+    if header != BODY_COLUMNS:
+        raise TableError(f"header of {path} is not {','.join(BODY_COLUMNS)}")
+
+    data = {}
+    for number, row in rows:
+        corner, device, values = _row_values(row, BODY_COLUMNS, number, path)
+        if values[3] <= values[2]:
+            raise TableError(f"field vth_body on line {number} of {path} is not above vth")
+        data.setdefault((corner, device), []).append(values)
+
+    tables = {}
+    for (corner, device), values in data.items():
+        array = np.array(values)
+        array = array[np.argsort(array[:, 0], kind="stable")]
+        if np.any(np.diff(array[:, 0]) <= 0):
+            raise TableError(f"l_um of {device} at {corner} appears twice in {path}")
+        tables[corner, device] = _frozen({name: array[:, index] for index, name in enumerate(BODY_COLUMNS[2:])})
+    return tables
+
+
+def body_table(device, corner, path=BODY_TABLE):
+    """Columns l_um, vsb, vth and vth_body, sorted by length, at |Vgs| = |Vds| = vdd/2.
+
+    vth_body is the threshold at |Vsb| = vsb. The pMOS values are magnitudes.
+    """
+    _check_device(device, "body_table")
+    corner_of(corner)
+    path = _table_file(path, "body-effect table")
+    tables = _load_body(_file_key(path))
+    if (corner, device) not in tables:
+        raise TableError(f"no rows for {device} at corner {corner} in {path}")
+    return dict(tables[corner, device])
+
+
+def body_effect(device, corner, l, path=BODY_TABLE):
+    """Rise of the threshold magnitude per volt of |Vsb|, from Vsb = 0 to vdd/4, at length l (um)."""
+    table = body_table(device, corner, path)
+    slope = (table["vth_body"] - table["vth"]) / table["vsb"]
+    return sum(weight * float(slope[index]) for index, weight in _length_weights(table["l_um"], l, "body-effect table",
+                                                                                  device, corner))

@@ -97,10 +97,14 @@ class Comparator:
     corner: str
     noise_target_uv: float
     noise_limit_uv: float
-    offset_sigma_mv: float
+    raw_offset_sigma_mv: float
+    calibrated_offset_mv: float
+    trim_step_mv: float
+    input_capacitance_ff: float
+    held_switch_capacitance_ff: float
     decision_time_ns: float
     decision_input_mv: float
-    conversion_energy_pj: float
+    energy_pj: float
 
 
 @dataclass(frozen=True)
@@ -325,8 +329,9 @@ def _dac(top, bits):
 
 
 def _comparator(top, corners, sample_rate_sps, bits):
-    keys = ("corner", "noise_target_uv", "noise_limit_uv", "offset_sigma_mv",
-            "decision_time_ns", "decision_input_mv", "conversion_energy_pj")
+    keys = ("corner", "noise_target_uv", "noise_limit_uv", "raw_offset_sigma_mv", "calibrated_offset_mv",
+            "trim_step_mv", "input_capacitance_ff", "held_switch_capacitance_ff",
+            "decision_time_ns", "decision_input_mv", "energy_pj")
     table = top.table("comparator", keys)
     positive = dict(low=0.0, low_open=True)
     corner = _corner_name(table, "corner", corners)
@@ -343,10 +348,14 @@ def _comparator(top, corners, sample_rate_sps, bits):
         corner=corner,
         noise_target_uv=noise_target_uv,
         noise_limit_uv=noise_limit_uv,
-        offset_sigma_mv=table.number("offset_sigma_mv", **positive),
+        raw_offset_sigma_mv=table.number("raw_offset_sigma_mv", **positive),
+        calibrated_offset_mv=table.number("calibrated_offset_mv", **positive),
+        trim_step_mv=table.number("trim_step_mv", **positive),
+        input_capacitance_ff=table.number("input_capacitance_ff", **positive),
+        held_switch_capacitance_ff=table.number("held_switch_capacitance_ff", low=0.0),
         decision_time_ns=decision_time_ns,
         decision_input_mv=table.number("decision_input_mv", **positive),
-        conversion_energy_pj=table.number("conversion_energy_pj", **positive),
+        energy_pj=table.number("energy_pj", **positive),
     )
 
 

@@ -87,7 +87,10 @@ def test_design_comparator_row(design):
 
 
 def test_design_code_dependent_offset(design):
-    assert budget.spec_code_dependent_offset_mv(design) == pytest.approx(0.9)
+    # C_s is half of 32 units and the switched weights are 8+4+2+1+1+1+1 = 18 units,
+    # so 0.35 mV after calibration widens code 127 by 0.35 x 18 / 16 = 0.39375 mV.
+    assert budget.spec_code_dependent_offset_mv(design) == pytest.approx(0.39375, rel=1e-9)
+    assert budget.spec_code_dependent_offset_mv(design) <= design.noise_budget.as_dict()["code_offset_mv"]
 
 
 def test_design_budget_fits(design):

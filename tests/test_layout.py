@@ -48,7 +48,7 @@ def test_each_port_is_labelled_on_its_metal(default):
     by_text = {}
     for label in default.labels:
         by_text.setdefault(label.text, []).append(label)
-    for port in netlist.PORTS:
+    for port in netlist.ports():
         found = by_text.get(port, [])
         assert found, f"no label {port}"
         for label in found:
@@ -69,7 +69,7 @@ def test_gate_fingers_match_the_devices(default):
     poly, activ = _layer(default, layers.GATPOLY), _layer(default, layers.ACTIV)
     gates = gdstk.boolean(poly, activ, "and", precision=1e-3)
     sizes = comparator.resolve(None)
-    fingers = sum(sizes[device[6]][2] for device in netlist.DEVICES)
+    fingers = sum(sizes[device[6]][2] for device in netlist.devices())
     drawn = comparator.Comparator(None)
     assert drawn.gate_fingers() == (fingers, drawn.dummies)
     assert drawn.dummies == 2 * len(drawn.pair_rows)
@@ -91,19 +91,40 @@ def test_any_input_finger_count_keeps_the_halves_equal(fingers):
     assert count == {"inp": fingers, "inn": fingers}
 
 
-def test_larger_input_pair_gives_wider_cell(tmp_path):
+def test_larger_input_pair_gives_wider_rows(tmp_path):
     w, l, n = netlist.DEFAULT_SIZES["input"]
     base = comparator.write(None, tmp_path / "base.gds")
     more = comparator.write({"input": (2 * w, l, 2 * n)}, tmp_path / "more.gds")
     longer = comparator.write({"input": (w, 1.5 * l, n)}, tmp_path / "longer.gds")
-    assert more[0] > base[0]
-    assert longer[0] > base[0]
+    assert more[0] >= base[0] and longer[0] >= base[0]
     assert _read(tmp_path / "more.gds").bounding_box()[1][0] == pytest.approx(more[0])
+
+    def span(sizes):
+        rows = comparator.Comparator(sizes).pair_rows
+        return sum(row.extents()["activ"][1] - row.extents()["activ"][0] for row in rows)
+
+    assert span({"input": (2 * w, l, 2 * n)}) > span(None)
+    assert span({"input": (w, 1.5 * l, n)}) > span(None)
 
 
 def test_default_area_is_compact():
     width, height = comparator.build(None)[0].size_um
     assert width * height < 2000
+
+
+def test_ready_and_clock_nets_stay_on_the_centre_line():
+    drawn = comparator.Comparator(None)
+    for row, names in ((drawn.n_row, {"mrn1+mrn2", "mt1", "mcn"}), (drawn.p_row, {"mrp1+mrp2", "mt2", "mcp"})):
+        inner = sorted(row.items, key=lambda item: abs(item[1]))[:len(names)]
+        assert {m.name for m, _, _ in inner} == names
+    assert drawn.spine["clk"] == [0]
+    assert all(len(drawn.spine[net]) == 1 for net in ("ready", "clkb"))
+    logic = [index for index, (_, row) in enumerate(drawn.halves) if row in (drawn.n_row, drawn.p_row)]
+    for index in logic:
+        for intervals, _, _ in drawn.tracks[index].values():
+            for (net, _), (x0, x1) in intervals.items():
+                if net in ("ready", "clkb"):
+                    assert x1 - x0 < 8000, f"{net} runs {x1 - x0} nm in {drawn.halves[index][1].name}"
 
 
 def test_missing_size_group_is_named():
@@ -166,7 +187,7 @@ def test_every_n_plus_area_is_near_a_substrate_tie(default):
 def test_pmos_sit_in_an_nwell_with_a_well_tie(default):
     activ, poly, psd, nwell = (_layer(default, key) for key in (layers.ACTIV, layers.GATPOLY, layers.PSD, layers.NWELL))
     p_gates = gdstk.boolean(gdstk.boolean(activ, poly, "and", precision=1e-3), psd, "and", precision=1e-3)
-    p_fingers = sum(netlist.DEFAULT_SIZES[d[6]][2] for d in netlist.DEVICES if d[1] == "p")
+    p_fingers = sum(netlist.DEFAULT_SIZES[d[6]][2] for d in netlist.devices() if d[1] == "p")
     assert len(p_gates) == p_fingers
     assert not gdstk.boolean(p_gates, nwell, "not", precision=1e-3)
     well_ties = gdstk.boolean(gdstk.boolean(activ, psd, "not", precision=1e-3), nwell, "and", precision=1e-3)
@@ -186,7 +207,8 @@ def test_command_line_writes_the_default(tmp_path):
 
 # DEVICES AND TIES
 
-@pytest.mark.parametrize("polarity, w, l, nf", [("n", 300, 130, 1), ("p", 2000, 500, 4), ("n", 1000, 3000, 3)])
+@pytest.mark.parametrize("polarity, w, l, nf", [("n", 300, 130, 1), ("p", 2000, 500, 4), ("n", 1000, 3000, 3),
+                                                ("n", 150, 130, 1), ("p", 200, 130, 2)])
 def test_a_lone_device_has_its_fingers_contacts_and_pins(polarity, w, l, nf):
     from csar.layout.mos import Mos
     from csar.layout.route import Canvas, Place
@@ -199,6 +221,7 @@ def test_a_lone_device_has_its_fingers_contacts_and_pins(polarity, w, l, nf):
     gates = gdstk.boolean([gdstk.rectangle(b[:2], b[2:]) for b in canvas.shapes[layers.GATPOLY]],
                           [gdstk.rectangle(b[:2], b[2:]) for b in canvas.shapes[layers.ACTIV]], "and")
     assert len(gates) == nf
+    assert all(abs(gate.area() - w * l) < 1 for gate in gates)
     assert {pin.net for pin in device.pins} == {supply, "d", "g"}
     assert (layers.PSD in canvas.shapes) == (polarity == "p")
     cuts = canvas.shapes[layers.CONT]
@@ -219,3 +242,130 @@ def test_a_tie_ring_keeps_its_contacts_apart():
     for i, a in enumerate(cuts):
         for b in cuts[i + 1:]:
             assert max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3]) >= layers.CNT_SP
+
+
+# TRIM ARRAY
+
+def _trim_sizes(elements):
+    sizes = {group: value for group, value in netlist.DEFAULT_SIZES.items() if not group.startswith("trim_")}
+    sizes.update(netlist.trim_sizes(elements))
+    return sizes
+
+
+def test_trim_ports_are_labelled_on_metal_at_the_left_edge(default):
+    (x0, _), _ = default.bounding_box()
+    labels = {label.text: label for label in default.labels}
+    for port in netlist.trim_ports(netlist.DEFAULT_TRIM_ELEMENTS):
+        label = labels[port]
+        metal = next(m for m, text in layers.TEXT_OF.items() if text == (label.layer, label.texttype))
+        assert any(p.contain(label.origin) for p in _layer(default, metal)), port
+        assert label.origin[0] - x0 < 0.5, f"{port} is not at the left edge"
+
+
+def test_fn_and_fp_carry_the_same_trim_gate_area():
+    caps = comparator.Comparator(None).trim_caps
+    assert caps.gate_area("fn") == caps.gate_area("fp") > 0
+    for fn_a, fn_b, fp_a, fp_b in caps.rows:
+        for left, right in ((fn_a, fp_a), (fn_b, fp_b)):
+            assert (left.w, left.l, len(left.gates)) == (right.w, right.l, len(right.gates))
+            assert left.gates[0] == "fn" and right.gates[0] == "fp"
+
+
+def _gates_in_band(cell, y0, y1):
+    band = gdstk.rectangle((-1000, y0 / 1000), (1000, y1 / 1000))
+    poly, activ = _layer(cell, layers.GATPOLY), _layer(cell, layers.ACTIV)
+    return gdstk.boolean(gdstk.boolean(poly, activ, "and", precision=1e-3), band, "and", precision=1e-3)
+
+
+def test_trim_gate_area_is_drawn_the_same_on_both_halves(default):
+    drawn = comparator.Comparator(None)
+    drawn.draw()
+    shift = -drawn.x0 / 1000
+    y0, y1 = (y - drawn.bottom for y in drawn.trim_row.activ_span())
+    gates = _gates_in_band(default, y0, y1)
+    left = sum(g.area() for g in gates if g.bounding_box()[1][0] <= shift)
+    right = sum(g.area() for g in gates if g.bounding_box()[0][0] >= shift)
+    assert left == pytest.approx(right, abs=1e-6) and left > 0
+
+
+def test_top_trim_element_is_two_equal_copies(default):
+    elements = netlist.DEFAULT_TRIM_ELEMENTS
+    top = elements - 1
+    names = {device[0] for device in netlist.devices(elements)}
+    assert {f"mcan{top}a", f"mcan{top}b", f"mcap{top}a", f"mcap{top}b"} <= names
+    drawn = comparator.Comparator(None)
+    drawn.draw()
+    caps = drawn.trim_caps
+    row = caps.rows[-1]
+    assert all(len(mos.gates) == 2 for mos in row)
+
+    # both copies drawn, with the gate area of one copy each
+    w, l, _ = comparator.resolve(None)[f"trim_a{top}"]
+    b, _, _ = comparator.resolve(None)["trim_b"]
+    y0 = drawn.trim_row.y_far + caps.row_y[-1] - drawn.bottom
+    gates = _gates_in_band(default, y0, y0 + max(w, b))
+    shift = -drawn.x0 / 1000
+    wide = [g for g in gates if g.area() == pytest.approx(w * l / 1e6, abs=1e-6)]
+    assert len(wide) == 4
+    assert sum(1 for g in wide if g.bounding_box()[1][0] <= shift) == 2
+
+
+def test_missing_trim_group_is_named(monkeypatch):
+    with pytest.raises(ValueError, match="trim_n3"):
+        comparator.resolve({"trim_n3": None})
+    monkeypatch.setattr(netlist, "DEFAULT_SIZES", {k: v for k, v in netlist.DEFAULT_SIZES.items() if k != "trim_b"})
+    with pytest.raises(ValueError, match="trim_b"):
+        comparator.resolve(None)
+
+
+def test_narrow_and_bad_trim_sizes_are_named():
+    with pytest.raises(ValueError, match="trim_p2"):
+        comparator.resolve({"trim_p2": (0.1e-6, 0.13e-6, 1)})
+    with pytest.raises(ValueError, match="trim_a5"):
+        comparator.resolve(dict(_trim_sizes(9), trim_a5=(-1e-6, 0.25e-6, 1)))
+
+
+@pytest.mark.parametrize("elements", [1, 4, 12])
+def test_other_trim_counts_draw(elements, tmp_path):
+    sizes = _trim_sizes(elements)
+    comparator.write(sizes, tmp_path / "trim.gds")
+    cell = _read(tmp_path / "trim.gds")
+    texts = {label.text for label in cell.labels}
+    assert texts == set(netlist.ports(elements))
+    gates = gdstk.boolean(_layer(cell, layers.GATPOLY), _layer(cell, layers.ACTIV), "and", precision=1e-3)
+    drawn = comparator.Comparator(sizes)
+    fingers = sum(comparator.resolve(sizes)[device[6]][2] for device in netlist.devices(elements))
+    assert len(gates) == fingers + drawn.dummies
+
+
+def test_sizes_that_move_still_draw(tmp_path):
+    # widths land on a 10 nm grid, as sizing writes them
+    sizes = {group: (round(w * 1.3, 8), l, n) for group, (w, l, n) in netlist.DEFAULT_SIZES.items()}
+    sizes["buf_n"] = netlist.DEFAULT_SIZES["buf_n"]
+    width, height = comparator.write(sizes, tmp_path / "moved.gds")
+    assert width * height > 0
+
+
+# EXTRACTED CAPACITANCE
+
+def test_net_capacitance_sums_every_capacitor_on_the_net(tmp_path):
+    from csar.layout import parasitics
+
+    text = "\n".join([
+        "* comparator, extracted by Magic",
+        ".subckt comparator vdd vss",
+        "X0 fn inp tail vss sg13_lv_nmos w=1u l=1u",
+        "Cw0 fn vss 1.5e-15",
+        "Cw1 tb0 fn 0.25f",
+        "Cw2 fn",
+        "+ fp 500a",
+        "Cw3 fp vss 2e-15",
+        "Cw4 fn fn 1e-15",
+        ".ends comparator",
+    ])
+    assert parasitics.net_capacitance(text, "fn") == pytest.approx({"vss": 1.5e-15, "tb0": 0.25e-15, "fp": 0.5e-15})
+    assert parasitics.total_fF(text, "fn") == pytest.approx(2.25)
+    assert parasitics.total_fF(text, "fp") == pytest.approx(2.5)
+    path = tmp_path / "extracted.spice"
+    path.write_text(text)
+    assert parasitics.report(path, ["fn"]).split() == ["fn", "2.25", "fF"]

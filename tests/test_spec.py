@@ -103,11 +103,15 @@ def test_committed_design_loads():
     assert design.typical.name == "typical"
     assert design.vref_at(design.corner("slow")) == pytest.approx(1.08)
     assert design.noise_budget.as_dict()["comparator_noise_mv"] == 0.85
+    assert design.comparator.raw_offset_sigma_mv == 2.5
+    assert design.comparator.calibrated_offset_mv == 0.35
+    assert design.comparator.held_switch_capacitance_ff == 20
 
 
 def test_copy_loads_clean(tmp_path, pdk_root):
     design = spec.load(write_variant(tmp_path), pdk_root=pdk_root)
-    assert design.comparator.offset_sigma_mv == 0.8
+    assert design.comparator.trim_step_mv == 0.25
+    assert design.comparator.energy_pj == 0.25
     assert design.kit_dir == pdk_root / "ihp-sg13g2"
 
 
@@ -156,12 +160,9 @@ PAST_LIMITS = [
     ("comparator.noise_limit_uv", 0.0),
     ("comparator.noise_target_uv", 0.0),
     ("comparator.noise_target_uv", 400.01),
-    ("comparator.offset_sigma_mv", 0.0),
-    ("comparator.offset_sigma_mv", "0.8"),
     ("comparator.decision_time_ns", 0.0),
     ("comparator.decision_time_ns", 62.51),
     ("comparator.decision_input_mv", 0.0),
-    ("comparator.conversion_energy_pj", 0.0),
     ("noise_budget.corner", "nocorner"),
     ("noise_budget.sampling_ktc_mv", 0.0),
     ("noise_budget.precharge_ktc_mv", 0.0),
@@ -183,6 +184,47 @@ PAST_LIMITS = [
 @pytest.mark.parametrize("field, value", PAST_LIMITS)
 def test_value_past_limit(tmp_path, pdk_root, field, value):
     expect_error(write_variant(tmp_path, {field: value}), pdk_root, field)
+
+
+# COMPARATOR TARGETS
+
+POSITIVE_TARGETS = ["raw_offset_sigma_mv", "calibrated_offset_mv", "trim_step_mv",
+                    "input_capacitance_ff", "energy_pj"]
+NEW_TARGETS = POSITIVE_TARGETS + ["held_switch_capacitance_ff"]
+
+
+@pytest.mark.parametrize("key", NEW_TARGETS)
+def test_comparator_target_missing(tmp_path, pdk_root, key):
+    path = write_variant(tmp_path, {f"comparator.{key}": DELETE})
+    assert "missing" in expect_error(path, pdk_root, f"comparator.{key}")
+
+
+@pytest.mark.parametrize("value", [0.0, -0.1])
+@pytest.mark.parametrize("key", POSITIVE_TARGETS)
+def test_comparator_target_not_positive(tmp_path, pdk_root, key, value):
+    path = write_variant(tmp_path, {f"comparator.{key}": value})
+    assert "> 0" in expect_error(path, pdk_root, f"comparator.{key}")
+
+
+@pytest.mark.parametrize("value", ["2.5", True, [2.5]])
+@pytest.mark.parametrize("key", NEW_TARGETS)
+def test_comparator_target_not_a_number(tmp_path, pdk_root, key, value):
+    path = write_variant(tmp_path, {f"comparator.{key}": value})
+    assert "must be a number" in expect_error(path, pdk_root, f"comparator.{key}")
+
+
+def test_held_switch_capacitance_may_be_zero(tmp_path, pdk_root):
+    path = write_variant(tmp_path, {"comparator.held_switch_capacitance_ff": 0})
+    assert spec.load(path, pdk_root=pdk_root).comparator.held_switch_capacitance_ff == 0.0
+
+    path = write_variant(tmp_path, {"comparator.held_switch_capacitance_ff": -0.01})
+    assert ">= 0" in expect_error(path, pdk_root, "comparator.held_switch_capacitance_ff")
+
+
+@pytest.mark.parametrize("old_key", ["offset_sigma_mv", "conversion_energy_pj"])
+def test_retired_comparator_key(tmp_path, pdk_root, old_key):
+    path = write_variant(tmp_path, {f"comparator.{old_key}": 1.0})
+    assert "unknown field" in expect_error(path, pdk_root, f"comparator.{old_key}")
 
 
 def test_non_finite_value(tmp_path, pdk_root):
@@ -269,8 +311,8 @@ def test_garbled_toml(tmp_path, pdk_root):
 
 
 def test_missing_field(tmp_path, pdk_root):
-    path = write_variant(tmp_path, {"comparator.offset_sigma_mv": DELETE})
-    assert "missing" in expect_error(path, pdk_root, "comparator.offset_sigma_mv")
+    path = write_variant(tmp_path, {"comparator.decision_input_mv": DELETE})
+    assert "missing" in expect_error(path, pdk_root, "comparator.decision_input_mv")
 
 
 def test_missing_table(tmp_path, pdk_root):
@@ -283,10 +325,17 @@ def test_scalar_in_place_of_table(tmp_path, pdk_root):
     assert "table" in expect_error(path, pdk_root, "comparator")
 
 
-def test_misspelt_field(tmp_path, pdk_root):
-    path = write_variant(tmp_path, renames={"comparator.offset_sigma_mv": "ofset_sigma_mv"})
-    message = expect_error(path, pdk_root, "comparator.ofset_sigma_mv")
-    assert "did you mean offset_sigma_mv" in message
+@pytest.mark.parametrize("key, typo", [
+    ("raw_offset_sigma_mv", "raw_ofset_sigma_mv"),
+    ("calibrated_offset_mv", "calibrated_offset_uv"),
+    ("trim_step_mv", "trim_steps_mv"),
+    ("input_capacitance_ff", "input_capacitance_pf"),
+    ("held_switch_capacitance_ff", "held_switch_cap_ff"),
+    ("energy_pj", "energy_fj"),
+])
+def test_misspelt_field(tmp_path, pdk_root, key, typo):
+    path = write_variant(tmp_path, renames={f"comparator.{key}": typo})
+    assert f"did you mean {key}?" in expect_error(path, pdk_root, f"comparator.{typo}")
 
 
 def test_misspelt_top_level_field(tmp_path, pdk_root):

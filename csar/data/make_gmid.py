@@ -64,9 +64,14 @@ def deck(corner):
 
 
 def run_corner(kit, corner, folder):
+    return run_deck(kit, deck(corner), folder)
+
+
+def run_deck(kit, text, folder):
+    """Run an ngspice deck that writes sweep.dat in folder and return its columns."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
-    (folder / "sweep.sp").write_text(deck(corner))
+    (folder / "sweep.sp").write_text(text)
     (folder / "sweep.dat").unlink(missing_ok=True)
 
     ngspice = shutil.which("ngspice")

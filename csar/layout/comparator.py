@@ -7,6 +7,7 @@ from . import layers as L
 from . import tap
 from .mos import STRIP, Mos
 from .route import Canvas, Place, pack_mirrored, snap, snap_down, via1, via2
+from .trim import TrimCaps
 
 PAIR_GROUP = "input"
 SUPPLY = {"n": "vss", "p": "vdd"}
@@ -25,26 +26,45 @@ DEVICE_GAP = {("activ", "activ"): L.ACT_SP + 20, ("m1", "m1"): L.M1_SP + 20, ("p
               ("poly", "activ"): L.GAT_ACT + 20, ("activ", "poly"): L.GAT_ACT + 20}
 EDGE_GAP = {"m1": L.M1_SP + 20, "poly": L.GAT_ACT + 30, "activ": 250}   # rows to the inner tie edge
 
-# Logic rows as (centre, mirror pairs, left end, right end). The clock inverter sits on the
-# centre line. Mirror pairs go outwards from it with their gate contacts facing the centre and
-# the cross-coupled latch innermost. A lone name is halved into a mirror pair, or joins the
-# centre when its finger count is odd. The ready gate goes to a row end because it loads lpb
-# and lnb unequally anyway.
+# Logic rows as (centre, mirror pairs, left end, right end). The ready gate, the tail switch and
+# the clock inverter sit on the centre line, so that ready, clk and clkb stay short and lpb and
+# lnb reach the ready gate from both sides alike. Mirror pairs go outwards from the centre with
+# their gate contacts facing it, the hold and reset devices innermost to keep fn and fp short. A
+# lone name is halved into a mirror pair, or joins the centre when its finger count is odd.
 ROWS = {
-    "nmos": (["mcn"], [("m7", "m8"), ("m9", "m10"), ("mbpn", "mbnn"), ("mopn", "monn"), "mt1"], [("mrn1", "mrn2")], []),
-    "pmos": (["mcp"], [("m5", "m6"), ("m3", "m4"), ("mbpp", "mbnp"), ("mopp", "monp"), "mt2"], [], [("mrp1", "mrp2")]),
+    "nmos": ([("mrn1", "mrn2"), "mt1", "mcn"], [("m9", "m10"), ("m7", "m8"), ("mbpn", "mbnn"), ("mopn", "monn")], [], []),
+    "pmos": ([("mrp1", "mrp2"), "mt2", "mcp"], [("m3", "m4"), ("m5", "m6"), ("mbpp", "mbnp"), ("mopp", "monp")], [], []),
 }
 PORTS_DOWN = {"inp", "inn"}            # bottom edge ports, the rest leave at the top
+QUIET = {"fn", "fp", "lp", "ln", "clk"}   # nets whose Metal2 tracks keep empty lanes beside them
+BALANCED = {"clk"}                     # nets without a mirror whose tracks stay symmetric
 SIDES = [("fn", "fp"), ("lp", "ln"), ("lpb", "lnb"), ("outp", "outn"), ("inp", "inn")]
+MIN_W = L.ACT_W                        # narrower fingers have no Activ
+EDGE = -10**9                          # track start that the drawing moves to the left cell edge
 
 
 # SIZES
 
+def trim_elements(sizes=None):
+    """Trim elements of a size table, as the netlist writer counts them."""
+    given = sizes or {}
+    if any(str(group).startswith("trim_a") for group in given):
+        return netlist.elements_of(given)
+    return netlist.elements_of(netlist.DEFAULT_SIZES)
+
+
 def resolve(sizes=None):
-    """Sizes merged over DEFAULT_SIZES as {group: (w per finger, l, fingers)}, lengths in nm."""
+    """Sizes merged over the defaults as {group: (w per finger, l, fingers)}, lengths in nm.
+
+    A table with its own trim_a groups sets the number of trim elements, and the defaults of any
+    other element come from netlist.trim_sizes() as in the netlist writer."""
+    elements = trim_elements(sizes)
     merged = dict(netlist.DEFAULT_SIZES)
+    if elements != netlist.elements_of(netlist.DEFAULT_SIZES):
+        merged = {group: value for group, value in merged.items() if not group.startswith("trim_")}
+        merged.update(netlist.trim_sizes(elements))
     merged.update(sizes or {})
-    groups = {device[6] for device in netlist.DEVICES}
+    groups = {device[6] for device in netlist.devices(elements)}
     unknown = sorted(set(merged) - groups)
     if unknown:
         raise ValueError(f"unknown size group(s) {', '.join(unknown)}")
@@ -72,13 +92,15 @@ def resolve(sizes=None):
             if abs(drawn - exact) > 0.005 * exact:
                 raise ValueError(f"size group {group!r}: {what} {exact / 1000:g} um is off the {L.GRID} nm grid "
                                  f"by more than 0.5%")
+        if out[group][0] < MIN_W:
+            raise ValueError(f"size group {group!r}: {out[group][0] / 1000:g} um a finger is under 0.15 um")
     return out
 
 
 # DEVICES
 
-def _devices():
-    return {d[0]: dict(zip(("name", "polarity", "d", "g", "s", "b", "group"), d)) for d in netlist.DEVICES}
+def _devices(elements):
+    return {d[0]: dict(zip(("name", "polarity", "d", "g", "s", "b", "group"), d)) for d in netlist.devices(elements)}
 
 
 def _single(dev, sizes, both_ends=False):
@@ -192,6 +214,24 @@ def _pair_rows(sizes, devs):
     return rows, 2 * len(counts)
 
 
+def _copies(devs, names, sizes):
+    """Parallel copies of one capacitor (d == s) as the fingers of one Mos on a shared diffusion."""
+    first = devs[names[0]]
+    for name in names[1:]:
+        other = devs[name]
+        if any(other[key] != first[key] for key in ("polarity", "d", "g", "s", "group")):
+            raise ValueError(f"{name} is no copy of {names[0]}")
+    if first["d"] != first["s"]:
+        raise ValueError(f"{names[0]} is not a capacitor")
+    w, l, nf = sizes[first["group"]]
+    count = nf * len(names)
+    try:
+        return Mos("+".join(names), first["polarity"], w, l, [first["g"]] * count, [first["d"]] * (count + 1),
+                   first["g"], rail_nets={SUPPLY[first["polarity"]]})
+    except ValueError as error:
+        raise ValueError(f"size group {first['group']!r}: {error}") from None
+
+
 def _halves(dev, sizes):
     """Two mirror halves in parallel with half the fingers each, or None for an odd count."""
     w, l, nf = sizes[dev["group"]]
@@ -241,7 +281,7 @@ class Row:
 
     def activ_span(self):
         """(lowest, highest) y of Activ in the row."""
-        ws = [m.w for m, _, _ in self.items]
+        ws = [m.span_w for m, _, _ in self.items]
         return (self.y_far, self.y_far + max(ws)) if self.far == "down" else (self.y_far - max(ws), self.y_far)
 
 
@@ -311,7 +351,9 @@ def _pack(centre, pairs, left_ends, right_ends):
 class Comparator:
     def __init__(self, sizes=None):
         self.sizes = resolve(sizes)
-        devs = _devices()
+        self.elements = trim_elements(sizes)
+        self.ports = netlist.ports(self.elements)
+        devs = _devices(self.elements)
         self.devs = devs
         drawn = set()
 
@@ -319,16 +361,18 @@ class Comparator:
             drawn.add(name)
             return _single(devs[name], self.sizes)
 
+        def two(a, b):
+            both = _two(devs[a], devs[b], self.sizes)
+            if both is None:
+                return [one(a), one(b)]
+            drawn.update((a, b))
+            return [both]
+
         def group(entries, both_ends=False):
             out = []
             for entry in entries:
                 if isinstance(entry, tuple):
-                    both = _two(devs[entry[0]], devs[entry[1]], self.sizes)
-                    if both is None:
-                        out += [one(entry[0]), one(entry[1])]
-                    else:
-                        out.append(both)
-                        drawn.update(entry)
+                    out += two(*entry)
                 else:
                     drawn.add(entry)
                     out.append(_single(devs[entry], self.sizes, both_ends))
@@ -354,6 +398,26 @@ class Comparator:
         self.pair = [m for m, _ in pair]
         drawn.update({"m1", "m2"})
         n_row, p_row = row("nmos", "down"), row("pmos", "up")
+
+        # The trim capacitors sit in one block right below the input pair, those of fn left and
+        # those of fp right as mirror images. The copies of an element share one diffusion. The
+        # drivers sit below the block, which keeps tb and tt off the latch and the input pair.
+        trim, self.trim_caps = [], None
+        if self.elements:
+            ks = range(self.elements)
+
+            def caps(prefix, k):
+                copies = netlist.trim_copies(k, self.elements)
+                names = [f"{prefix}{k}"] if copies == 1 else [f"{prefix}{k}{'ab'[c]}" for c in range(copies)]
+                drawn.update(names)
+                return _copies(devs, names, self.sizes)
+
+            self.trim_caps = TrimCaps([(caps("mcan", k), caps("mcbn", k), caps("mcap", k), caps("mcbp", k)) for k in ks],
+                                      SPINE_PITCH, SPINE // 2 + L.MN_SP + 100)
+            cap_row = Row("trim_caps", [(self.trim_caps, 0, False)], "down")
+            drive_p = Row("trim_p", _pack([m for k in ks for m in two(f"mti{k}", f"mui{k}")], [], [], []), "down")
+            drive_n = Row("trim_n", _pack([m for k in ks for m in two(f"mtn{k}", f"mun{k}")], [], [], []), "up")
+            trim = [[drive_p, drive_n], [cap_row]]
         missing = set(devs) - drawn
         if missing:
             raise ValueError(f"the floorplan has no place for {', '.join(sorted(missing))}")
@@ -364,9 +428,14 @@ class Comparator:
             half = snap_down(m.width // 2)
             pair_rows.append(Row(m.name, [(m, half if mirrored else -half, mirrored)], "down" if r % 2 == 0 else "up"))
             pair_rows[-1].low_order = m.low_order
-        self.couples = [pair_rows[i:i + 2] for i in range(0, len(pair_rows), 2)] + [[n_row, p_row]]
-        self.rows = pair_rows + [n_row, p_row]
+        self.couples = trim + [pair_rows[i:i + 2] for i in range(0, len(pair_rows), 2)] + [[n_row, p_row]]
+        self.rail_kinds = [("vdd", "n")] * bool(trim) + [("vss", "p")] * (len(self.couples) - bool(trim)) + [("vdd", "n")]
+        self.rows = [row for couple in self.couples for row in couple]
         self.n_row, self.p_row, self.pair_rows = n_row, p_row, pair_rows
+        self.trim_rows = [row for couple in trim for row in couple]
+        self.trim_row = cap_row if trim else None
+        self.sides = SIDES + [(f"tb{k}", f"tt{k}") for k in range(self.elements)]
+        self.lone = set(netlist.trim_ports(self.elements))
         self._route_x()
         self._stack_y()
 
@@ -386,11 +455,11 @@ class Comparator:
             for pin in self._half_pins(index):
                 where.setdefault(pin.net, {}).setdefault(index, []).append(pin.x)
         for net, found in where.items():
-            if len(found) == 1 and len(next(iter(found.values()))) == 1 and net not in netlist.PORTS:
+            if len(found) == 1 and len(next(iter(found.values()))) == 1 and net not in self.ports:
                 raise ValueError(f"net {net} has one terminal only")
 
         # spines
-        signal_ports = [p for p in netlist.PORTS if p not in SUPPLY.values()]
+        signal_ports = [p for p in self.ports if p not in SUPPLY.values()]
         self.spined = {net for net, found in where.items() if len(found) > 1 or net in signal_ports}
         for port in signal_ports:
             if port not in where:
@@ -403,69 +472,144 @@ class Comparator:
 
         reach = max(abs(x) for found in where.values() for xs in found.values() for x in xs)
         slots = range(1, reach // SPINE_PITCH + 3)
-        taken, spine = set(), {}
+        spine = {}
 
-        # mirror pairs of nets
-        for a, b in (s for s in SIDES if s[0] in self.spined and s[1] in self.spined):
-            def both(k):
-                return min((cost(a, [-k * SPINE_PITCH]) + cost(b, [k * SPINE_PITCH]), -1),
-                           (cost(a, [k * SPINE_PITCH]) + cost(b, [-k * SPINE_PITCH]), 1))
-            k = min((k for k in slots if k not in taken), key=lambda k: (both(k), k))
-            taken.add(k)
-            sign = both(k)[1]
-            spine[a], spine[b] = [sign * k * SPINE_PITCH], [-sign * k * SPINE_PITCH]
+        # Spines whose halves do not overlap share a slot.
+        def span(*nets):
+            lows, highs = [], []
+            for net in nets:
+                lows.append(-1 if net in PORTS_DOWN else min(where[net]))
+                highs.append(len(halves) if net in self.ports and net not in PORTS_DOWN | self.lone
+                             | set(SUPPLY.values()) else max(where[net]))
+            return min(lows), max(highs)
 
-        # nets that are their own mirror
-        for net in sorted(self.spined - set(spine), key=lambda n: (cost(n, [0]), n)):
-            options = [(cost(net, [-k * SPINE_PITCH, k * SPINE_PITCH]), k) for k in slots if k not in taken]
-            if 0 not in taken:
-                options.append((cost(net, [0]), 0))
-            k = min(options)[1]
-            taken.add(k)
-            spine[net] = [0] if k == 0 else [-k * SPINE_PITCH, k * SPINE_PITCH]
+        used, crossing = {}, {}
+
+        def free(k, extent, quiet=()):
+            if k in crossing and extent[0] < crossing[k] <= extent[1]:
+                return False
+            if any(abs(k - q) <= 1 and not (extent[0] > b1 or b0 > extent[1]) for q, (b0, b1) in quiet):
+                return False
+            return all(b0 > extent[1] or extent[0] > b1 for b0, b1 in used.get(k, []))
+
+        def take(k, extent):
+            used.setdefault(k, []).append(extent)
+
+        def pairs(sides, quiet=()):
+            for a, b in (s for s in sides if s[0] in self.spined and s[1] in self.spined and s[0] not in spine):
+                def both(k):
+                    return min((cost(a, [-k * SPINE_PITCH]) + cost(b, [k * SPINE_PITCH]), -1),
+                               (cost(a, [k * SPINE_PITCH]) + cost(b, [-k * SPINE_PITCH]), 1))
+                extent = span(a, b)
+                k = min((k for k in slots if free(k, extent, quiet)), key=lambda k: (both(k), k))
+                take(k, extent)
+                sign = both(k)[1]
+                spine[a], spine[b] = [sign * k * SPINE_PITCH], [-sign * k * SPINE_PITCH]
+
+        # The trim capacitors fix the spines of the tb and tt nets.
+        if self.trim_caps is not None:
+            top = next(index for index, (_, row) in enumerate(halves) if row.items[0][0] is self.trim_caps)
+            for net, x in self.trim_caps.spine_x.items():
+                extent = (min(where.get(net, {top: 0})), top)
+                take(abs(x) // SPINE_PITCH, extent)
+                spine[net] = [x]
+                self.spined.add(net)
+            self.caps_half = top
+
+            # Spines that pass the capacitors keep off the gate stripes.
+            for k in slots:
+                x = k * SPINE_PITCH
+                if any(x + SPINE // 2 + L.MN_SP > lo and x - SPINE // 2 - L.MN_SP < hi
+                       for lo, hi in self.trim_caps.stripes):
+                    crossing[k] = top
+
+        # core mirror pairs, core nets that are their own mirror, then the trim array
+        # Every other spine keeps a free slot beside the fn and fp spines.
+        pairs(SIDES[:1])
+        quiet = [(abs(spine[net][0]) // SPINE_PITCH, span(net)) for net in ("fn", "fp") if net in spine]
+        pairs(SIDES[1:], quiet)
+        trim_nets = {net for side in self.sides[len(SIDES):] for net in side} | self.lone
+        # A net that is its own mirror takes one spine. The clock goes first and so takes the
+        # centre slot, next to the tail switch and between the two reset pMOS.
+        for net in sorted(self.spined - set(spine) - trim_nets, key=lambda n: (n != "clk", cost(n, [0]), n)):
+            extent = span(net)
+            options = [(cost(net, [sign * k * SPINE_PITCH]), k, sign) for k in slots if free(k, extent, quiet)
+                       for sign in (1, -1)]
+            if free(0, extent, quiet):
+                options.append((cost(net, [0]), 0, 1))
+            _, k, sign = min(options)
+            take(k, extent)
+            spine[net] = [sign * k * SPINE_PITCH]
+        pairs(self.sides[len(SIDES):], quiet)
+
+        # A trim input has one spine, which need not be symmetric.
+        for net in sorted(self.spined & self.lone):
+            extent = span(net)
+            x = min(((cost(net, [sign * k * SPINE_PITCH]), sign * k * SPINE_PITCH) for k in slots
+                     if free(k, extent, quiet) for sign in (-1, 1)))[1]
+            take(abs(x) // SPINE_PITCH, extent)
+            spine[net] = [x]
         self.spine = spine
-        mirror = {x: y for a, b in SIDES for x, y in ((a, b), (b, a))}
+        mirror = {x: y for a, b in self.sides for x, y in ((a, b), (b, a))}
+
+        # A trim input leaves on its track in the lowest half it reaches, out to the left edge.
+        self.port_half = {net: min(where[net]) for net in self.lone if net in where}
 
         # In each half, nets reached only by source/drain strips get low tracks over the row, and
-        # nets with a gate get high tracks beyond it. A net with one spine is split into segments
-        # either side of it ("L", "R") so that a net and its mirror can share tracks wherever they
-        # do not cross the centre line.
+        # nets with a gate get high tracks beyond it. A net with one spine is split into segments either side of it ("L", "R") so that a net and its
+        # mirror can share tracks wherever they do not cross the centre line.
         self.tracks = []
         for index in range(len(halves)):
             pins = self._half_pins(index)
-            row_order = halves[index][1].low_order
+            row = halves[index][1]
+            row_order = row.low_order
             gated = {pin.net for pin in pins if pin.gate}
             sets = {}
             for level in ("low", "high"):
-                intervals = {}
-                for net, xs in where_items(pins):
-                    if (net in gated) != (level == "high"):
-                        continue
-                    spines = spine.get(net, [])
-                    if len(spines) == 1 and net in mirror and not (level == "low" and row_order):
-                        parts = {"L": [x for x in xs if x <= spines[0]], "R": [x for x in xs if x > spines[0]]}
-                        parts = {part: found + spines for part, found in parts.items() if found}
-                    else:
-                        parts = {"": xs + spines}
-                    for part, found in parts.items():
-                        x0, x1 = min(found) - VIA_REACH, max(found) + VIA_REACH
-                        if net not in mirror:
-                            x0, x1 = min(x0, -x1), max(x1, -x0)
-                        if x1 - x0 < TRACK_MIN:
-                            grow = snap((TRACK_MIN - (x1 - x0)) / 2 + 2)
-                            x0, x1 = x0 - grow, x1 + grow
-                        intervals[net, part] = (x0, x1)
-                mirror_parts = {(net, part): (mirror[net], {"L": "R", "R": "L", "": ""}[part])
-                                for net, part in intervals if net in mirror}
+                nets = [(net, xs) for net, xs in where_items(pins) if (net in gated) == (level == "high")]
 
-                # fixed low order in pair rows
-                if level == "low" and row_order:
-                    if {net for net, _ in intervals} - set(row_order):
-                        raise ValueError(f"{halves[index][1].name}: low nets beyond {row_order}")
-                    found, count = {(net, ""): row_order.index(net) for net, _ in intervals}, len(row_order)
-                else:
-                    found, count = pack_mirrored(intervals, mirror_parts, L.MN_SP)
-                sets[level] = (intervals, found, count)
+                def lay_out(whole):
+                    intervals = {}
+                    for net, xs in nets:
+                        spines = spine.get(net, [])
+                        if (len(spines) == 1 and net in mirror and net not in whole
+                                and not (level == "low" and row_order)):
+                            parts = {"L": [x for x in xs if x <= spines[0]], "R": [x for x in xs if x > spines[0]]}
+                            parts = {part: found + spines for part, found in parts.items() if found}
+                        else:
+                            parts = {"": xs + spines}
+                        for part, found in parts.items():
+                            x0, x1 = min(found) - VIA_REACH, max(found) + VIA_REACH
+                            if net in BALANCED:
+                                x0, x1 = min(x0, -x1), max(x1, -x0)
+                            if x1 - x0 < TRACK_MIN:
+                                grow = snap((TRACK_MIN - (x1 - x0)) / 2 + 2)
+                                x0, x1 = x0 - grow, x1 + grow
+                            if self.port_half.get(net) == index:
+                                x0 = EDGE
+                            intervals[net, part] = (x0, x1)
+                    mirror_parts = {(net, part): (mirror[net], {"L": "R", "R": "L", "": ""}[part])
+                                    for net, part in intervals if net in mirror}
+
+                    # fixed low order in pair rows
+                    if level == "low" and row_order:
+                        if {net for net, _ in intervals} - set(row_order):
+                            raise ValueError(f"{halves[index][1].name}: low nets beyond {row_order}")
+                        return intervals, {(net, ""): row_order.index(net) for net, _ in intervals}, len(row_order)
+                    found, count = _quiet_lanes(*pack_mirrored(intervals, mirror_parts, L.MN_SP), QUIET)
+                    return intervals, found, count
+
+                # A mirror pair whose inner parts would cross the centre line runs whole when that
+                # saves a track.
+                whole = set()
+                best = lay_out(whole)
+                for net, _ in nets:
+                    if net in mirror and net < mirror[net] and net not in whole:
+                        trial = lay_out(whole | {net, mirror[net]})
+                        if trial[2] < best[2]:
+                            whole |= {net, mirror[net]}
+                            best = trial
+                sets[level] = best
             self.tracks.append(sets)
 
     def _half_pins(self, index):
@@ -485,7 +629,8 @@ class Comparator:
         return {"low": low, "high": high}, reach
 
     def _stack_y(self):
-        rails = [("vss", "p", 0)]
+        net, kind = self.rail_kinds[0]
+        rails = [(net, kind, 0)]
         self.track_y = {}
         half = 0
         for c, couple in enumerate(self.couples):
@@ -498,32 +643,42 @@ class Comparator:
                 high = couple[1]
                 offsets, reach_hi = self._offsets(half)
                 high.y_far = low.y_far + reach_lo + HALF_SEP + reach_hi
+                # An nMOS and a pMOS row keep NW.c and NW.d between their Activ.
+                if low.items[0][0].polarity != high.items[0][0].polarity:
+                    span_lo = max(m.span_w for m, _, _ in low.items)
+                    span_hi = max(m.span_w for m, _, _ in high.items)
+                    high.y_far = max(high.y_far, low.y_far + span_lo + L.NW_ENC_P + L.NW_SP_N + 20 + span_hi)
                 self.track_y[half] = {level: [high.y_far - y for y in ys] for level, ys in offsets.items()}
                 y = high.y_far + high.clearance
                 half += 1
             else:
                 y = low.y_far + reach_lo + L.M1_SP + 50 + tap.TIE // 2
-            last = c == len(self.couples) - 1
-            rails.append(("vdd", "n", y) if last else ("vss", "p", y))
+            net, kind = self.rail_kinds[c + 1]
+            rails.append((net, kind, y))
         self.rails = rails
 
     # DRAWING
 
-    # Floorplan, bottom to top, with four input pair rows:
+    # Floorplan, bottom to top, with the default sizes:
     #
+    #   vdd rail (n+ tie in an NWell)
+    #   trim driver pMOS row, channel, nMOS row       trim inputs out to the left edge
     #   vss rail (p+ tie)
+    #   trim capacitor block, fn left and fp right    p+ tie columns left and right
+    #   vss rail
     #   input pair rows 0 and 1 with their channel    p+ tie columns left and right
     #   vss rail
-    #   input pair rows 2 and 3 with their channel    p+ tie columns left and right
-    #   vss rail
     #   nMOS row, channel, pMOS row                   pMOS row in the NWell
-    #   vdd rail (n+ tie in the NWell)
+    #   vdd rail, joined to the lower one at the right edge
     def draw(self):
         canvas = Canvas()
         # cell width with tie columns
         lo = min(min(ext[k][0] - EDGE_GAP[k] for k in EDGE_GAP) for ext in (r.extents() for r in self.rows))
         hi = max(max(ext[k][1] + EDGE_GAP[k] for k in EDGE_GAP) for ext in (r.extents() for r in self.rows))
-        half_w = snap(max(-lo, hi)) + tap.TIE
+        reach = max([-lo, hi] + [abs(x) + SPINE // 2 + L.MN_SP for xs in self.spine.values() for x in xs]
+                    + [max(-a, b) + L.MN_SP for sets in self.tracks for intervals, _, _ in sets.values()
+                       for a, b in intervals.values() if a != EDGE])
+        half_w = snap(reach) + tap.TIE
         x0, x1 = -half_w, half_w
 
         # devices
@@ -533,10 +688,9 @@ class Comparator:
 
         # supply pins to their rail
         rail_of = {}
-        for index, row in enumerate(self.rows):
-            couple = next(c for c in self.couples if row in c)
-            c = self.couples.index(couple)
-            rail_of[row.name] = self.rails[c][2] if row.far == "down" else self.rails[c + 1][2]
+        for c, couple in enumerate(self.couples):
+            for row in couple:
+                rail_of[row.name] = self.rails[c][2] if row.far == "down" else self.rails[c + 1][2]
         for row in self.rows:
             going = "down" if row.far == "down" else "up"
             yc = rail_of[row.name]
@@ -550,31 +704,57 @@ class Comparator:
                 tap.rail(canvas, "n", x0 + L.NW_ENC_NTIE, x1 - L.NW_ENC_NTIE, yc)
             else:
                 tap.rail(canvas, "p", x0, x1, yc)
-        pair_rails = [yc for net, kind, yc in self.rails[:len(self.couples)]]
-        for ya, yb in zip(pair_rails, pair_rails[1:]):
-            for left in (x0, x1 - tap.TIE):
-                tap.strip(canvas, "p", left, ya - tap.TIE // 2, left + tap.TIE, yb + tap.TIE // 2, margin=tap.TIE + L.CNT_SP)
+        for (_, kind_a, ya), (_, kind_b, yb) in zip(self.rails, self.rails[1:]):
+            if kind_a == kind_b == "p":
+                for left in (x0, x1 - tap.TIE):
+                    tap.strip(canvas, "p", left, ya - tap.TIE // 2, left + tap.TIE, yb + tap.TIE // 2,
+                              margin=tap.TIE + L.CNT_SP)
 
-        # pMOS well and implant
-        p_lo, p_hi = self.p_row.activ_span()
-        ext = self.p_row.extents()["activ"]
-        top_rail = self.rails[-1][2]
-        self.top = top_rail + tap.TIE // 2 + L.NW_ENC_NTIE
-        self.bottom = self.rails[0][2] - tap.TIE // 2 - tap.PSD_ENC
-        canvas.rect(L.NWELL, x0, p_lo - L.NW_ENC_P, x1, self.top)
-        canvas.rect(L.PSD, ext[0] - L.PSD_GATE, p_lo - L.PSD_GATE, ext[1] + L.PSD_GATE, p_hi + L.PSD_GATE)
-        n_top = self.n_row.activ_span()[1]
-        if p_lo - L.NW_ENC_P - n_top < L.NW_SP_N:
-            raise AssertionError("the NWell comes too near the nMOS row")
+        # The two vdd rails sit in separate wells, so a Metal2 strap at the right edge joins them.
+        # The rails' Metal1 runs out to the strap past their Activ. No track comes within MN_SP of
+        # the edge column, and the trim inputs leave at the left edge.
+        vdd_ys = [yc for net, kind, yc in self.rails if net == "vdd"]
+        if len(vdd_ys) > 1:
+            left = x1 - tap.TIE
+            canvas.rect(L.METAL2, left, min(vdd_ys) - tap.TIE // 2, x1, max(vdd_ys) + tap.TIE // 2)
+            for yc in vdd_ys:
+                canvas.rect(L.METAL1, x1 - L.NW_ENC_NTIE, yc - tap.TIE // 2, x1, yc + tap.TIE // 2)
+                via1(canvas, left + tap.TIE // 2, yc)
+
+        # pMOS wells and implant
+        edge = {"n": L.NW_ENC_NTIE, "p": tap.PSD_ENC}
+        self.top = self.rails[-1][2] + tap.TIE // 2 + edge[self.rails[-1][1]]
+        self.bottom = self.rails[0][2] - tap.TIE // 2 - edge[self.rails[0][1]]
+        wells = []
+        for row in self.rows:
+            if row.items[0][0].polarity != "p":
+                continue
+            p_lo, p_hi = row.activ_span()
+            if row.far == "down":
+                wells.append((rail_of[row.name] - tap.TIE // 2 - L.NW_ENC_NTIE, p_hi + L.NW_ENC_P))
+            else:
+                wells.append((p_lo - L.NW_ENC_P, rail_of[row.name] + tap.TIE // 2 + L.NW_ENC_NTIE))
+            canvas.rect(L.NWELL, x0, wells[-1][0], x1, wells[-1][1])
+            ext = row.extents()["activ"]
+            canvas.rect(L.PSD, ext[0] - L.PSD_GATE, p_lo - L.PSD_GATE, ext[1] + L.PSD_GATE, p_hi + L.PSD_GATE)
+        for row in self.rows:
+            if row.items[0][0].polarity == "n":
+                n_lo, n_hi = row.activ_span()
+                for well_lo, well_hi in wells:
+                    if n_hi > well_lo - L.NW_SP_N and n_lo < well_hi + L.NW_SP_N:
+                        raise AssertionError(f"the NWell comes too near the nMOS row {row.name}")
 
         # channels
-        spine_ys = {}
+        spine_ys, self.port_at = {}, {}
         for index in range(len(self.halves)):
             track_of = {}
             for level, (intervals, found, _) in self.tracks[index].items():
                 ys = self.track_y[index][level]
                 for (net, part), (a, b) in intervals.items():
                     y = track_of[net, part] = ys[found[net, part]]
+                    if a == EDGE:
+                        a = x0
+                        self.port_at[net] = (L.METAL2, x0 + 100, y)
                     canvas.rect(L.METAL2, a, y - TRACK // 2, b, y + TRACK // 2)
                     for x in self.spine.get(net, []):
                         if a < x < b:
@@ -592,13 +772,20 @@ class Comparator:
                     canvas.rect(L.METAL1, pin.x - STRIP // 2, pin.y, pin.x + STRIP // 2, end)
                 via1(canvas, pin.x, y)
 
+        # trim capacitor tracks meet their spines
+        if self.trim_caps is not None:
+            row = self.halves[self.caps_half][1]
+            for net, y in self.trim_caps.track_y.items():
+                y = row.y_far + y
+                via2(canvas, self.spine[net][0], y)
+                spine_ys.setdefault(net, []).append(y)
+
         # spines and port labels
-        self.port_at = {}
         for net, xs in self.spine.items():
             ys = spine_ys[net]
             for x in xs:
                 a, b = min(ys) - VIA_REACH, max(ys) + VIA_REACH
-                if net in netlist.PORTS:
+                if net in self.ports and net not in self.lone:
                     if net in PORTS_DOWN:
                         a = self.bottom
                         self.port_at.setdefault(net, (L.METAL3, x, a + 100))
@@ -608,9 +795,11 @@ class Comparator:
                 canvas.rect(L.METAL3, x - SPINE // 2, a, x + SPINE // 2, b)
 
         # supply labels on the rails
-        self.port_at["vss"] = (L.METAL1, x0 + tap.TIE, self.rails[0][2])
-        self.port_at["vdd"] = (L.METAL1, x0 + L.NW_ENC_NTIE + tap.TIE, self.rails[-1][2])
-        for port in netlist.PORTS:
+        vss_y = next(y for net, kind, y in self.rails if net == "vss")
+        self.port_at["vss"] = (L.METAL1, x0 + tap.TIE, vss_y)
+        vdd_y = self.rails[-1][2]
+        self.port_at["vdd"] = (L.METAL1, x0 + L.NW_ENC_NTIE + tap.TIE, vdd_y)
+        for port in self.ports:
             metal, x, y = self.port_at[port]
             canvas.label(metal, port, x, y)
         self.x0, self.x1 = x0, x1
@@ -623,6 +812,19 @@ class Comparator:
             for m, _, _ in row.items:
                 total += m.gate_count()[0]
         return total, self.dummies
+
+
+def _quiet_lanes(found, count, nets):
+    """Track assignment with an empty lane either side of every track that carries one of nets."""
+    quiet = {track for key, track in found.items() if (key[0] if isinstance(key, tuple) else key) in nets}
+    moved, lane, last_quiet = {}, 0, False
+    for track in range(count):
+        if moved and (track in quiet or last_quiet):
+            lane += 1
+        moved[track] = lane
+        lane += 1
+        last_quiet = track in quiet
+    return {key: moved[track] for key, track in found.items()}, lane
 
 
 def where_items(pins):

@@ -37,6 +37,7 @@ ACT_CNT = 70          # Cnt.c Activ enclosure of Cont
 POLY_CNT = 70         # Cnt.d GatPoly enclosure of Cont
 CNT_POLY_ACT = 140    # Cnt.e Cont on GatPoly to Activ
 CNT_ACT_POLY = 110    # Cnt.f Cont on Activ to GatPoly
+ACT_W = 150           # Act.a
 ACT_SP = 210          # Act.b
 GAT_MIN_L = 130       # Gat.a
 GAT_SP = 180          # Gat.b

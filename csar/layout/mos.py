@@ -3,8 +3,12 @@ from dataclasses import dataclass
 from . import layers as L
 from .route import snap_down
 
+CONTACT_W = 2 * L.ACT_CNT + L.CNT                      # 0.30 um, the narrowest Activ around a contact
 END_DIFF = L.ACT_CNT + L.CNT + L.CNT_ACT_POLY          # 0.34 um outer source/drain
 MID_DIFF = 2 * L.CNT_ACT_POLY + L.CNT                  # 0.38 um between two fingers
+# A finger narrower than a contact gets a 0.3 um Activ pad at each contact (a dogbone). The pad
+# keeps Gat.d to the gate's end cap, which moves the contact 0.03 um further from the gate.
+NARROW_CUT = L.GAT_ACT + L.ACT_CNT                     # contact to gate in a dogbone
 STRIP = 210                                            # Metal1 strip, wide enough for a Via1
 STRIP_ENC = (STRIP - L.CNT) // 2
 STRIP_MIN = 450                                        # 0.21 x 0.45 > 0.09 um2 (M1.d)
@@ -49,8 +53,8 @@ class Mos:
             raise ValueError(f"{name}: polarity {polarity!r}")
         if len(diffs) != len(gates) + 1:
             raise ValueError(f"{name}: {len(gates)} gates need {len(gates) + 1} diffusions")
-        if w < L.ACT_CNT * 2 + L.CNT:
-            raise ValueError(f"{name}: a finger {w / 1000:g} um wide holds no contact (0.3 um at least)")
+        if w < L.ACT_W:
+            raise ValueError(f"{name}: a finger {w / 1000:g} um wide is under 0.15 um")
         if l < L.GAT_MIN_L:
             raise ValueError(f"{name}: l = {l / 1000:g} um is under 0.13 um")
         self.name, self.polarity, self.w, self.l = name, polarity, w, l
@@ -75,14 +79,22 @@ class Mos:
 
     def _draw(self, rail_nets):
         w, l, nf = self.w, self.l, len(self.gates)
-        self.gate_x = [END_DIFF + k * (l + MID_DIFF) for k in range(nf)]
-        self.width = 2 * END_DIFF + nf * l + (nf - 1) * MID_DIFF
+        narrow = w < CONTACT_W
+        self.span_w = max(w, CONTACT_W)
+        end_diff, mid_diff = END_DIFF, MID_DIFF
+        if narrow:
+            end_diff, mid_diff = L.ACT_CNT + L.CNT + NARROW_CUT, 2 * NARROW_CUT + L.CNT
+        self.gate_x = [end_diff + k * (l + mid_diff) for k in range(nf)]
+        self.width = 2 * end_diff + nf * l + (nf - 1) * mid_diff
         aw = self.width
-        centres = [L.ACT_CNT + L.CNT // 2] + [gx + l + MID_DIFF // 2 for gx in self.gate_x[:-1]] + [aw - L.ACT_CNT - L.CNT // 2]
+        centres = [L.ACT_CNT + L.CNT // 2] + [gx + l + mid_diff // 2 for gx in self.gate_x[:-1]] + [aw - L.ACT_CNT - L.CNT // 2]
         self.strip_x = centres
 
         self._rect(L.ACTIV, 0, 0, aw, w)
-        rows = contact_rows(w)
+        if narrow:
+            for cx in centres:
+                self._rect(L.ACTIV, cx - CONTACT_W // 2, 0, cx + CONTACT_W // 2, CONTACT_W)
+        rows = contact_rows(self.span_w)
         top, bottom = rows[-1] + L.CNT + L.M1_END, rows[0] - L.M1_END
         top = max(top, bottom + STRIP_MIN)  # Metal1 area (M1.d) of a narrow finger's strip
         self.strip_bottom = bottom
@@ -96,7 +108,7 @@ class Mos:
             fb_hi = -(L.GAT_EXT + L.GAT_SP)
         if self.dummies:
             fb_hi = DUMMY_PAD_TOP - PAD - L.GAT_SP
-        nb_lo = w + L.GAT_EXT + L.GAT_SP  # far fingers and dummies end GAT_EXT above the Activ
+        nb_lo = max(w + L.GAT_EXT + L.GAT_SP, CONTACT_W + L.GAT_ACT)  # far fingers end GAT_EXT above the Activ
         self.fb_hi, self.nb_lo = fb_hi, nb_lo
 
         # contacts and strips
@@ -163,8 +175,8 @@ class Mos:
 
         # pMOS implant and well
         if self.polarity == "p":
-            self._rect(L.PSD, -L.PSD_GATE, -L.PSD_GATE, aw + L.PSD_GATE, w + L.PSD_GATE)
-            self._rect(L.NWELL, -L.NW_ENC_P, -L.NW_ENC_P, aw + L.NW_ENC_P, w + L.NW_ENC_P)
+            self._rect(L.PSD, -L.PSD_GATE, -L.PSD_GATE, aw + L.PSD_GATE, self.span_w + L.PSD_GATE)
+            self._rect(L.NWELL, -L.NW_ENC_P, -L.NW_ENC_P, aw + L.NW_ENC_P, self.span_w + L.NW_ENC_P)
 
         # far reach
         far_m1 = [y0 for layer, (x0, y0, x1, y1) in self.shapes if layer == L.METAL1]

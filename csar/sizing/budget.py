@@ -120,7 +120,7 @@ def spec_attenuation(spec, c_p_units=0.0):
 
 
 def spec_code_dependent_offset_mv(spec):
-    return code_dependent_offset(spec.comparator.offset_sigma_mv,
+    return code_dependent_offset(spec.comparator.calibrated_offset_mv,
                                  spec.dac.held_units, spec.dac.switched_units)
 
 
