@@ -1,7 +1,7 @@
 CI budget
 =========
 
-``.ci/run`` was timed on a clean clone of commit c67ef4a with an empty HOME and CI=true, held to two cores of this machine by ``taskset -c 0,1``. signoff takes its core count from the process affinity, so it ran two jobs at a time. The run ended in SIGNOFF OPEN, exit 0, after 2500 s (41.7 minutes), which leaves 18 minutes of the 60-minute limit. The S-curve's noise source was changed from trnoise to trrandom after this run. A second two-core run, on a clean clone of commit c79546f with trrandom, also ended in SIGNOFF OPEN with exit 0, after 2478 s (41.3 minutes). In that run the tests took 93 s, the three corner runs 901, 851 and 848 s, and the 30 samples 69 s each.
+``.ci/run`` was timed on a clean clone of commit f2545b5 with an empty HOME, CI=true, a bare environment (``env -i`` with PATH and PDK_ROOT) and ``taskset -c 0,1``, so signoff, which takes its core count from the process affinity, ran two jobs at a time. The system python3 of this machine has numpy and docutils but not scipy, gdstk or pytest, and ``make test`` built ``build/venv`` from ``requirements.txt`` before it ran the suite. The run ended in SIGNOFF OPEN with exit 0 after 726 s (12.1 minutes), which leaves 48 minutes of the 60-minute limit.
 
 .. list-table::
    :header-rows: 1
@@ -9,55 +9,106 @@ CI budget
    * - Step
      - Two cores (s)
      - Notes
-   * - install
-     - 3
-     - pip finds numpy, scipy, gdstk, pytest and docutils present. Into a fresh virtual environment they took 29 s.
-   * - make test
-     - 66
-     - 234 tests, of which the ngspice cases of tests/test_comparator_bench.py take most of the time
+   * - venv and make test
+     - 49
+     - 389 tests in 36 to 39 s, the rest the venv from the registry (timed again on a second clean clone)
    * - build
-     - 1
+     - 3
      - sizing, netlist and layout
-   * - signoff lock, lef
-     - 0
-     - not applicable in a clone without ../shared/lock
+   * - signoff run
+     - 674
+     - the rest of the 726 s; its checks overlap, as below
    * - signoff rebuilt, lvs, pex
      - 2
      -
    * - signoff drc
-     - 709
-     - KLayout waits for a core behind the benches. On eight cores it takes 20 s.
+     - 181
+     - KLayout runs beside the first benches and waits for a core
    * - signoff spec
-     - 2424
+     - 605
      - the comparator bench at three corners and over 30 samples, two at a time
    * - signoff faults
-     - 5
-     - the sizing test on a copy with the halved pair
-   * - whole run
-     - 2500
-     -
+     - 63
+     - the sizing tests on a copy with the halved pair, after the spec
 
-The spec check is the whole of the budget. Its bench runs took these times, each on one core.
+Comparator bench
+----------------
+
+Each run of the bench counts its decisions and prints them. A decision is one transient of the extracted comparator from the reset operating point to the strobe, except in the memory searches and the S-curve, where decisions follow each other on the bench clock. The times below are the bench's own ngspice runs in the two-core run, each on one core.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
+     - Decisions
      - Time (s)
      - Contents
    * - typical
-     - 750
-     - offset search, timing run, .noise, memory search, S-curve of 1000 decisions
+     - 639
+     - 181
+     - as a sample, plus the MSB step, timing, input capacitance, memory and a 450-decision S-curve (149 s)
    * - slow
-     - 695
-     - as typical
+     - 639
+     - 171
+     - as typical, S-curve 136 s
    * - fast
-     - 772
-     - as typical
+     - 639
+     - 201
+     - as typical, S-curve 174 s
    * - each of 30 samples
-     - 85 (2538 in all)
-     - offset search and timing run only
+     - 148
+     - 19 to 22 (608 in all)
+     - raw offset (9), trim search (98, of which 93 in the majority of the last three bits), calibrated offset at three common modes (21), trim reach (12), two timing runs and .noise
 
-That is 79 minutes of bench time, which two cores share to 40 minutes. On all eight cores of this machine, ``make`` at commit 239c35d took 19 minutes 22 seconds of wall time, while two schematic runs of the comparator bench shared the machine.
+A decision of a sample costs 0.11 to 0.13 s (13.0 s for the 98 of the search, 4.5 s for the 33 bisection steps at the searched code), and one of the S-curve 0.30 to 0.39 s, because its noise source breaks every step of an eighth of the integration window. The short form takes 1161 s, 19.3 core-minutes: 9.2 for the three corners, of which the S-curves take 7.7, and 10.1 for the samples. That is about twice the 10 core-minutes that the plan gives the comparator, and the miss stands in signoff/pending under csar:comparator_ci_share. The samples alone take the whole share, and their count (30) and the search (31 comparisons on each of the last three bits) are fixed by the specification and the plan.
 
-A slower runner stretches the spec check in proportion. The S-curve length (1000 decisions) and the number of samples (30, set by the locked specification) are the figures that move it, and the S-curve is the one the project can trade, at the cost of the statistical spread of the noise figure.
+Budget
+------
+
+The plan's table, rebalanced from these measurements. Every figure is core-minutes on this machine. The steps of blocks not built keep the plan's figures until their benches are timed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Plan
+     - Now
+     - Basis
+   * - install, tests, build
+     - 6
+     - 2
+     - measured, two-core run above
+   * - DRC, LVS and extraction of every cell
+     - 10
+     - 6
+     - measured for the comparator (3 minutes of wall time, mostly waiting for a core), the other cells not built
+   * - comparator, three corners and 30 samples
+     - 10
+     - 19.3
+     - measured, over its share
+   * - track_hold, three corners
+     - 8
+     - 8
+     - not built
+   * - fft, three corners
+     - 15
+     - 15
+     - not built
+   * - dnl, 20 samples
+     - 15
+     - 15
+     - not built
+   * - power, three corners
+     - 30
+     - 30
+     - not built
+   * - agreement and faults
+     - 10
+     - 10
+     - the halved-pair sizing fault takes 1
+   * - reserve
+     - 16
+     - 14.7
+     -
+
+The comparator's excess comes out of the reserve. The long form (``make comparator-long``, 1000-decision S-curves and four more common modes) runs outside CI.

@@ -1,9 +1,9 @@
 Comparator
 ==========
 
-The sar8 comparator is a double-tail latch. While ``clk`` is low, the first stage precharges its outputs ``fn`` and ``fp`` to vdd and the latch nodes ``lp`` and ``ln`` are held low. When ``clk`` rises, the input pair discharges ``fn`` and ``fp`` at rates set by ``inp`` and ``inn``. The node on the side of the larger input falls first, releases its hold device, and the cross-coupled latch regenerates from the difference. ``outp`` goes high when ``inp`` is above ``inn``. ``ready`` is the OR of the two latch nodes, so it is low in reset and rises when either side has resolved.
+The sar8 comparator is a double-tail latch with a capacitive offset trim on its first stage. While ``clk`` is low, the first stage precharges its outputs ``fn`` and ``fp`` to vdd and the latch nodes ``lp`` and ``ln`` are held low. When ``clk`` rises, the input pair discharges ``fn`` and ``fp`` at rates set by ``inp`` and ``inn``. The node on the side of the larger input falls first, releases its hold device, and the cross-coupled latch regenerates from the difference. ``outp`` goes high when ``inp`` is above ``inn``, and ``ready``, the OR of the two latch nodes, rises when either side has resolved.
 
-The first stage runs from a clocked tail and needs no headroom for a stack of four devices, which matters at 1.08 V. The latch has its own pMOS tail, clocked by the inverted clock.
+The input pair is small, so its raw offset is a few millivolts. Nine trim elements on ``fn`` and ``fp`` move the threshold in steps of about 0.17 mV over 17 to 22 mV each way, and the controller sets their code once after power-up with both inputs at VcmS (thesis Article I, Section 3.3). The CM-adjusting track-and-hold keeps the comparator at that common mode in every conversion.
 
 Pins
 ----
@@ -19,28 +19,49 @@ Pins
      - 1.2 V and ground. vss is the only net that taps the substrate.
    * - clk
      - input
-     - high evaluates, low resets
+     - high evaluates, low resets. The reset pMOS are sized for 5 ns of low phase.
    * - inp, inn
      - input
-     - differential input, common mode vdd/2 in every bench
+     - differential input at the held common mode VcmS
    * - outp, outn
      - output
      - latched decision, both low in reset
    * - ready
      - output
      - OR of the latched outputs
+   * - trim1 to trim8
+     - input
+     - trim code, trim8 the most significant bit. A high bit raises the threshold. The middle code is trim8 high and the rest low.
+   * - trim0
+     - input
+     - half-step element. The search holds it low and the finished code sets it high, so that the search rounds to the nearest code.
+
+The trim pins are static logic levels from the controller's registers. They draw no current once set.
+
+Trim array
+----------
+
+Element k of the array is a pair of nMOS capacitors, a wider A_k and a narrower B, with gate on ``fn`` or ``fp`` and drain and source tied together. A high bit puts the plates of A_k on ``fn`` and of B on ``fp`` at ground, so their channels form and load those nodes, while the other two capacitors sit with their plates at vdd and keep only their overlap and depletion share. A low bit swaps the two. ``fn`` then falls more slowly than ``fp``, by the charge of (A_k - B) over the node capacitance, and the threshold rises by that share times Id/gm of the pair.
+
+- All capacitors are 0.25 um long, so their threshold (0.30 to 0.31 V in the kit's tables) lies below that of the 0.13 um hold nMOS (0.39 to 0.42 V). Each capacitor stays inverted over the whole fall of its gate until the latch is released, and its weight does not follow the turn-off of the channel.
+- A and B have the same length and differ only in width, 0.01 um for the half step and twice as much for each bit above it. The weights are width differences, so the narrow-width loss of the edges cancels within each element.
+- The top element is two copies of the capacitors of the one below it. A single 2.9 um capacitor against the sum of the narrow ones gave a step of 0.36 mV at the MSB transition at typical, above the 0.25 mV limit, in a schematic run of the bench on an earlier size set that was not kept.
+- Each element has two inverters of its own, one driving the plates of one polarity each, at least 1 um nMOS and 2 um pMOS. The channel charge of the capacitors flows into these plates as ``fn`` falls. In early schematic trials of the array (scratch decks, not kept) with 0.3 um drivers the plates bounced, the elements lost weight unevenly, and the MSB transition went back by 0.9 mV at typical and 1.4 mV at fast.
+
+The pair runs at gm/Id of 10 to 12 while it integrates, in weak to moderate inversion. There Id/gm, and with it the worth of a trim step, changes little with the common mode, so a code found at VcmS still holds at a shifted held common mode. The pair's own offset is a threshold mismatch and does not follow Id/gm.
 
 Sizing
 ------
 
-csar sizes the comparator from ``designs/sar8.toml`` and writes every size and prediction to ``build/sar8/sizing.json``. The subcircuit ``cells/comparator.spice`` is generated from that file.
+csar sizes the comparator from ``designs/sar8.toml`` and writes every size and prediction, with its corner, to ``build/sar8/sizing.json``. The subcircuit ``cells/comparator.spice`` is generated from that file by ``csar netlist``. The steps repeat until no size moves, because the tail, the pair and the reset depend on the trim through the first-stage node and the trim on them.
 
-- The input pair is sized for offset. The kit's mismatch model gives A_VT = 3.9 mV um for one sg13_lv nMOS, so a pair difference has sqrt(2) times that. The pair takes 45% of the variance of the 0.8 mV target, which needs 106 um2 a device. The pair is drawn as 28 fingers of 2 um by 2 um (112 um2), giving 0.52 mV.
-- The rest of the offset comes from the hold devices and the latch, divided by the first-stage gain. That gain is about (gm/Id) vdd/2, so 5.4 at typical with the pair at gm/Id = 9. The hold and latch nMOS are 16 um by 0.5 um and the latch pMOS 8 um by 0.5 um, which puts csar's total at 0.78 mV at typical.
-- The first-stage tail is sized to carry the pair current at gm/Id = 9. A weaker tail integrates longer and lowers the noise, but slows the decision.
-- The noise prediction is sqrt(4 k T gamma / ((gm/Id) C_f vdd/2)), with gamma = 2/3 and C_f the capacitance of ``fn`` from the gm/Id tables. It is 163 uV at the slow corner.
-- The reset pMOS must bring ``fn`` and ``fp`` back to within 0.1 mV of vdd in the 5 ns that the controller leaves between decisions, or the next decision remembers the last. csar takes each device as a resistor of vdd over its saturation current and widens it in 0.5 um steps until the worst corner fits, which gives 2.5 um and 4.9 ns at slow. The controller must keep clk low for at least those 5 ns.
-- The latch tail is kept at 1 um. While ``fn`` and ``fp`` are still high, the hold devices fight the latch pull-up, and a smaller tail limits that current.
+- The first-stage operating point is solved from the tail in triode (its gate at vdd, current from the kit's triode table) against the pair with its common source as a back bias (the body-effect table). The tail is the narrowest, on a 0.05 um step, whose predicted decision time at slow stays within 0.7 of the 10 ns target.
+- The input pair is chosen on a 0.4 um grid for the least energy at typical, with the trim array sized for each candidate, among the pairs that meet the 300 uV noise target at slow, keep each input within 40 fF and keep the raw offset within 1.5 times its 2.5 mV target. A narrower pair saves drain and common-source charge but needs a longer trim array on ``fn`` and ``fp``.
+- The reset pMOS are the narrowest, on a 0.5 um step, that bring ``fn`` and ``fp`` within 0.1 mV of vdd in 5 ns at every corner.
+- The trim array has the fewest elements, then the largest width unit on the 5 nm grid, for which the predicted step stays within 0.8 of 0.25 mV at every corner and the reach covers 4.5 predicted raw sigmas at every corner.
+- The wiring of each switching net is taken from the extraction of the drawn cell (``csar.layout.parasitics``), because the layout follows the sizes only a little.
+
+The raw offset target of 2.5 mV is missed. csar predicts 3.7 mV at typical, and a pair that meets the target draws more energy, which is already over its limit. The trim covers the larger offset.
 
 .. list-table::
    :header-rows: 1
@@ -52,69 +73,91 @@ csar sizes the comparator from ``designs/sar8.toml`` and writes every size and p
      - Fingers
    * - input pair
      - m1, m2
-     - 56
+     - 3.2
+     - 1
      - 2
-     - 28
    * - first-stage tail
      - mt1
-     - 1.74
+     - 0.3
      - 0.5
      - 1
    * - first-stage reset
      - m3, m4 (pMOS)
-     - 2.5
+     - 1
      - 0.13
      - 1
    * - hold
      - m9, m10
-     - 16
-     - 0.5
-     - 4
+     - 2
+     - 0.13
+     - 1
    * - latch nMOS
      - m7, m8
-     - 16
-     - 0.5
-     - 4
+     - 1
+     - 0.25
+     - 1
    * - latch pMOS
      - m5, m6
-     - 8
-     - 0.5
-     - 2
+     - 1
+     - 0.25
+     - 1
    * - latch tail
      - mt2 (pMOS)
+     - 0.3
      - 1
-     - 0.13
      - 1
    * - clock inverter
      - mcp, mcn
-     - 2, 1
+     - 0.5, 0.3
      - 0.13
      - 1
    * - latch buffers
      - mbpp, mbnp, mbpn, mbnn
-     - 0.6, 0.3
+     - 0.3, 0.15
      - 0.13
      - 1
    * - outputs
      - mopp, monp, mopn, monn
-     - 1, 0.5
+     - 0.5, 0.3
      - 0.13
      - 1
    * - ready NAND
      - mrp1, mrp2, mrn1, mrn2
+     - 0.5
+     - 0.13
      - 1
+   * - trim B
+     - mcbn*, mcbp*
+     - 0.2
+     - 0.25
+     - 1
+   * - trim A, trim0 to trim7
+     - mcan0 to mcan7, mcap0 to mcap7
+     - 0.21, 0.22, 0.24, 0.28, 0.36, 0.52, 0.84, 1.48
+     - 0.25
+     - 1
+   * - trim A, trim8
+     - mcan8a, mcan8b, mcap8a, mcap8b
+     - 1.48 each
+     - 0.25
+     - 1
+   * - trim drivers
+     - mti*, mtn*, mui*, mun*
+     - 1 nMOS, 2 pMOS (trim8 1.68 and 3.36)
      - 0.13
      - 1
 
 Layout
 ------
 
-The cell is drawn by ``csar/layout/comparator.py`` with our own MOS and tie generators. It is 40.17 um by 32.48 um (1305 um2). The input pair is interdigitated in four rows of two-finger units. Each second row repeats the first with m1 and m2 exchanged and turned by 180 degrees, so both devices share one centroid, and each row ends in dummy fingers. The latch and its buffers are mirrored about the centre line. A p+ ring surrounds each pair of input rows, vss rails with substrate ties run under every nMOS row, and the pMOS share one n-well with an n+ tie rail. The inputs leave on Metal3 at the bottom edge and the clock and outputs on Metal3 at the top edge. Every port is labelled on its metal.
+The cell is drawn by ``csar/layout/comparator.py`` and ``csar/layout/trim.py`` with our own MOS and tie generators. It is 22.24 um by 50.93 um (1132.6 um2, the figure comparator.area_um2 of the same run). The trim block sits directly below the input pair, one row an element, with the A capacitor of each side in the inner column and B in the outer one. All ``fn`` gates of a column share one poly stripe, so ``fn`` and ``fp`` carry no metal inside the block apart from one contact, and the plate wires cross the stripes at right angles. The input pair is interdigitated with dummies and a p+ guard ring, as before. The ready gate, the tail switches and the clock inverter sit on the centre line of the logic rows, with the hold and reset devices as the innermost mirror pairs. The trim pins leave on Metal2 at the left edge, the inputs at the bottom edge and the clock and outputs at the top edge.
+
+In the extraction of the same run, ``build/venv/bin/python -m csar.layout.parasitics`` sums 10.4 fF of wiring on ``fn`` and 10.0 fF on ``fp``, 12.3 fF on ``clk``, 10.3 fF on ``lp`` and 10.0 fF on ``ln``, 5.7 fF on ``lpb`` and 6.5 fF on ``lnb``, 6.5 fF on ``clkb``, 3.1 fF on ``ready`` and 6.7 fF on ``inp``. The switching nets among them add about 0.11 pJ a decision to the 0.171 pJ of the schematic at typical (``signoff sim signoff/sar8.toml comparator --schematic --samples 0`` on the work tree of commit f2545b5). Without that wiring the nodes are lighter and the trim steps larger: the schematic's MSB step is 0.26, 0.30 and 0.25 mV at typical, slow and fast, while the extracted cell, which the row judges, has 0.17 to 0.18 mV.
 
 Results
 -------
 
-Every figure below comes from ``make`` at commit 8c1b910, which ran ``signoff run signoff/sar8.toml`` on the extracted layout (Magic, capacitance only, 241 fF of wiring) and ended in SIGNOFF OPEN with only the items of signoff/pending open. DRC, LVS and extraction passed. The corners are those of the locked specification.
+Every figure below comes from the two-core clean-clone run of ``.ci/run`` at commit f2545b5 (doc/ci_budget.rst), which ran ``signoff run signoff/sar8.toml`` on the extracted layout (Magic, capacitance only, 301.5 fF of wiring) and ended in SIGNOFF OPEN with the open rows below listed in signoff/pending. DRC, LVS and extraction passed. An eight-core ``make`` on the same code printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -125,64 +168,115 @@ Every figure below comes from ``make`` at commit 8c1b910, which ran ``signoff ru
      - fast (ff, 1.32 V, -40 C)
      - Limit
    * - noise, sigma of the S-curve (uV)
-     - 70.8
-     - 88.4
-     - 60.2
+     - 204.8
+     - 255.9
+     - 157.9
      - 400 (comparator_noise)
    * - noise from .noise and the window (uV)
-     - 69.1
-     - 84.0
-     - 55.2
+     - 188.1
+     - 240.8
+     - 153.5
      -
    * - S-curve against .noise (%)
-     - 2.6
-     - 5.3
-     - 9.0
+     - 8.9
+     - 6.3
+     - 2.9
      - 20 (own row)
    * - decision time at 1 mV, clk to ready (ns)
-     - 4.35
-     - 7.32
-     - 2.87
+     - 5.14
+     - 8.79
+     - 3.28
      - 10 (own row)
+   * - energy a decision (pJ)
+     - 0.283
+     - 0.230
+     - 0.355
+     - 0.25 at typical (own row, unmet)
+   * - input capacitance in reset (fF)
+     - 13.0
+     - 13.1
+     - 13.0
+     - 40 (own row)
+   * - trim step at the MSB transition (mV)
+     - 0.168
+     - 0.184
+     - 0.168
+     - 0.25 (own row)
+   * - threshold at the lowest and highest code (mV)
+     - -18.75, 17.25
+     - -18.75, 17.25
+     - -21.75, 20.25
+     -
+   * - trim reach over 4.5 predicted sigmas (mV)
+     - 0.35
+     - -0.97
+     - 4.01
+     - 0 (own row, unmet at slow)
    * - memory of the last decision (uV)
-     - 3.9
-     - 11.7
-     - 3.9
+     - 0.0
+     - 0.0
+     - 0.0
      - 50 either way (own row)
-   * - energy per decision (pJ)
-     - 2.23
-     - 1.63
-     - 3.01
+   * - clocking shift (uV)
+     - -168
+     - -176
+     - -145
+     -
+   * - raw offset at the middle code (mV)
+     - -0.61
+     - -0.70
+     - -0.52
+     -
+   * - calibrated offset at VcmS, VcmS - 0.6 k, VcmS + 0.2 k (mV)
+     - -0.029, -0.006, -0.041
+     - -0.053, -0.029, -0.064
+     - 0.006, 0.018, -0.006
      -
    * - integration window (ns)
-     - 2.29
-     - 4.04
-     - 1.59
+     - 2.54
+     - 4.14
+     - 1.68
      -
 
-Over 30 mismatch samples at typical, the offset has a sigma of 0.686 mV (the stretch row allows 1.5 mV, and the design target is 0.8 mV). The samples span -1.41 mV to +1.34 mV with a mean of -0.06 mV. The offset search resolves 4.9 uV, so the nominal offsets of 2.4 uV in the bench log are the first step of the search and not a figure of the layout.
+Over the 30 mismatch samples at typical:
 
-The cell is 40.17 um by 32.48 um, 1304.7 um2.
+- The raw offset has a sigma of 4.45 mV and a mean of -1.13 mV, from -12.4 mV to +7.5 mV.
+- The offset after the search has a sigma of 0.135 mV (the stretch row allows 1.5 mV), from -0.21 mV to +0.40 mV.
+- The magnitude of the calibrated offset reaches 0.379 mV at mean plus 3 sigma at VcmS, 0.530 mV at VcmS - 0.6 k (-25.3 mV) and 0.410 mV at VcmS + 0.2 k (+8.4 mV), against 0.35 mV. These three rows are open in signoff/pending.
+- The trim moves every sample's threshold past zero on both sides, by 4.5 mV at least (the sample with -12.4 mV).
 
 How the bench measures
 ~~~~~~~~~~~~~~~~~~~~~~
 
-- The offset is found by a 13-step binary search over plus and minus 20 mV, with one decision per step and a 20 ns clock.
-- The decision time is taken at the offset plus 1 mV, from clk to ready at vdd/2. Energy is the supply charge over one 20 ns cycle times vdd, plus the energy drawn from the clock source.
-- The input-referred density is the median of ``.noise`` from 30 MHz to 300 MHz, with inductors holding ``fn`` and ``fp`` at 0.7 vdd. The window that white noise sees is (integral of i)^2 over (integral of i^2), with i the fall rate of the first-stage common mode, from its peak until it falls to the threshold of the hold nMOS (0.23 V to 0.25 V from the kit's tables). The prediction is the density over the square root of twice that window.
-- The S-curve applies a ramp of plus and minus three predicted sigmas about the offset, with Gaussian noise of the measured density held for an eighth of the window at a time, and fits a Gaussian to 1000 decisions. The fit carries about 5% of statistical spread. In a window with sharp edges the held noise gives about 2% less sigma than white noise, so the S-curve reads a little low. The noise is a trrandom source, which repeats under the fixed seed of the header. A trnoise source does not, and two runs of the same bench and layout with it (commits 239c35d and c67ef4a) gave 82.9 uV and 96.8 uV at slow.
-- The memory is the threshold of a decision that follows one at -5 mV, after the 5 ns reset, less the offset. It is searched in 9 steps over plus and minus 2 mV (7.8 uV resolution), so 3.9 uV means below resolution. A positive figure favours repeating the last decision.
+The bench (``benches/comparator.py``) runs on the extracted netlist at each corner and in each mismatch sample. Every decision of a search starts from the reset operating point, as one a clock period does in the converter, and its outputs are read at the strobe, 0.9 of the high phase, with the high phase 1.5 times the decision time at 1 mV plus 2 ns.
 
-As a hand check of the density at typical, the pair alone gives sqrt(2 x 4kT x (2/3) / gm) = 3.46 nV/rtHz with gm = 1.85 mS a device (205 uA at gm/Id = 9 from the kit's tables), against 4.68 nV/rtHz from ``.noise``. The remaining share was not broken down.
+- The raw offset is a 9-step bisection over plus and minus 24 mV at the middle code, with a 16 ns high phase (94 uV resolution).
+- The trim search sets trim8 down to trim1 in turn, with trim0 low. A bit stays set when ``outp`` wins at zero input. trim8 to trim4 take one decision each, and trim3 to trim1 the majority of 31. Each decision sees one Gaussian input value of the sigma that .noise and the integration window give. Decisions still open at the strobe count against the bit, and more than 2% of them fail the run.
+- With trim0 set, the calibrated offset is a 7-step bisection over plus and minus 0.75 mV (12 uV) at VcmS and at the two held common modes. k comes from csar as C_p/(C1 + C_p), with C_p the predicted input capacitance plus 20 fF for the switches of the track_hold and dac.
+- The thresholds at the lowest and highest codes are 6-step bisections over plus and minus 48 mV (1.5 mV). The margins subtract half that resolution.
+- On a corner run, the MSB step is the threshold at code 128 less the one at code 127, both with trim0 high (8 uV). The decision time is taken at the calibrated offset plus 1 mV, from ``clk`` to ``ready`` at vdd/2. The energy is the supply charge over a 30 ns high phase and a 5 ns reset times vdd, plus vdd times the charge that the clock source puts on ``clk``, which a clock driver would draw from vdd.
+- The memory runs two decisions on the 5 ns reset, the first at -5 mV or +5 mV, and searches the threshold of the second. The part of the shift that changes sign with the first decision is the memory, and the common part is the clocking shift.
+- The S-curve applies a ramp of plus and minus three predicted sigmas about the calibrated offset over 450 decisions on the bench clock, with trrandom noise of the .noise density held for an eighth of the window, and fits a Gaussian to the decisions.
+- The input capacitance is the imaginary part of the input current at 1 MHz with ``clk`` low, driven alone and together with the other input, the larger of the two.
 
-The end of the window was chosen on the double-tail's operation, where the latch starts once the hold nMOS release it. Two earlier ends, at vdd/2 and at the rise of ready, were run while the reset pMOS were still 1 um wide. Those S-curves carried memory of the last decision, which narrows them, so their figures are not used.
+Each run prints the decisions it took: 148 in a sample and 639 at a corner.
 
-On the schematic (``signoff sim signoff/sar8.toml comparator --schematic`` at commit 8c1b910), the S-curve gives 88.1, 120.1 and 65.6 uV at typical, slow and fast, and the offset sigma is 0.83 mV over the same 30 samples. The schematic misses the own noise-check row at slow (22.4%), and that miss stands in signoff/pending under csar:noise_window_schematic. The extracted wiring adds capacitance to ``fn`` and ``fp``, which lowers the noise.
+Calibration
+~~~~~~~~~~~
+
+The search misses its row for two reasons.
+
+- trim8 to trim4 are decided by one comparison each. When the residual at one of these bits lies within the noise (188 uV at typical), the decision can go the wrong way, and the binary search then ends at the edge of the wrong half, as far from zero as that residual. The sample that ended at +0.40 mV has code 152, with trim4 set and trim3 to trim1 cleared, which is how the search ends when an upper bit was set against a residual within the noise. Majority decisions on the upper bits as well would remove this, at 30 more comparisons a bit, but the plan fixes the majority to the last three bits, so the change waits for a review of the controller.
+- Between VcmS and the low common-mode end the calibrated offset moves by -2.6 to +1.1 /V times the raw offset (the 16 samples with more than 3 mV of raw offset), so a sample with 5 mV of raw offset can move by 0.3 mV there. A smaller raw offset or a held common mode nearer VcmS reduces it.
+
+The trim reach falls short of 4.5 predicted sigmas at slow by 0.97 mV. The step at the MSB transition is 0.17 to 0.18 mV, but the steps shrink towards the ends of the code, where the imbalance of the two nodes reaches about a fifth of their capacitance, so the reach on the weaker side is 0.73 to 0.80 of 128 MSB steps.
+
+The clocking shift means that the threshold in a conversion, where decisions follow each other after 5 ns of reset, lies 145 to 176 uV below the one that the search trims from a long reset. The common source of the pair floats in reset, and in the memory run at fast it stood at 0.47 V at the second clock edge, short of the level that a long reset leaves. We take that as the cause, but it was not simulated apart. The controller must run its calibration decisions on the conversion clock, or the shift must be carried in the offset budget. It stands in signoff/pending under csar:comparator_clocking_shift.
 
 Predictions of csar
 ~~~~~~~~~~~~~~~~~~~
 
-csar's figures in build/sar8/sizing.json, against the extracted layout.
+csar's figures in build/sar8/sizing.json against the extracted cell, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -190,31 +284,48 @@ csar's figures in build/sar8/sizing.json, against the extracted layout.
    * - Figure
      - csar, typical / slow / fast
      - extracted, typical / slow / fast
-   * - offset sigma (mV)
-     - 0.78 at typical
-     - 0.69 at typical
+     - worst error
    * - noise (uV)
-     - 131 / 163 / 108
-     - 71 / 88 / 60
+     - 189.2 / 246.7 / 151.8
+     - 204.8 / 255.9 / 157.9
+     - 8%
    * - decision time (ns)
-     - 0.54 / 0.99 / 0.35
-     - 4.35 / 7.32 / 2.87
-   * - energy per decision (pJ)
-     - 1.62 / 1.23 / 2.13
-     - 2.23 / 1.63 / 3.01
+     - 4.24 / 6.58 / 2.92
+     - 5.14 / 8.79 / 3.28
+     - 25% at slow
+   * - energy a decision (pJ)
+     - 0.253 / 0.200 / 0.314
+     - 0.283 / 0.230 / 0.355
+     - 13% at slow
+   * - input capacitance (fF)
+     - 14.5 / 14.7 / 14.4
+     - 13.0 / 13.1 / 13.0
+     - 13%
+   * - trim step (mV)
+     - 0.178 / 0.174 / 0.190
+     - 0.168 / 0.184 / 0.168
+     - 13% at fast
+   * - raw offset sigma at typical (mV)
+     - 3.72
+     - 4.45 over 30 samples
+     - 16%
 
-The noise model in csar reads about 1.8 times high. Its integration ends at vdd/2, while the bench's window runs on to the hold threshold. The decision time model is 5 to 8 times short. It starts the latch at vdd/2 on ``fn`` and ``fp``, where the hold nMOS are still on, which is the likeliest cause but was not simulated on its own. That miss stands in signoff/pending under csar:comparator_decision_model. Energy is 30% to 40% above csar's figure, and the difference was not broken down.
+The noise prediction is sqrt(4 k T gamma / ((gm/Id) C_f (vdd - V_th,hold))), with gm/Id of the pair from the first-stage operating point, C_f the node capacitance with the trim array and the extracted wiring, and the swing down to the threshold of the hold nMOS. The decision time is the charge of both first-stage nodes and the common source over the tail current, then the latch nodes charged by the latch tail, then the buffer and the ready gate. The energy is split by csar into the first stage (0.080 pJ at typical), the trim array (0.061 pJ), the latch with its buffers (0.071 pJ) and the clock (0.042 pJ). The bench measures the total only.
+
+The decision model misses at slow by 25%, against the own limit of 20%, and stands in signoff/pending under csar:comparator_decision_model. Its regeneration term takes the latch tail current at vdd, while at slow the latch regenerates from a small imbalance through weak devices.
+
+As a hand check of the noise at typical, the pair gives gm = 10.2 x 16.7 uA = 0.17 mS a device, and with C_f = 38.7 fF and a swing of 0.78 V the formula gives 189 uV, against 188 uV from .noise and 205 uV from the S-curve.
 
 Planted fault
 ~~~~~~~~~~~~~
 
-tests/faults/halved_comparator_pair.patch halves the input pair after csar has sized it for offset (14 fingers, 28 um by 2 um). The tail is sized from the pair current, so the pair keeps gm/Id = 9 and the first-stage gain stays 5.4.
+tests/faults/halved_comparator_pair.patch halves the input pair after csar has sized it and its trim array (1.6 um in place of 3.2 um). By hand, the pair's Pelgrom share grows by the square root of 2, from 3.1 to 4.4 mV at slow, and with the latch share unchanged csar's raw sigma at slow goes from 4.04 to 5.34 mV. The trim was sized for the full pair, so its reach has to cover 24.0 mV in place of 18.2 mV. The first-stage node loses about 1.5 fF of pair drain, which raises the noise and the trim step by a few percent. The input capacitance and the energy fall.
 
-- Offset. The pair's share grows by the square root of 2, from 0.52 mV to 0.74 mV. The latch share, 0.59 mV at the input, is unchanged. The total goes from 0.78 mV to 0.94 mV at typical.
-- Noise. The first-stage node loses half of the pair's drain capacitance, from 114 fF to 87 fF at slow, and the noise grows as one over the square root of it, from 163 uV to 186 uV.
-- Decision time grows, because the pair carries half the current into a node that loses only a quarter of its capacitance. On the schematic it went from 5.57 ns to 6.95 ns at slow, still inside 10 ns.
-- Memory can only fall with the lighter node, and the noise check measures the bench rather than the design.
+A patched copy of the work tree of commit f2545b5 was run with ``signoff sim signoff/sar8.toml comparator --corner typical,slow,fast --samples 0`` on its extracted layout. The trim reach over 4.5 sigmas went from -0.97 to -2.33 mV at slow, the noise at slow from 256 to 308 uV, the decision time at slow from 8.79 to 9.38 ns and the trim step to 0.23 to 0.24 mV. The energy at typical fell from 0.283 to 0.260 pJ and the input capacitance from 13.0 to 9.4 fF.
 
-No binding row moves past its limit. The noise stays far below 400 uV, and the offset row is a stretch row at 1.5 mV. The dnl row will see the larger offset once it is built. The fault is caught by the sizing test (``test_offset_prediction_meets_target_at_typical``, the [[fault]] halved_pair_sizing), and the miss stands in signoff/pending under csar:fault_halved_pair_rows.
+The only row that the fault fails, comparator_trim_range_sigma, fails without it too, so signoff refuses a [[fault]] on it. The [[fault]] halved_pair_sizing catches it with the sizing test ``test_pair_is_the_least_energy_choice``, and the miss stands in signoff/pending under csar:fault_halved_pair_rows.
 
-A patched copy of commit 8c1b910 was run on the schematic with ``signoff sim signoff/sar8.toml comparator --schematic``. The offset sigma went from 0.83 mV to 1.02 mV over the 30 samples (20% calculated, 23% simulated), and the slow S-curve from 120.1 uV to 134.8 uV (14% calculated, 12% simulated).
+Long form
+~~~~~~~~~
+
+``make comparator-long`` runs the same bench on the extracted cell with 1000-decision S-curves and the calibrated offset at four more held common modes (-0.45, -0.3, -0.15 and +0.1 of k), at every corner and over the 30 samples, into build/signoff/comparator-long. CI does not run it, and it was not run for this datasheet.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The sar8 architecture has had two design reviews. The first found ten faults, and each was fixed in the plan before design work began. The second added four cases that the plan still lets through, and the comparator work raised five findings of our own. Every finding names the test or run that covers it. Until the part that carries it is built and that test or run passes, the finding keeps a row in signoff/pending under the key given in its last column.
+The sar8 architecture has had three design reviews. The first found ten faults, and each was fixed in the plan before design work began. The second added four cases that the plan still lets through, and the first comparator raised five findings of our own. The third read the plan of the calibrated comparator and found four more faults (11 to 14), which were fixed in the plan before the calibrated comparator was built. Every finding names the test or run that covers it. Until the part that carries it is built and that test or run passes, the finding keeps a row in signoff/pending under the key given in its last column.
 
 First review
 ------------
@@ -35,7 +35,7 @@ Three reviewers worked concrete cases through the whole design, one in normal op
      - The capacitance on VP and VN grows from 16 C_u to 34 C_u during the search, so an offset widens or narrows codes 127 and 128 by 1.125 V_os. A 3 sigma offset at 1.5 mV sigma takes 0.54 LSB on its own.
      - high
      - Offset sigma of at most 0.8 mV, derived from the dnl row. The stretch row keeps 1.5 mV as a printed figure only.
-     - Comparator part built and run. csar sizes the pair for a sigma of at most 0.8 mV by Pelgrom, with the kit's A_VT of 3.9 mV um for sg13_lv nMOS (tests/test_sizing.py). The comparator bench prints offset_mv, and signoff takes its sigma over 30 mismatch samples in the stretch row comparator_offset. The dnl row is not built yet and stands under sar8:spec:dnl.
+     - Comparator part built and run. The calibrated comparator replaces the 0.8 mV target by a trim search, and its rows comparator_cal_offset, comparator_cal_offset_low and comparator_cal_offset_high (at most 0.35 mV at mean plus 3 sigma over 30 samples) are unmet (Comparator work, finding G). The stretch row comparator_offset reads 0.135 mV of sigma after the search. The dnl row is not built yet and stands under sar8:spec:dnl.
    * - 4
      - Unit capacitor mismatch
      - With 2 um by 2 um units (0.5% sigma in the kit's model) and a 1.5 mV offset, the worst carry DNL is 0.70 LSB at mean plus 3 sigma, and 7.7% of samples exceed 0.5 LSB.
@@ -119,10 +119,50 @@ The second review was filed as the issue "Cases from a second review of the plan
      - The extracted track-and-hold is driven with a sine at 499/1024 fs and -0.5 dBFS, the held error is fitted against input value and slope, and the behavioural loop uses that fit.
      - Not built yet. Stands in signoff/pending under csar:review2_dynamic_th.
 
+Review of the calibrated comparator
+-----------------------------------
+
+The plan was changed to a small input pair with an offset trim set at start-up, a cal pin, calibration switches on VP and VN, and a CI budget in core-minutes. One reviewer read the changed plan with the requirements. The four faults below are fixed in the plan, and each limit of the specification is kept as it was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 7 24 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and status
+   * - 11
+     - Noise in the trim search
+     - A plain binary search keeps the code below the offset and passes the noise of its closest decision into the code. With a 0.5 mV step, 300 uV of comparator noise and 115 uV of 2kT/C on the held nodes, the residual reaches 1.06 mV at mean plus 3 sigma against 0.35 mV.
+     - medium
+     - Step at most 0.25 mV, a search that starts half a step off so that it rounds, and the last three bits decided by the majority of 31 comparisons, with the noise source on in the bench.
+     - Built and run. The cell has a half-step element (trim0) that the search holds low and the finished code sets high, and csar sizes the step to at most 0.2 mV at every corner. benches/comparator.py runs the search with one Gaussian input value per decision of the sigma that .noise gives, and the own rows comparator_cal_offset, comparator_cal_offset_low and comparator_cal_offset_high hold the result over the 30 samples. tests/test_comparator_bench.py runs the search on a stub comparator with a known offset and lands within a step. The 2kT/C share of the held nodes is not in the comparator bench, because the track_hold is not built.
+   * - 12
+     - First conversion after cal
+     - cal falls 450 ns after a rising clk edge, so VP and VN track for 50 ns at most, and done rises on a conversion that starts 32 LSB off. A two-period cal pulse on a 6-bit trim leaves four bits untested.
+     - high
+     - cal is synchronised by two flops, the search runs to its end once started, and done stays low through the first conversion whose whole track phase follows the search.
+     - Not built yet. The controller carries it, and the row stands in signoff/pending under csar:review3_first_conversion.
+   * - 13
+     - Offset calibrated at one common mode
+     - A trim worth its imbalance times Id/gm leaves about 4 /V times the raw offset times the shift of the held common mode. 40 fF of comparator input moves the held common mode 29 mV, which leaves 0.87 mV at a raw offset of 7.5 mV.
+     - medium
+     - The comparator bench measures the calibrated offset at both ends of the single-ended range, VcmS - 0.6 k and VcmS + 0.2 k, with k = C_p/(C1 + C_p) from csar. The held common-mode error is held below 12 mV in the track_hold.
+     - Comparator part built and run. The pair runs in weak to moderate inversion (gm/Id of 10 to 12), where Id/gm changes little with the common mode, and its input capacitance is 8 to 15 fF. csar takes C_p as that capacitance plus 20 fF for the switches that the track_hold and dac will add. The rows comparator_cal_offset_low and comparator_cal_offset_high run over the 30 samples. The track_hold part stands under sar8:spec:track_hold* and csar:track_hold.
+   * - 14
+     - CI budget with the trim
+     - Each comparator sample needs about 22 decisions at 0.73 s, an S-curve needs about 450 decisions, and the comparator then needs 24 core-minutes or more.
+     - high
+     - Every bench counts its decisions and the cost of one is measured. S-curves keep at least 450 decisions, and the trim search runs on a short bench clock.
+     - Built and run. benches/comparator.py prints decisions at every run, the S-curve holds 450 decisions and the long form 1000 (make comparator-long), and doc/ci_budget.rst gives the measured cost.
+
 Comparator work
 ---------------
 
-These findings came from sizing the comparator with csar and simulating its schematic at typical, slow and fast, with 30 mismatch samples at typical (``signoff sim signoff/sar8.toml comparator --schematic``), and from the extracted comparator in ``make``.
+These findings came from sizing the comparators with csar and simulating them, on the schematic with ``signoff sim signoff/sar8.toml comparator --schematic`` and extracted in ``make``. A to E came from the first comparator, F and G from the calibrated one. The figures of the calibrated comparator are those of doc/comparator.rst.
 
 .. list-table::
    :header-rows: 1
@@ -136,31 +176,43 @@ These findings came from sizing the comparator with csar and simulating its sche
      - Coverage and status
    * - A
      - Offset against input capacitance
-     - An offset sigma of 0.8 mV without calibration needs an input pair of 112 um2 a device (56 um by 2 um). The kit's A_VT gives 0.52 mV from the pair, and the latch adds about 0.59 mV referred through a first-stage gain near 5. The schematic gave 0.78 mV over 30 samples. csar predicts a gate capacitance of 0.76 to 0.93 pF a side over the corners, far above the 13 fF (1.7% of C1) that a 10 mV held common-mode error allows. With C_p taken as half the gate capacitance, the attenuation (C_s + sum C_k + C_p)/C_s rises from 2.125 to about 3.2.
+     - An offset sigma of 0.8 mV without calibration needed an input pair of 112 um2 a device, with 0.76 to 0.93 pF of gate on each held node, far above the 13 fF (1.7% of C1) that a 10 mV held common-mode error allows.
      - high for the track_hold and the noise budget
-     - None in the comparator. The track_hold must either isolate the comparator input (for example with a preamplifier, or a sampling switch between the held nodes and the gates) or carry the larger C_p in the budget.
-     - csar writes input_capacitance_ff for each corner to sizing.json. The track_hold bench and the budget with the larger C_p are not built yet and stand under csar:comparator_input_capacitance.
+     - The calibrated comparator (finding 13 and the plan) with a 3.2 um by 1 um pair.
+     - Built and run. Each input carries 13.0 to 13.1 fF in reset after extraction, and the own row comparator_input_capacitance (at most 40 fF) holds it at every corner.
    * - B
      - Comparator energy
-     - The extracted comparator takes 1.6 to 3.0 pJ a decision from slow to fast, against the 0.125 pJ that the plan allows (1.0 pJ for eight decisions). csar predicts 1.2 to 2.1 pJ. In csar's model about half of it recharges the common source of the input pair, about 1.4 pF swinging by some 0.4 V each cycle. Eight decisions then take 13 to 24 pJ a conversion, against a total budget of 5 pJ and the 10 uW power row.
+     - The first comparator drew 1.6 to 3.0 pJ a decision. The calibrated one draws 0.283 pJ at typical after extraction against 0.25 pJ, so eight decisions take 2.3 pJ against the 2.0 pJ of the plan's power budget.
      - high for the power row
-     - None yet, because the power row that decides it is not built. The measured figure must replace the 1.0 pJ in the power budget, and a smaller pair (against finding A) is the main lever.
-     - The comparator bench prints energy_pj at every corner, and csar writes energy_per_decision_pj to sizing.json. The power row is not built yet, and the finding stands under csar:comparator_energy.
+     - A smaller pair and a compact layout brought it from 1.6 to 3.0 pJ down to 0.23 to 0.36 pJ. The schematic takes 0.171 pJ at typical, and the extracted wiring of the switching nets the rest.
+     - The own row comparator_energy runs at typical and is unmet. It stands in signoff/pending under sar8:spec:comparator_energy with its figure.
    * - C
      - Code-dependent offset in the budget table
-     - The plan lists the code-dependent offset as 0.4 mV on the basis of 1.125 V_os at 0.8 mV, which is 0.9 mV.
+     - The plan listed the code-dependent offset as 0.4 mV on the basis of 1.125 V_os at 0.8 mV, which is 0.9 mV.
      - low
-     - The table takes the 0.9 mV that csar computes. The noise budget then totals 1.89 mV, still within 2.16 mV.
-     - tests/test_budget.py holds the computed 0.9 mV (built and run). The noise budget in designs/sar8.toml still carries 0.4 mV and a total of 1.70 mV, so the finding stands under csar:budget_code_offset.
+     - With the offset calibrated to 0.35 mV, 1.125 V_os is 0.39 mV and the plan's 0.4 mV holds.
+     - Built and run. tests/test_budget.py holds 0.39375 mV from the calibrated offset of designs/sar8.toml. The calibrated offset itself is not yet met (finding G).
    * - D
      - Memory of the last decision
-     - With 1 um reset pMOS and a 5 ns reset phase, fn and fp were still 1.6 mV apart at the next clock edge at slow. A search like the memory search now in benches/comparator.py, run on the schematic at slow, found that the next decision repeated the last one up to 0.15 mV, and on the extracted layout the transient S-curve at slow never crossed over 600 decisions spanning 0.65 mV.
+     - With 1 um reset pMOS and a 5 ns reset phase, the first comparator's next decision repeated the last one up to 0.15 mV at slow.
      - high for the dnl row, which would see it as a code-dependent offset
-     - csar sizes the reset pMOS so that fn and fp come within 0.1 mV of vdd in 5 ns at every corner, which gives 2.5 um. The controller must leave the comparator at least 5 ns of reset.
-     - The own row comparator_memory (at most 50 uV either way) runs at every corner on the extracted layout, and tests/test_comparator_bench.py holds a narrow reset to a memory above 50 uV. The controller's share stands under csar:logic.
+     - csar sizes the reset pMOS so that fn and fp come within 0.1 mV of vdd in 5 ns at every corner. The controller must leave the comparator at least 5 ns of reset.
+     - The own row comparator_memory (at most 50 uV either way) runs at every corner on the extracted layout and reads 0 uV. tests/test_comparator_bench.py holds a stub with a known 50 uV memory and a 20 uV clocking shift to both figures. The controller's share stands under csar:logic.
    * - E
      - Decision time model
-     - csar predicts 0.35 to 0.99 ns at 1 mV from fast to slow, and the extracted comparator takes 2.9 to 7.3 ns. The model counts the first stage down to vdd/2 and then the latch, but the latch only starts once the hold nMOS release it near their threshold.
-     - low, because the 10 ns target is still met
-     - None yet. The agreement row will compare each prediction with the extracted figure.
+     - The first comparator's model was 5 to 8 times short. csar now counts the charge of both first-stage nodes and the common source over the tail current, then the latch nodes over the latch tail current, and is 11%, 18% and 25% short at fast, typical and slow.
+     - low, because the 10 ns target is still met (8.79 ns at slow)
+     - None yet for slow.
      - Stands under csar:comparator_decision_model and sar8:spec:agreement.
+   * - F
+     - Clocking shift of the calibrated threshold
+     - A decision that follows another after the 5 ns reset has its threshold 145 to 176 uV below that of a decision from a long reset, after either decision. The trim search takes one decision a clk period, so conversions see the shift.
+     - medium for the dnl and enob rows
+     - The controller runs its calibration decisions on the conversion clock, or the shift is carried in the offset budget.
+     - The bench prints clocking_shift_uv at every corner. Stands under csar:comparator_clocking_shift until the controller is built.
+   * - G
+     - Upper trim bits decided once
+     - With the plan's search, trim8 to trim4 take one comparison each. A comparison within the noise (188 uV at typical) can set a bit wrongly, and the search then ends as far from zero as that residual. Over 30 samples the calibrated offset reaches 0.379 mV at mean plus 3 sigma against 0.35 mV, with one sample at 0.40 mV.
+     - medium for the dnl row
+     - Majority decisions on more bits, for the review of the controller.
+     - The rows comparator_cal_offset, comparator_cal_offset_low and comparator_cal_offset_high run over the 30 samples and stand unmet in signoff/pending with their figures.

@@ -6,11 +6,11 @@ csar is the Python tool that sizes the converter from equations, writes its ngsp
 
 ## Status
 
-The comparator is sized and drawn, and signoff runs DRC, LVS, extraction and its testbench on it at the three corners of the specification. The track-and-hold, the DAC, the controller and the whole converter are not built yet, so `signoff run` ends in `SIGNOFF OPEN` and nothing is signed off. Everything that is not built or not met is listed in `signoff/pending` with its reason.
+The comparator, with its offset trim array, is sized and drawn, and signoff runs DRC, LVS, extraction and its testbench on it at the three corners of the specification and over 30 mismatch samples. Its calibrated offset, trim reach at slow and energy rows are not met yet. The track-and-hold, the DAC, the controller and the whole converter are not built yet, so `signoff run` ends in `SIGNOFF OPEN` and nothing is signed off. Everything that is not built or not met is listed in `signoff/pending` with its reason.
 
 | Block | State |
 |---|---|
-| comparator | sized, netlist, layout, benches |
+| comparator | sized, netlist, layout, benches; calibrated offset, trim reach at slow and energy open |
 | bootstrap, track_hold, dac, sar8_core, logic, sar8 | not built |
 
 The comparator's datasheet is `doc/comparator.rst`. The findings of the design reviews and where each is covered are in `doc/design_review.rst`, and the measured time of each CI step is in `doc/ci_budget.rst`.
@@ -19,6 +19,8 @@ The comparator's datasheet is `doc/comparator.rst`. The findings of the design r
 
     make          # sizes, writes every netlist and layout from source, then runs signoff run signoff/sar8.toml
     make test     # the test suite
+
+`make comparator-long` runs the long form of the comparator bench (1000-decision S-curves, the calibrated offset at more held common modes) outside CI.
 
 Both commands set up Python on their own. On first use they make a virtual environment in `build/venv` with `python3 -m venv` and install the pinned packages of `requirements.txt` into it, and they make it again whenever that file changes. Every Python step of the Makefile runs `build/venv/bin/python`. `make clean` removes the environment with the rest of `build/`.
 
