@@ -39,7 +39,7 @@ SCURVE_CYCLES = 450
 LONG_SCURVE_CYCLES = 1000
 LONG_CM_FRACTIONS = (-0.45, -0.3, -0.15, 0.1)  # of k, beside -0.6 and +0.2, in the long form only
 SCURVE_SPAN = 3.0  # ramp half-width in predicted sigmas
-UNRESOLVED = 0.02  # share of S-curve decisions that may still be open at the strobe
+UNRESOLVED = 0.02  # share of search or S-curve decisions that may still be open at the strobe
 
 
 class BenchError(RuntimeError):

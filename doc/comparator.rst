@@ -48,7 +48,7 @@ Element k of the array is a pair of nMOS capacitors, a wider A_k and a narrower 
 - The top element is two copies of the capacitors of the one below it. A single 2.9 um capacitor against the sum of the narrow ones gave a step of 0.36 mV at the MSB transition at typical, above the 0.25 mV limit, in a schematic run of the bench on an earlier size set that was not kept.
 - Each element has two inverters of its own, one driving the plates of one polarity each, at least 1 um nMOS and 2 um pMOS. The channel charge of the capacitors flows into these plates as ``fn`` falls. In early schematic trials of the array (scratch decks, not kept) with 0.3 um drivers the plates bounced, the elements lost weight unevenly, and the MSB transition went back by 0.9 mV at typical and 1.4 mV at fast.
 
-The pair runs at gm/Id of 10 to 12 while it integrates, in weak to moderate inversion. There Id/gm, and with it the worth of a trim step, changes little with the common mode, so a code found at VcmS still holds at a shifted held common mode. The pair's own offset is a threshold mismatch and does not follow Id/gm.
+The pair runs at gm/Id of about 10 while it integrates (csar's operating point), in moderate inversion. There Id/gm, and with it the worth of a trim step, changes less with the common mode than in strong inversion, so a code found at VcmS moves only a little at a shifted held common mode. The pair's own offset is a threshold mismatch and does not follow Id/gm.
 
 Sizing
 ------

@@ -151,7 +151,7 @@ The plan was changed to a small input pair with an offset trim set at start-up, 
      - A trim worth its imbalance times Id/gm leaves about 4 /V times the raw offset times the shift of the held common mode. 40 fF of comparator input moves the held common mode 29 mV, which leaves 0.87 mV at a raw offset of 7.5 mV.
      - medium
      - The comparator bench measures the calibrated offset at both ends of the single-ended range, VcmS - 0.6 k and VcmS + 0.2 k, with k = C_p/(C1 + C_p) from csar. The held common-mode error is held below 12 mV in the track_hold.
-     - Comparator part built and run. The pair runs in weak to moderate inversion (gm/Id of 10 to 12), where Id/gm changes little with the common mode, and its input capacitance is 8 to 15 fF. csar takes C_p as that capacitance plus 20 fF for the switches that the track_hold and dac will add. The rows comparator_cal_offset_low and comparator_cal_offset_high run over the 30 samples. The track_hold part stands under sar8:spec:track_hold* and csar:track_hold.
+     - Comparator part built and run. The pair runs in moderate inversion (gm/Id of about 10 in csar's operating point), where Id/gm changes less with the common mode than in strong inversion, and each input carries 13.0 to 13.1 fF in reset after extraction. csar takes C_p as its largest predicted input capacitance (14.7 fF) plus 20 fF for the switches that the track_hold and dac will add, so k = 0.042. The rows comparator_cal_offset_low and comparator_cal_offset_high run over the 30 samples and are unmet (finding G). The track_hold part stands under sar8:spec:track_hold* and csar:track_hold.
    * - 14
      - CI budget with the trim
      - Each comparator sample needs about 22 decisions at 0.73 s, an S-curve needs about 450 decisions, and the comparator then needs 24 core-minutes or more.
