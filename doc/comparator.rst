@@ -328,4 +328,46 @@ The only row that the fault fails, comparator_trim_range_sigma, fails without it
 Long form
 ~~~~~~~~~
 
-``make comparator-long`` runs the same bench on the extracted cell with 1000-decision S-curves and the calibrated offset at four more held common modes (-0.45, -0.3, -0.15 and +0.1 of k), at every corner and over the 30 samples, into build/signoff/comparator-long. CI does not run it, and it was not run for this datasheet.
+``make comparator-long`` runs the same bench on the extracted cell with 1000-decision S-curves and the calibrated offset at four more held common modes (-0.45, -0.3, -0.15 and +0.1 of k), at every corner and over the 30 samples, into build/signoff/comparator-long. CI does not run it. It was run once on commit 34ebcd0, whose comparator, sizing and bench equal those of f2545b5, in 7 minutes on six cores (1217 decisions at a corner, 176 in a sample). Every other figure repeated the short form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - noise, sigma of a 1000-decision S-curve (uV)
+     - 177.1
+     - 222.0
+     - 149.1
+   * - S-curve against .noise (%)
+     - 5.9
+     - 7.8
+     - 2.9
+
+The two S-curve lengths differ by 13% at typical and slow, about one and a half times their combined fit spread, and both lie within 8% of the .noise figure, so we quote the noise row from the short form and take the long form as the better estimate.
+
+Over the 30 samples, the magnitude of the calibrated offset at mean plus 3 sigma (population sigma) along the held common mode was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held common mode against VcmS (mV)
+     - -25.3
+     - -19.0
+     - -12.6
+     - -6.3
+     - 0
+     - +4.2
+     - +8.4
+   * - mean plus 3 sigma of the magnitude (mV)
+     - 0.524
+     - 0.464
+     - 0.417
+     - 0.385
+     - 0.375
+     - 0.383
+     - 0.405
+
+The offset grows on either side of VcmS, faster towards the low end, where the held common mode of a single-ended input near code 128 lies.
