@@ -271,7 +271,7 @@ The search misses its row for two reasons.
 
 The trim reach falls short of 4.5 predicted sigmas at slow by 0.97 mV. The step at the MSB transition is 0.17 to 0.18 mV, but the steps shrink towards the ends of the code, where the imbalance of the two nodes reaches about a fifth of their capacitance, so the reach on the weaker side is 0.73 to 0.80 of 128 MSB steps.
 
-The clocking shift means that the threshold in a conversion, where decisions follow each other after 5 ns of reset, lies 145 to 176 uV below the one that the search trims from a long reset. The common source of the pair floats in reset, and in the memory run at fast it stood at 0.47 V at the second clock edge, short of the level that a long reset leaves. We take that as the cause, but it was not simulated apart. The controller must run its calibration decisions on the conversion clock, or the shift must be carried in the offset budget. It stands in signoff/pending under csar:comparator_clocking_shift.
+The clocking shift means that the threshold in a conversion, where decisions follow each other after 5 ns of reset, lies 145 to 176 uV below the one that the search trims from a long reset. The two tail nodes float in reset. In the memory deck at typical, the common source of the pair stands at 0.62 V after a long reset (the operating point) and at 0.44 V at the clock edge that follows a 5 ns reset, and the latch tail at 0.10 V and 0.39 V. We take that as the cause, but the share of each node was not separated. The controller must run its calibration decisions on the conversion clock, or the shift must be carried in the offset budget. It stands in signoff/pending under csar:comparator_clocking_shift.
 
 Predictions of csar
 ~~~~~~~~~~~~~~~~~~~
