@@ -10,15 +10,11 @@ BOLTZMANN = 1.380649e-23
 GAMMA = 2 / 3  # channel thermal noise factor
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
-PAIR_LENGTH_UM = 1.0
-PAIR_FINGERS = 2
 PAIR_STEP_UM = 0.4  # pair width grid, two 0.2 um fingers
 PAIR_WIDEST_UM = 12.0
 PAIR_TIE = 0.01
 RAW_SLACK = 1.5  # raw offset over its target that the trim may take on, to save energy
-TAIL_LENGTH_UM = 0.5
 TAIL_STEP_UM = 0.05
-PAIR_GM_ID = 14.0  # weak-moderate inversion keeps Id/gm, and so the trim step, flat in the common mode
 MINIMUM_WIDTH_UM = 0.15
 RESET_TIME_NS = 5.0  # low phase of clk that the controller leaves between decisions
 RESET_RESIDUAL_V = 1e-4  # first-stage outputs this close to vdd when the next decision starts
@@ -28,7 +24,6 @@ TRIM_MARGIN = 0.8  # of the step limit, against the model's error
 TRIM_UNIT_STEP_UM = 0.005
 TRIM_BITS_MAX = 10
 DECISION_SHARE = 0.7  # of the decision time target, against the model's error
-ENERGY_SHARE = 0.85  # of the energy target, against the model's error
 SETTLE_PASSES = 5
 # Wiring on each net of the drawn cell, from csar.layout.parasitics on its Magic extraction.
 # The layout follows the sizes only a little, so the figures of the last drawing stand in.
