@@ -539,6 +539,16 @@ def split_memory(after_low, after_high):
     return (after_low + after_high) / 2, (after_low - after_high) / 2
 
 
+def following_shift(after_low, after_high):
+    """Threshold shift of a decision that follows another, against the trimmed threshold, the larger one.
+
+    The two figures are taken towards repeating the last decision, so the
+    shift after a low decision is after_low and after a high one -after_high.
+    On a tie the shift after the low decision is given."""
+    shifts = (after_low, -after_high)
+    return max(shifts, key=abs)
+
+
 # INPUT CAPACITANCE
 
 def input_capacitance(env, elements, code):
@@ -684,6 +694,7 @@ def main():
     print(f"memory_after_high_uv = {after_high * 1e6:.2f}")
     print(f"memory_uv = {remembered * 1e6:.2f}")
     print(f"clocking_shift_uv = {clocking * 1e6:.2f}")
+    print(f"cal_offset_following_uv = {following_shift(after_low, after_high) * 1e6:.2f}")
 
     print(f"noise_density_nv = {density * 1e9:.4f}")
     print(f"integration_ns = {integration * 1e9:.4f}")

@@ -222,6 +222,11 @@ Every figure below comes from the two-core clean-clone run of ``.ci/run`` at com
      - -176
      - -145
      -
+   * - threshold of a following decision against the trimmed one (uV)
+     - -168
+     - -176
+     - -145
+     - 50 either way (own row, unmet)
    * - raw offset at the middle code (mV)
      - -0.61
      - -0.70
@@ -254,8 +259,8 @@ The bench (``benches/comparator.py``) runs on the extracted netlist at each corn
 - The trim search sets trim8 down to trim1 in turn, with trim0 low. A bit stays set when ``outp`` wins at zero input. trim8 to trim4 take one decision each, and trim3 to trim1 the majority of 31. Each decision sees one Gaussian input value of the sigma that .noise and the integration window give. Decisions still open at the strobe count against the bit, and more than 2% of them fail the run.
 - With trim0 set, the calibrated offset is a 7-step bisection over plus and minus 0.75 mV (12 uV) at VcmS and at the two held common modes. k comes from csar as C_p/(C1 + C_p), with C_p the predicted input capacitance plus 20 fF for the switches of the track_hold and dac.
 - The thresholds at the lowest and highest codes are 6-step bisections over plus and minus 48 mV (1.5 mV). The margins subtract half that resolution.
-- On a corner run, the MSB step is the threshold at code 128 less the one at code 127, both with trim0 high (8 uV). The decision time is taken at the calibrated offset plus 1 mV, from ``clk`` to ``ready`` at vdd/2. The energy is the supply charge over a 30 ns high phase and a 5 ns reset times vdd, plus vdd times the charge that the clock source puts on ``clk``, which a clock driver would draw from vdd.
-- The memory runs two decisions on the 5 ns reset, the first at -5 mV or +5 mV, and searches the threshold of the second. The part of the shift that changes sign with the first decision is the memory, and the common part is the clocking shift.
+- On a corner run, the MSB step is the threshold at code 128 less the one at code 127, both with trim0 high (8 uV). No other transition of the code is measured in the short form, so the step row covers the MSB transition only. The decision time is taken at the calibrated offset plus 1 mV, from ``clk`` to ``ready`` at vdd/2. The energy is the supply charge over a 30 ns high phase and a 5 ns reset times vdd, plus vdd times the charge that the clock source puts on ``clk``, which a clock driver would draw from vdd.
+- The memory runs two decisions on the 5 ns reset, the first at -5 mV or +5 mV, and searches the threshold of the second. The part of the shift that changes sign with the first decision is the memory, and the common part is the clocking shift. The larger of the two shifts against the trimmed threshold is printed as well.
 - The S-curve applies a ramp of plus and minus three predicted sigmas about the calibrated offset over 450 decisions on the bench clock, with trrandom noise of the .noise density held for an eighth of the window, and fits a Gaussian to the decisions.
 - The input capacitance is the imaginary part of the input current at 1 MHz with ``clk`` low, driven alone and together with the other input, the larger of the two.
 
@@ -271,7 +276,7 @@ The search misses its row for two reasons.
 
 The trim reach falls short of 4.5 predicted sigmas at slow by 0.97 mV. The step at the MSB transition is 0.17 to 0.18 mV, but the steps shrink towards the ends of the code, where the imbalance of the two nodes reaches about a fifth of their capacitance, so the reach on the weaker side is 0.73 to 0.80 of 128 MSB steps.
 
-The clocking shift means that the threshold in a conversion, where decisions follow each other after 5 ns of reset, lies 145 to 176 uV below the one that the search trims from a long reset. The two tail nodes float in reset. In the memory deck at typical, the common source of the pair stands at 0.62 V after a long reset (the operating point) and at 0.44 V at the clock edge that follows a 5 ns reset, and the latch tail at 0.10 V and 0.39 V. We take that as the cause, but the share of each node was not separated. The controller must run its calibration decisions on the conversion clock, or the shift must be carried in the offset budget. It stands in signoff/pending under csar:comparator_clocking_shift.
+The clocking shift means that the threshold in a conversion, where decisions follow each other after 5 ns of reset, lies 145 to 176 uV below the one that the search trims from a long reset. The two tail nodes float in reset. In the memory deck at typical, the common source of the pair stands at 0.62 V after a long reset (the operating point) and at 0.44 V at the clock edge that follows a 5 ns reset, and the latch tail at 0.10 V and 0.39 V. We take that as the cause, but the share of each node was not separated. The controller must run its calibration decisions on the conversion clock, or the shift must be carried in the offset budget. The own row comparator_cal_offset_following holds the shift of a following decision against the trimmed threshold to 50 uV, the limit that the memory row applied before the two parts were split, and stands unmet in signoff/pending.
 
 Predictions of csar
 ~~~~~~~~~~~~~~~~~~~

@@ -209,7 +209,7 @@ These findings came from sizing the comparators with csar and simulating them, o
      - A decision that follows another after the 5 ns reset has its threshold 145 to 176 uV below that of a decision from a long reset, after either decision. The trim search takes one decision a clk period, so conversions see the shift.
      - medium for the dnl and enob rows
      - The controller runs its calibration decisions on the conversion clock, or the shift is carried in the offset budget.
-     - The bench prints clocking_shift_uv at every corner. Stands under csar:comparator_clocking_shift until the controller is built.
+     - The bench prints clocking_shift_uv at every corner, and the own row comparator_cal_offset_following (at most 50 uV either way) holds the shift of a following decision against the trimmed threshold. It is unmet and stands in signoff/pending under sar8:spec:comparator_cal_offset_following.
    * - G
      - Upper trim bits decided once
      - With the plan's search, trim8 to trim4 take one comparison each. A comparison within the noise (188 uV at typical) can set a bit wrongly, and the search then ends as far from zero as that residual. Over 30 samples the calibrated offset reaches 0.379 mV at mean plus 3 sigma against 0.35 mV, with one sample at 0.40 mV.

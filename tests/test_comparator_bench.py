@@ -475,3 +475,19 @@ def test_scurve_of_an_instant_comparator_repeats_its_noise(tmp_path):
         sigmas.append(sigma)
     assert sigmas[0] == pytest.approx(0.79e-3, rel=0.15)
     assert sigmas[0] == sigmas[1]
+
+
+# SHIFT OF A FOLLOWING DECISION
+
+@pytest.mark.parametrize("after_low, after_high, expected", [
+    (20e-6, 30e-6, -30e-6),     # after a high decision the threshold falls by 30 uV
+    (30e-6, 20e-6, 30e-6),      # the same sizes in the other order
+    (-168e-6, 168e-6, -168e-6),  # a pure clocking shift moves both the same way
+    (51e-6, 0.0, 51e-6),        # just past the 50 uV row
+])
+def test_following_shift_picks_the_larger(after_low, after_high, expected):
+    assert bench.following_shift(after_low, after_high) == pytest.approx(expected)
+
+
+def test_following_shift_tie_gives_the_low_side():
+    assert bench.following_shift(40e-6, 40e-6) == pytest.approx(40e-6)
