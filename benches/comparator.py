@@ -18,14 +18,15 @@ from csar.sizing.comparator import RESET_TIME_NS, TRIM_SIGMAS  # noqa: E402
 DESIGN = ROOT / "designs/sar8.toml"
 SIZING = ROOT / "build/sar8/sizing.json"
 RISE = 50e-12
-START = 0.213e-9  # off the 10 ps noise grid: coinciding breakpoints stall ngspice
+START = 0.213e-9  # first clock edge, set off the 10 ps grid of an earlier trrandom source and kept
 RESET = RESET_TIME_NS * 1e-9  # low phase of clk, as the reset pMOS are sized for
 SEARCH_HIGH = 16e-9  # clk high time until the decision time is known, past 7.7 ns at slow
 ENERGY_HIGH = 30e-9  # clk high time of the energy run
 MAX_STEP = "200p"  # larger steps damp the latch regeneration near balance and leave it undecided
 NOISE_BAND = (30e6, 300e6)  # flat part of the input-referred density
 INTEGRATION_BIAS = 0.7  # first-stage outputs held at this fraction of vdd for .noise
-NOISE_STEPS = 8  # noise samples in one integration window; a boxcar window then sees 2% less sigma
+NOISE_STEPS = 8  # noise values in one integration window; a boxcar window then sees 3% less sigma
+SHORTEST_NOISE_STEP = 10e-12
 DECISION_INPUT = 1e-3
 RAW_RANGE, RAW_STEPS = 24e-3, 9  # 94 uV resolution
 CAL_RANGE, CAL_STEPS = 0.75e-3, 7  # 12 uV
@@ -35,6 +36,7 @@ MEMORY_RANGE, MEMORY_STEPS = 1e-3, 8  # 7.8 uV
 MEMORY_KICK = 5e-3  # input of the decision before the one searched
 MAJORITY = 31  # comparisons for each of the last bits of the trim search
 MAJORITY_BITS = 3
+DECIDE_EACH, DECIDE_MEDIAN = "each", "median"  # how the search settles a bit that the majority decides
 SCURVE_CYCLES = 450
 LONG_SCURVE_CYCLES = 1000
 LONG_CM_FRACTIONS = (-0.45, -0.3, -0.15, 0.1)  # of k, beside -0.6 and +0.2, in the long form only
@@ -345,12 +347,32 @@ wrdata density.txt inoise_spectrum
 
 
 def noise_source(density, integration):
-    """trrandom step and amplitude for a white density: Gaussian values of rms a, each held for h,
-    have a one-sided density of 2 a^2 h. A 10 ps grid keeps the noise breakpoints off the clock edges."""
-    step = math.floor(integration / NOISE_STEPS / 10e-12) * 10e-12
-    if step <= 0:
+    """Spacing and rms of the Gaussian values of a white noise waveform of the given one-sided density.
+
+    Values of rms a every h, joined by straight lines, have a one-sided
+    density of 2 a^2 h at low frequencies, as held steps do, and fall off as
+    sinc^4 rather than sinc^2 above them."""
+    step = integration / NOISE_STEPS
+    if step < SHORTEST_NOISE_STEP:
         raise BenchError(f"integration time {integration} s is too short for the noise grid")
     return step, math.sqrt(density**2 / (2 * step))
+
+
+def noise_waveform(step, amplitude, stop, seed, name="bnoise d ramp"):
+    """A B-source line that adds the noise waveform to its reference node, through stop.
+
+    A B-source sets no breakpoints, so the solver keeps the steps that the
+    circuit needs; an independent source would break the time at every value
+    and cost three times as many points."""
+    count = math.ceil(stop / step) + 2
+    values = np.random.default_rng(seed).normal(0.0, amplitude, count)
+    pairs = [f"{index * step:.9g}, {level:.6g}" for index, level in enumerate(values)]
+    lines = [f"{name} v = pwl(time,"]
+    for first in range(0, count, 8):
+        chunk = ", ".join(pairs[first:first + 8])
+        lines.append(f"+ {chunk}{',' if first + 8 < count else ''}")
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
 
 
 # TRIM SEARCH
@@ -363,42 +385,65 @@ def decision_noise(sigma, count, seed):
     return np.random.default_rng(seed).normal(0.0, sigma, count)
 
 
-def search_script(elements, vdd, evaluate, sigma, seed, majority=MAJORITY, majority_bits=MAJORITY_BITS):
+def search_noise(sigma, count, seed, decide=DECIDE_EACH):
+    """Noise values of the decisions that settle one bit: every draw, or the median draw alone.
+
+    Every decision starts from the same operating point, so the comparator's
+    answer rises with its input. More than half of the draws then win exactly
+    when the median draw wins, and one decision at the median settles the
+    majority as all of them do."""
+    draws = decision_noise(sigma, count, seed)
+    if decide == DECIDE_EACH:
+        return draws
+    if decide == DECIDE_MEDIAN:
+        if count % 2 == 0:
+            raise BenchError(f"a majority of {count} comparisons can tie, so no median settles it")
+        return np.sort(draws)[count // 2:count // 2 + 1]
+    raise BenchError(f"search decides by {decide!r}, expected {DECIDE_EACH} or {DECIDE_MEDIAN}")
+
+
+def search_script(elements, vdd, evaluate, sigma, seed, majority=MAJORITY, majority_bits=MAJORITY_BITS,
+                  decide=DECIDE_EACH):
     """Control lines of the binary trim search, from the top bit down, with trim0 low.
 
     A bit stays set when outp wins, because outp at zero input means the
     threshold is still below zero and a set bit raises it. The top bits take
-    one decision each and the last ones the majority of several. Every
-    decision starts from the reset operating point, as one a clock period
-    does in the converter. Decisions still open at the strobe count against
-    the bit and are printed as unresolved."""
+    one decision each and the last ones the majority of several, run one by
+    one or settled by the median draw (search_noise). Every decision starts
+    from the reset operating point, as one a clock period does in the
+    converter. Decisions still open at the strobe count against the bit and
+    are printed as unresolved."""
     bits = list(range(elements - 1, 0, -1))
     strobe = START + 0.9 * evaluate
     lines = ["let unresolved = 0", f"let vdd_half = {vdd / 2:g}"]
     for index, bit in enumerate(bits):
         count = majority if index >= len(bits) - majority_bits else 1
+        noises = search_noise(sigma, count, seed * 1000 + bit, decide if count > 1 else DECIDE_EACH)
+        needed = count // 2 if len(noises) == count else 0
         lines += [f"alter vtrim{bit} dc = {vdd:g}", "let wins = 0"]
-        for noise in decision_noise(sigma, count, seed * 1000 + bit):
+        for noise in noises:
             lines += [f"alter vnoise dc = {noise:.6g}", f"tran {MAX_STEP} {strobe:.6g}"]
             lines += last_point().strip().split("\n")
             lines += ["if p > n", "  let wins = wins + 1", "end",
                       "if r < vdd_half", "  let unresolved = unresolved + 1", "end", "destroy"]
-        lines += [f"if wins > {count // 2}", f"  let bit{bit} = 1", "else", f"  let bit{bit} = 0",
+        lines += [f"if wins > {needed}", f"  let bit{bit} = 1", "else", f"  let bit{bit} = 0",
                   f"  alter vtrim{bit} dc = 0", "end", f"print bit{bit}"]
     lines.append("print unresolved")
     return "\n".join(lines) + "\n"
 
 
-def trim_search(env, elements, sigma, evaluate, seed, majority=MAJORITY, majority_bits=MAJORITY_BITS):
+def trim_search(env, elements, sigma, evaluate, seed, majority=MAJORITY, majority_bits=MAJORITY_BITS,
+                decide=DECIDE_EACH):
     """Code of the bits trim1 and up that the search settles on, with its noise source on."""
     deck = top(env, "comparator trim search", elements, [0.0] * elements) + f"""{clock(evaluate, evaluate + RESET)}vnoise d 0 dc 0
 {differential('d')}.control
-{search_script(elements, env['vdd'], evaluate, sigma, seed, majority, majority_bits)}.endc
+{search_script(elements, env['vdd'], evaluate, sigma, seed, majority, majority_bits, decide)}.endc
 .end
 """
-    text = run(env["dir"], "search", deck)
+    text = run(env["dir"], "search" if decide == DECIDE_EACH else f"search_{decide}", deck)
     searched = list(range(elements - 1, 0, -1))
-    env["decisions"] += sum(majority if index >= len(searched) - majority_bits else 1
+    per_majority = majority if decide == DECIDE_EACH else 1
+    env["decisions"] += sum(per_majority if index >= len(searched) - majority_bits else 1
                             for index in range(len(searched)))
     code = 0
     for bit in searched:
@@ -406,10 +451,18 @@ def trim_search(env, elements, sigma, evaluate, seed, majority=MAJORITY, majorit
         if found not in (0.0, 1.0):
             raise BenchError(f"the search printed bit{bit} = {found}")
         code |= int(found) << (bit - 1)
+    # a median decision that is open stands for at least one open decision of the full majority
     unresolved = value(text, "unresolved")
     if unresolved > UNRESOLVED * majority * majority_bits:
         raise BenchError(f"{unresolved:g} search decisions were still open at the strobe")
     return code
+
+
+def differing_bits(first, second):
+    """Number of trim bits in which two codes differ."""
+    if first < 0 or second < 0:
+        raise BenchError(f"trim codes {first} and {second} must not be negative")
+    return bin(first ^ second).count("1")
 
 
 # CALIBRATED OFFSET, TRIM REACH AND MSB STEP
@@ -577,17 +630,15 @@ print cin
 def scurve(env, elements, code, density, offset, sigma_guess, evaluate, integration, cycles=SCURVE_CYCLES):
     """Gaussian fit of decisions over a slow ramp of inputs, with white noise of the .noise density.
 
-    The decisions follow each other on the bench clock, and a trrandom source,
-    which repeats under the fixed seed, holds Gaussian values on a 10 ps grid
-    that keeps its steps off the clock edges."""
+    The decisions follow each other on the bench clock, and the noise is a
+    waveform of Gaussian values from the run's seed (noise_waveform)."""
     step, amplitude = noise_source(density, integration)
     period = evaluate + RESET
     low = offset - SCURVE_SPAN * sigma_guess
     high = offset + SCURVE_SPAN * sigma_guess
     stop = START + cycles * period
     deck = top(env, "comparator transient S-curve", elements, levels(code, elements, env["vdd"])) + f"""{clock(evaluate, period)}vramp ramp 0 pwl(0 {low:.6g} {stop:.6g} {high:.6g})
-vnoise d ramp dc 0 trrandom(2 {step:.4g} 0 {amplitude:.6g} 0)
-{differential('d')}.save v(outp) v(outn) v(ready)
+{noise_waveform(step, amplitude, stop + period, env['seed'])}{differential('d')}.save v(outp) v(outn) v(ready)
 .control
 tran {step:.4g} {stop:.6g}
 wrdata scurve.txt v(outp) v(outn) v(ready)
@@ -639,13 +690,21 @@ def main():
     integration = integration_time(env, hold_threshold(env, netlist_text, corner))
     density = noise_density(env, elements, middle)
     predicted = density / math.sqrt(2 * integration)
-    code = trim_search(env, elements, predicted, evaluate, env["seed"])
     long_form = bench_form() == "long"
+    if env["sample"] and not long_form:
+        code = trim_search(env, elements, predicted, evaluate, env["seed"], decide=DECIDE_MEDIAN)
+        median_differs = None
+    else:
+        code = trim_search(env, elements, predicted, evaluate, env["seed"])
+        median = trim_search(env, elements, predicted, evaluate, env["seed"], decide=DECIDE_MEDIAN)
+        median_differs = differing_bits(code, median)
     shifts = [fraction * csar["held_cm_k"] for fraction in LONG_CM_FRACTIONS] if long_form else []
     found = calibrated(env, elements, code, csar["held_cm_k"], evaluate, not env["sample"], raw, shifts)
 
     print(f"offset_raw_mv = {raw * 1e3:.5f}")
     print(f"trim_code = {code}")
+    if median_differs is not None:
+        print(f"search_median_differs = {median_differs}")
     print(f"offset_mv = {found['cal'] * 1e3:.5f}")
     print(f"cal_offset_abs_mv = {abs(found['cal']) * 1e3:.5f}")
     print(f"cal_offset_low_mv = {found['cal_low'] * 1e3:.5f}")

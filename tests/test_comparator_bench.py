@@ -147,15 +147,43 @@ def test_evaluation_time_rounds_up_to_100_ps(decision, window):
 def test_noise_source_keeps_the_density():
     for integration in (0.64e-9, 1e-9, 2.3e-9):
         step, amplitude = bench.noise_source(10e-9, integration)
-        assert step <= integration / bench.NOISE_STEPS
-        assert step / 10e-12 == pytest.approx(round(step / 10e-12))
+        assert step == pytest.approx(integration / bench.NOISE_STEPS)
         assert 2 * amplitude**2 * step == pytest.approx((10e-9) ** 2)
 
 
 def test_noise_source_at_the_shortest_window():
-    assert bench.noise_source(10e-9, 81e-12)[0] == pytest.approx(10e-12)
+    assert bench.noise_source(10e-9, 81e-12)[0] == pytest.approx(81e-12 / 8)
     with pytest.raises(bench.BenchError, match="too short"):
         bench.noise_source(10e-9, 79e-12)
+
+
+def pwl_points(line_text):
+    body = line_text.split("pwl(time,", 1)[1].rsplit(")", 1)[0]
+    numbers = [float(item) for item in body.replace("+", " ").replace(",", " ").split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_noise_waveform_has_the_density_of_its_source():
+    # a second calculation: the periodogram of the waveform sampled finely, against the density
+    density = 10e-9
+    step, amplitude = bench.noise_source(density, 1.6e-9)
+    times, values = pwl_points(bench.noise_waveform(step, amplitude, 20000 * step, 4))
+    assert np.allclose(np.diff(times), step, rtol=1e-6)
+    fine = np.arange(0, times[-1], step / 8)
+    wave = np.interp(fine, times, values)
+    spectrum = np.abs(np.fft.rfft(wave))**2 * 2 * (step / 8) / len(fine)  # one-sided, V^2/Hz
+    frequency = np.fft.rfftfreq(len(fine), step / 8)
+    low = (frequency > 0) & (frequency < 0.1 / step)
+    assert np.sqrt(np.mean(spectrum[low])) == pytest.approx(density, rel=0.05)
+
+
+def test_noise_waveform_repeats_for_one_seed_and_covers_the_run():
+    first = bench.noise_waveform(0.2e-9, 1e-3, 50e-9, 7)
+    assert first == bench.noise_waveform(0.2e-9, 1e-3, 50e-9, 7)
+    assert first != bench.noise_waveform(0.2e-9, 1e-3, 50e-9, 8)
+    times, values = pwl_points(first)
+    assert times[0] == 0 and times[-1] >= 50e-9
+    assert first.startswith("bnoise d ramp v = pwl(time,")
 
 
 def test_decision_noise_repeats_for_one_seed():
@@ -187,6 +215,36 @@ def test_search_holds_one_noise_value_over_each_decision():
     assert len(noise) == sum(counts) == ELEMENTS - 1 - bench.MAJORITY_BITS + bench.MAJORITY_BITS * bench.MAJORITY
     expected = np.concatenate([bench.decision_noise(1e-4, count, 2 * 1000 + bit) for bit, count in zip(bits, counts)])
     assert np.allclose(noise, expected, rtol=1e-5, atol=0)
+
+
+def test_median_search_takes_the_median_draw():
+    draws = bench.decision_noise(1e-4, 31, 2 * 1000 + 1)
+    assert bench.search_noise(1e-4, 31, 2 * 1000 + 1, "median") == pytest.approx([np.median(draws)])
+    lines = bench.search_script(ELEMENTS, 1.2, EVALUATE, 1e-4, 2, decide="median").splitlines()
+    assert sum(line.startswith("tran ") for line in lines) == ELEMENTS - 1
+    # every bit, the majority ones too, is set by its one decision
+    assert lines.count("if wins > 0") == ELEMENTS - 1
+
+
+def test_median_of_an_even_count_is_an_error():
+    with pytest.raises(bench.BenchError, match="tie"):
+        bench.search_noise(1e-4, 30, 5, "median")
+
+
+def test_unknown_search_rule_is_an_error():
+    with pytest.raises(bench.BenchError, match="'vote'"):
+        bench.search_noise(1e-4, 31, 5, "vote")
+
+
+@pytest.mark.parametrize("first, second, count", [(0b1010, 0b1010, 0), (0b1010, 0b1000, 1), (0b1000, 0b1010, 1),
+                                                  (0, 255, 8)])
+def test_differing_bits(first, second, count):
+    assert bench.differing_bits(first, second) == count
+
+
+def test_differing_bits_of_a_negative_code_is_an_error():
+    with pytest.raises(bench.BenchError, match="negative"):
+        bench.differing_bits(-1, 3)
 
 
 # INTEGRATION WINDOW
@@ -392,6 +450,7 @@ def test_search_trims_a_known_offset(tmp_path, raw):
     code = bench.trim_search(env, ELEMENTS, 0.3 * STEP, EVALUATE, 1)
     residual = threshold(raw, code)
     assert abs(residual) < STEP
+    assert env["decisions"] == ELEMENTS - 1 + bench.MAJORITY_BITS * (bench.MAJORITY - 1)
 
     found = bench.calibrated(env, ELEMENTS, code, K_FACTOR, EVALUATE, False)
     assert found["cal"] == pytest.approx(residual, abs=CAL_RESOLUTION)
@@ -401,6 +460,18 @@ def test_search_trims_a_known_offset(tmp_path, raw):
     assert found["cal_high"] - found["cal"] == pytest.approx(0.2 * K_FACTOR * CM_GAIN, abs=CAL_RESOLUTION)
     assert found["reach_low"] == pytest.approx(threshold(raw, 0, half=False), abs=REACH_RESOLUTION / 2)
     assert found["reach_high"] == pytest.approx(threshold(raw, 2 ** (ELEMENTS - 1) - 1), abs=REACH_RESOLUTION / 2)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_median_search_lands_on_the_code_of_the_full_majority(tmp_path, seed):
+    # noise of two steps rms makes the last bits a close vote
+    raw = 6.3e-3
+    env = stub_env(tmp_path, stub(raw))
+    each = bench.trim_search(env, ELEMENTS, 2 * STEP, EVALUATE, seed)
+    median = bench.trim_search(env, ELEMENTS, 2 * STEP, EVALUATE, seed, decide="median")
+    assert median == each
+    assert env["decisions"] == 2 * (ELEMENTS - 1) + bench.MAJORITY_BITS * (bench.MAJORITY - 1)
+    assert (tmp_path / "search.sp").is_file() and (tmp_path / "search_median.sp").is_file()
 
 
 # TIMING, ENERGY AND MEMORY
@@ -464,17 +535,20 @@ bready ready vss v = v(clk)
 
 
 def test_scurve_of_an_instant_comparator_repeats_its_noise(tmp_path):
-    # 80 ps steps of a 10 nV/rtHz density hold values of 10 nV / sqrt(2 x 80 ps) = 0.79 mV rms
+    # Values 80 ps apart for a 10 nV/rtHz density have 10 nV / sqrt(2 x 80 ps) = 0.79 mV rms. The
+    # strobes fall 0.9125 of the way from one value to the next (1.113 ns past zero, then every
+    # 6 ns), where the straight line between them has sqrt(0.0875^2 + 0.9125^2) of that rms.
     density, integration = 10e-9, 0.64e-9
     sigmas = []
-    for run in ("first", "second"):
-        # trrandom repeats only under a fixed seed, which the sign-off header gives
-        env = stub_env(tmp_path / run, instant_stub(), header=".option seed=1\n.temp 27\n.param vdd=1.2\n")
+    for run, seed in (("first", 1), ("second", 1), ("other", 2)):
+        env = stub_env(tmp_path / run, instant_stub())
+        env["seed"] = seed
         mean, sigma = bench.scurve(env, ELEMENTS, MIDDLE, density, 0.0, 0.8e-3, 1e-9, integration, 300)
         assert abs(mean) < 0.2e-3
         sigmas.append(sigma)
-    assert sigmas[0] == pytest.approx(0.79e-3, rel=0.15)
+    assert sigmas[0] == pytest.approx(0.79e-3 * math.hypot(0.0875, 0.9125), rel=0.15)
     assert sigmas[0] == sigmas[1]
+    assert sigmas[0] != sigmas[2]
 
 
 # SHIFT OF A FOLLOWING DECISION
