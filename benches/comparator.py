@@ -37,10 +37,10 @@ MEMORY_KICK = 5e-3  # input of the decision before the one searched
 MAJORITY = 31  # comparisons for each of the last bits of the trim search
 MAJORITY_BITS = 3
 DECIDE_EACH, DECIDE_MEDIAN = "each", "median"  # how the search settles a bit that the majority decides
-SCURVE_CYCLES = 450
+SCURVE_CYCLES = 600  # fitted sigma spread 6.8%, 8.5% at 450 over 3 sigmas (python -m csar.model.scurve)
 LONG_SCURVE_CYCLES = 1000
 LONG_CM_FRACTIONS = (-0.45, -0.3, -0.15, 0.1)  # of k, beside -0.6 and +0.2, in the long form only
-SCURVE_SPAN = 3.0  # ramp half-width in predicted sigmas
+SCURVE_SPAN = 2.5  # ramp half-width in predicted sigmas, about the threshold of a following decision
 UNRESOLVED = 0.02  # share of search or S-curve decisions that may still be open at the strobe
 
 
@@ -269,19 +269,24 @@ def timing(env, elements, trims, drive, name):
 
 
 def raw_offset(env, elements, middle):
-    """Offset at the middle code, then the decision time and the first-stage fall at 1 mV past it."""
+    """Offset at the middle code, then the decision time and the first-stage fall at 1 mV past it.
+
+    Both run in one deck, the timing run with the clock of timing()."""
     strobe = START + 0.9 * SEARCH_HIGH
+    period = ENERGY_HIGH + RESET
     trims = levels(middle, elements, env["vdd"])
     deck = top(env, "comparator raw offset", elements, trims) + f"""{clock(SEARCH_HIGH, SEARCH_HIGH + RESET)}vd d 0 dc 0
 {differential('d')}.control
-{bisection("vd", -RAW_RANGE, RAW_RANGE, RAW_STEPS, strobe, "offset")}.endc
+{bisection("vd", -RAW_RANGE, RAW_RANGE, RAW_STEPS, strobe, "offset")}let drive = offset + {DECISION_INPUT:g}
+alter vd dc = $&drive
+alter @vclk[pulse] = [ 0 {env['vdd']:g} {START:g} {RISE:g} {RISE:g} {ENERGY_HIGH - RISE:g} {period:g} ]
+{timing_lines(env, START + period, START, START + ENERGY_HIGH, START + period)}.endc
 .end
 """
     text = run(env["dir"], "raw", deck)
-    env["decisions"] += RAW_STEPS
+    env["decisions"] += RAW_STEPS + 1
     offset = _edge_checked(value(text, "offset"), RAW_RANGE, "raw offset")
-    decision, _ = timing(env, elements, trims, offset + DECISION_INPUT, "timing_raw")
-    return offset, decision
+    return offset, value(text, "decision")
 
 
 def integration_time(env, level):
@@ -432,15 +437,14 @@ def search_script(elements, vdd, evaluate, sigma, seed, majority=MAJORITY, major
     return "\n".join(lines) + "\n"
 
 
-def trim_search(env, elements, sigma, evaluate, seed, majority=MAJORITY, majority_bits=MAJORITY_BITS,
-                decide=DECIDE_EACH):
-    """Code of the bits trim1 and up that the search settles on, with its noise source on."""
-    deck = top(env, "comparator trim search", elements, [0.0] * elements) + f"""{clock(evaluate, evaluate + RESET)}vnoise d 0 dc 0
-{differential('d')}.control
-{search_script(elements, env['vdd'], evaluate, sigma, seed, majority, majority_bits, decide)}.endc
-.end
-"""
-    text = run(env["dir"], "search" if decide == DECIDE_EACH else f"search_{decide}", deck)
+def search_deck_top(env, elements, evaluate):
+    """Circuit of the search: the noise source in series with vd, which the calibration runs alter."""
+    return top(env, "comparator trim search", elements, [0.0] * elements) + (
+        f"{clock(evaluate, evaluate + RESET)}vnoise d e dc 0\nvd e 0 dc 0\n{differential('d')}")
+
+
+def search_code(env, text, elements, majority=MAJORITY, majority_bits=MAJORITY_BITS, decide=DECIDE_EACH):
+    """Code that a search printed, with its decisions counted and its open decisions checked."""
     searched = list(range(elements - 1, 0, -1))
     per_majority = majority if decide == DECIDE_EACH else 1
     env["decisions"] += sum(per_majority if index >= len(searched) - majority_bits else 1
@@ -456,6 +460,17 @@ def trim_search(env, elements, sigma, evaluate, seed, majority=MAJORITY, majorit
     if unresolved > UNRESOLVED * majority * majority_bits:
         raise BenchError(f"{unresolved:g} search decisions were still open at the strobe")
     return code
+
+
+def trim_search(env, elements, sigma, evaluate, seed, majority=MAJORITY, majority_bits=MAJORITY_BITS,
+                decide=DECIDE_EACH):
+    """Code of the bits trim1 and up that the search settles on, with its noise source on."""
+    deck = search_deck_top(env, elements, evaluate) + f""".control
+{search_script(elements, env['vdd'], evaluate, sigma, seed, majority, majority_bits, decide)}.endc
+.end
+"""
+    text = run(env["dir"], "search" if decide == DECIDE_EACH else f"search_{decide}", deck)
+    return search_code(env, text, elements, majority, majority_bits, decide)
 
 
 def differing_bits(first, second):
@@ -474,11 +489,9 @@ def bench_form():
     return form
 
 
-def calibrated(env, elements, code, k_factor, evaluate, corner_run, raw=0.0, extra_shifts=()):
-    """Thresholds at the searched code: at VcmS and at both ends of the held common mode, the reach
-    of the trim at the lowest and highest codes, and on a corner run the MSB step and the timing."""
+def calibration_lines(env, elements, k_factor, evaluate, corner_run, raw=0.0, extra_shifts=()):
+    """Control lines that set trim0 and search the thresholds at the code in place, and their decisions."""
     vdd = env["vdd"]
-    period = evaluate + RESET
     strobe = START + 0.9 * evaluate
     low_shift, high_shift = -0.6 * k_factor, 0.2 * k_factor
     full = 2 ** (elements - 1) - 1
@@ -487,7 +500,8 @@ def calibrated(env, elements, code, k_factor, evaluate, corner_run, raw=0.0, ext
     def set_code(levels_now):
         return "".join(f"alter vtrim{k} dc = {level:g}\n" for k, level in enumerate(levels_now))
 
-    lines = bisection("vd", -CAL_RANGE, CAL_RANGE, CAL_STEPS, strobe, "cal")
+    lines = f"alter vtrim0 dc = {vdd:g}\n"
+    lines += bisection("vd", -CAL_RANGE, CAL_RANGE, CAL_STEPS, strobe, "cal")
     lines += f"alter vcm dc = {vdd / 2 + low_shift:g}\n"
     lines += bisection("vd", -CAL_RANGE, CAL_RANGE, CAL_STEPS, strobe, "cal_low")
     lines += f"alter vcm dc = {vdd / 2 + high_shift:g}\n"
@@ -510,10 +524,12 @@ def calibrated(env, elements, code, k_factor, evaluate, corner_run, raw=0.0, ext
         lines += bisection("vd", "below_msb - " + str(STEP_RANGE), "below_msb + " + str(STEP_RANGE),
                            STEP_STEPS, strobe, "at_msb")
         decisions += 2 * STEP_STEPS + 1
-    deck = top(env, "comparator calibrated offset", elements, levels(code, elements, vdd)) + (
-        f"{clock(evaluate, period)}vd d 0 dc 0\n{differential('d')}.control\n{lines}.endc\n.end\n")
-    text = run(env["dir"], "calibrated", deck)
-    env["decisions"] += decisions
+    return lines, decisions
+
+
+def calibration_found(env, text, elements, code, corner_run, raw=0.0, extra_shifts=()):
+    """Thresholds that the calibration lines printed, and on a corner run the timing at the searched code."""
+    vdd = env["vdd"]
     found = {
         "cal": _edge_checked(value(text, "cal"), CAL_RANGE, "calibrated offset"),
         "cal_low": _edge_checked(value(text, "cal_low"), CAL_RANGE, "calibrated offset at the low common mode"),
@@ -531,6 +547,35 @@ def calibrated(env, elements, code, k_factor, evaluate, corner_run, raw=0.0, ext
         found["decision"], found["energy"] = timing(env, elements, levels(code, elements, vdd),
                                                     found["cal"] + DECISION_INPUT, "timing")
     return found
+
+
+def calibrated(env, elements, code, k_factor, evaluate, corner_run, raw=0.0, extra_shifts=()):
+    """Thresholds at the searched code: at VcmS and at both ends of the held common mode, the reach
+    of the trim at the lowest and highest codes, and on a corner run the MSB step and the timing."""
+    lines, decisions = calibration_lines(env, elements, k_factor, evaluate, corner_run, raw, extra_shifts)
+    deck = top(env, "comparator calibrated offset", elements, levels(code, elements, env["vdd"])) + (
+        f"{clock(evaluate, evaluate + RESET)}vd d 0 dc 0\n{differential('d')}.control\n{lines}.endc\n.end\n")
+    text = run(env["dir"], "calibrated", deck)
+    env["decisions"] += decisions
+    return calibration_found(env, text, elements, code, corner_run, raw, extra_shifts)
+
+
+def search_and_calibrate(env, elements, sigma, seed, decide, k_factor, evaluate, corner_run, raw=0.0,
+                         extra_shifts=()):
+    """The trim search and then calibrated() at the code that it settles on, in one deck.
+
+    The search leaves the trim sources at its code with trim0 low, and the
+    calibration sets trim0 and searches with vd, the noise source at zero."""
+    lines, decisions = calibration_lines(env, elements, k_factor, evaluate, corner_run, raw, extra_shifts)
+    deck = search_deck_top(env, elements, evaluate) + f""".control
+{search_script(elements, env['vdd'], evaluate, sigma, seed, decide=decide)}alter vnoise dc = 0
+{lines}.endc
+.end
+"""
+    text = run(env["dir"], "search_calibrated" if decide == DECIDE_EACH else f"search_{decide}_calibrated", deck)
+    code = search_code(env, text, elements, decide=decide)
+    env["decisions"] += decisions
+    return code, calibration_found(env, text, elements, code, corner_run, raw, extra_shifts)
 
 
 def trim_margin(reach_low, reach_high, resolution=2 * REACH_RANGE / 2**REACH_STEPS):
@@ -691,15 +736,16 @@ def main():
     density = noise_density(env, elements, middle)
     predicted = density / math.sqrt(2 * integration)
     long_form = bench_form() == "long"
-    if env["sample"] and not long_form:
-        code = trim_search(env, elements, predicted, evaluate, env["seed"], decide=DECIDE_MEDIAN)
-        median_differs = None
-    else:
-        code = trim_search(env, elements, predicted, evaluate, env["seed"])
+    shifts = [fraction * csar["held_cm_k"] for fraction in LONG_CM_FRACTIONS] if long_form else []
+    # the short form checks the median rule against the full majority at typical only
+    full_majority = long_form or (not env["sample"] and corner == "typical")
+    code, found = search_and_calibrate(env, elements, predicted, env["seed"],
+                                       DECIDE_EACH if full_majority else DECIDE_MEDIAN,
+                                       csar["held_cm_k"], evaluate, not env["sample"], raw, shifts)
+    median_differs = None
+    if full_majority:
         median = trim_search(env, elements, predicted, evaluate, env["seed"], decide=DECIDE_MEDIAN)
         median_differs = differing_bits(code, median)
-    shifts = [fraction * csar["held_cm_k"] for fraction in LONG_CM_FRACTIONS] if long_form else []
-    found = calibrated(env, elements, code, csar["held_cm_k"], evaluate, not env["sample"], raw, shifts)
 
     print(f"offset_raw_mv = {raw * 1e3:.5f}")
     print(f"trim_code = {code}")
@@ -759,7 +805,9 @@ def main():
     print(f"integration_ns = {integration * 1e9:.4f}")
     print(f"noise_predicted_uv = {predicted * 1e6:.3f}")
     cycles = LONG_SCURVE_CYCLES if long_form else SCURVE_CYCLES
-    mean, sigma_noise = scurve(env, elements, code, density, found["cal"], predicted, evaluate, integration, cycles)
+    # decisions on the bench clock sit at the threshold of a following decision, not at the trimmed one
+    mean, sigma_noise = scurve(env, elements, code, density, found["cal"] + clocking, predicted, evaluate,
+                               integration, cycles)
     print(f"noise_uv = {sigma_noise * 1e6:.3f}")
     print(f"scurve_offset_mv = {mean * 1e3:.5f}")
     print(f"noise_check_pct = {abs(sigma_noise - predicted) / predicted * 100:.2f}")

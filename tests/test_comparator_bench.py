@@ -474,6 +474,20 @@ def test_median_search_lands_on_the_code_of_the_full_majority(tmp_path, seed):
     assert (tmp_path / "search.sp").is_file() and (tmp_path / "search_median.sp").is_file()
 
 
+@pytest.mark.parametrize("decide", ["each", "median"])
+def test_search_and_calibration_in_one_deck_repeat_them_apart(tmp_path, decide):
+    raw = -4.13e-3  # off the bisection grid at every common mode, so no threshold ties a midpoint
+    apart = stub_env(tmp_path / "apart", stub(raw))
+    code = bench.trim_search(apart, ELEMENTS, 0.3 * STEP, EVALUATE, 1, decide=decide)
+    found = bench.calibrated(apart, ELEMENTS, code, K_FACTOR, EVALUATE, False)
+    together = stub_env(tmp_path / "together", stub(raw))
+    code_together, found_together = bench.search_and_calibrate(together, ELEMENTS, 0.3 * STEP, 1, decide,
+                                                               K_FACTOR, EVALUATE, False)
+    assert code_together == code
+    assert found_together == pytest.approx(found)
+    assert together["decisions"] == apart["decisions"]
+
+
 # TIMING, ENERGY AND MEMORY
 
 def test_decision_time_energy_and_msb_step_of_a_known_stub(tmp_path):

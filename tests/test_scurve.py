@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from csar.model import scurve
 from csar.model.scurve import ScurveError, fit
 
 
@@ -62,3 +63,28 @@ def test_garbled_input_fails():
     x[5] = np.nan
     with pytest.raises(ScurveError, match="not a number"):
         fit(x, y)
+
+
+# SPREAD OF THE FIT
+
+def test_spread_halves_with_four_times_the_decisions():
+    short = scurve.fit_spread(200, 2.5, trials=80, seed=1)
+    long = scurve.fit_spread(800, 2.5, trials=80, seed=1)
+    # 1/sqrt(N): a factor of 2, within the scatter of 80 trials
+    assert short / long == pytest.approx(2.0, rel=0.25)
+    assert 0.05 < short < 0.2
+
+
+@pytest.mark.parametrize("cycles, span, trials, match", [(19, 2.5, 10, "too short"), (20.5, 2.5, 10, "too short"),
+                                                          (100, 0.0, 10, "positive"), (100, float("nan"), 10, "positive"),
+                                                          (100, 2.5, 1, "no spread")])
+def test_spread_of_bad_input_is_an_error(cycles, span, trials, match):
+    with pytest.raises(ScurveError, match=match):
+        scurve.fit_spread(cycles, span, trials)
+
+
+def test_spread_command_prints_its_figure(capsys):
+    assert scurve.main(["100", "2.5", "--trials", "20"]) == 0
+    assert "sigma_spread_pct = " in capsys.readouterr().out
+    assert scurve.main(["10", "2.5"]) == 1
+    assert "too short" in capsys.readouterr().err
