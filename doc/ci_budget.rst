@@ -1,7 +1,7 @@
 CI budget
 =========
 
-``.ci/run`` was timed on a clean clone of commit f2545b5 with an empty HOME, CI=true, a bare environment (``env -i`` with PATH and PDK_ROOT) and ``taskset -c 0,1``, so signoff, which takes its core count from the process affinity, ran two jobs at a time. The system python3 of this machine has numpy and docutils but not scipy, gdstk or pytest, and ``make test`` built ``build/venv`` from ``requirements.txt`` before it ran the suite. The run ended in SIGNOFF OPEN with exit 0 after 726 s (12.1 minutes), which leaves 48 minutes of the 60-minute limit.
+``.ci/run`` was timed on a clean clone of commit c572598 with an empty HOME, CI=true, a bare environment (``env -i`` with PATH and PDK_ROOT) and ``taskset -c 0,1``, so signoff, which takes its core count from the process affinity, ran two jobs at a time. The system python3 of this machine has numpy and docutils but not scipy, gdstk or pytest, and ``make test`` built ``build/venv`` from ``requirements.txt`` before it ran the suite. The run ended in SIGNOFF OPEN with exit 0 after 483 s (8.1 minutes), which leaves 52 minutes of the 60-minute limit.
 
 .. list-table::
    :header-rows: 1
@@ -9,32 +9,37 @@ CI budget
    * - Step
      - Two cores (s)
      - Notes
-   * - venv and make test
-     - 49
-     - 389 tests in 36 to 39 s, the rest the venv from the registry (timed again on a second clean clone)
+   * - venv
+     - 14
+     - from the registry, pinned in requirements.txt
+   * - make test
+     - 51
+     - 416 tests in 49.6 s
    * - build
      - 3
      - sizing, netlist and layout
    * - signoff run
-     - 674
-     - the rest of the 726 s; its checks overlap, as below
-   * - signoff rebuilt, lvs, pex
+     - 415
+     - the rest of the 483 s; its checks overlap, as below
+   * - signoff rebuilt, lock, lvs, pex
      - 2
      -
    * - signoff drc
-     - 181
-     - KLayout runs beside the first benches and waits for a core
+     - 112
+     - KLayout runs beside the first benches and shares the two cores with them
    * - signoff spec
-     - 605
+     - 343
      - the comparator bench at three corners and over 30 samples, two at a time
    * - signoff faults
-     - 63
+     - 71
      - the sizing tests on a copy with the halved pair, after the spec
 
 Comparator bench
 ----------------
 
-Each run of the bench counts its decisions and prints them. A decision is one transient of the extracted comparator from the reset operating point to the strobe, except in the memory searches and the S-curve, where decisions follow each other on the bench clock. The times below are the bench's own ngspice runs in the two-core run, each on one core.
+Each run of the bench counts its decisions and prints them. A decision is one transient of the extracted comparator from the reset operating point to the strobe, except in the memory searches and the S-curve, where decisions follow each other on the bench clock.
+
+The times below come from ``signoff sim signoff/sar8.toml comparator -j 2`` on the same clean clone, run on two cores of their own (``taskset -c 2,3``) with nothing else running, so that no run waited for a core. Its processes took 541.5 s of user and 7.1 s of system time, 9.1 core-minutes, and the 33 bench runs 546.6 s between them, each on one core. In the CI run itself the same runs took 681 s end to end, because the DRC shared the two cores with the first of them; that is waiting, not work.
 
 .. list-table::
    :header-rows: 1
@@ -44,23 +49,31 @@ Each run of the bench counts its decisions and prints them. A decision is one tr
      - Time (s)
      - Contents
    * - typical
-     - 639
-     - 181
-     - as a sample, plus the MSB step, timing, input capacitance, memory and a 450-decision S-curve (149 s)
+     - 797
+     - 107
+     - raw offset and its timing (10), the trim search with every comparison (98) and by the median draw (8), calibration with the MSB step (48), timing (1), input capacitance, memory (32) and a 600-decision S-curve (76 s)
    * - slow
-     - 639
-     - 171
-     - as typical, S-curve 136 s
+     - 699
+     - 95
+     - as typical without the full search, S-curve 76 s
    * - fast
-     - 639
-     - 201
-     - as typical, S-curve 174 s
+     - 699
+     - 97
+     - as slow, S-curve 82 s
    * - each of 30 samples
-     - 148
-     - 19 to 22 (608 in all)
-     - raw offset (9), trim search (98, of which 93 in the majority of the last three bits), calibrated offset at three common modes (21), trim reach (12), two timing runs and .noise
+     - 51
+     - 7.7 to 9.4 (247 in all)
+     - raw offset and its timing (10), the trim search by the median draw (8), calibrated offset at three common modes (21), trim reach (12) and .noise
 
-A decision of a sample costs 0.11 to 0.13 s (13.0 s for the 98 of the search, 4.5 s for the 33 bisection steps at the searched code), and one of the S-curve 0.30 to 0.39 s, because its noise source breaks every step of an eighth of the integration window. The short form takes 1161 s, 19.3 core-minutes: 9.2 for the three corners, of which the S-curves take 7.7, and 10.1 for the samples. That is about twice the 10 core-minutes that the plan gives the comparator, and the miss stands in signoff/pending under csar:comparator_ci_share. The samples alone take the whole share, and their count (30) and the search (31 comparisons on each of the last three bits) are fixed by the specification and the plan.
+A decision costs 0.13 to 0.14 s in the S-curves and 0.16 s on average in a sample, where five ngspice runs of 0.3 s each for the model libraries and the netlist, and the .noise run, are shared by 51 decisions. The short form takes 9.1 core-minutes: 5.0 for the corners, of which the S-curves take 3.9, and 4.1 for the samples. That is within the 10 core-minutes that the plan gives the comparator.
+
+The short form of commit f2545b5 took 19.3 core-minutes. Three changes brought it down, each checked against the figures of the run before it:
+
+- In the samples, the majority of 31 comparisons on each of the last three bits is settled by the one comparison at the median draw (doc/comparator.rst, How the bench measures). That took 90 of the 141 decisions that each sample counted before. All 30 samples printed the same figures as in the CI run of commit 495c41c, which ran every comparison.
+- The S-curve noise is a B-source in place of trrandom, whose breakpoints tripled the time points; an S-curve decision fell from 0.30 to 0.39 s to 0.13 s.
+- The raw offset and its timing share one deck, and the search and the calibration another, and the bench imports scipy only where it fits an S-curve. That saved 0.3 s for each ngspice run and 0.4 s for each sample.
+
+With the time that the B-source freed, the S-curve went from 450 to 600 decisions: at 450, the fitted sigma spreads by 8.5% for an ideal comparator, and the first run with the new noise read 20.46% at fast against the 20% of comparator_noise_check.
 
 Budget
 ------
@@ -81,11 +94,11 @@ The plan's table, rebalanced from these measurements. Every figure is core-minut
    * - DRC, LVS and extraction of every cell
      - 10
      - 6
-     - measured for the comparator (3 minutes of wall time, mostly waiting for a core), the other cells not built
+     - measured for the comparator (2 minutes of wall time on two cores), the other cells not built
    * - comparator, three corners and 30 samples
      - 10
-     - 19.3
-     - measured, over its share
+     - 9.1
+     - measured, above
    * - track_hold, three corners
      - 8
      - 8
@@ -108,7 +121,7 @@ The plan's table, rebalanced from these measurements. Every figure is core-minut
      - the halved-pair sizing fault takes 1
    * - reserve
      - 16
-     - 14.7
+     - 24.9
      -
 
-The comparator's excess comes out of the reserve. The long form (``make comparator-long``, 1000-decision S-curves and four more common modes) runs outside CI.
+The long form (``make comparator-long``, 1000-decision S-curves, four more common modes and the full majority everywhere) runs outside CI.

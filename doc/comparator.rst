@@ -157,7 +157,7 @@ In the extraction of the same run, ``build/venv/bin/python -m csar.layout.parasi
 Results
 -------
 
-Every figure below comes from the two-core clean-clone run of ``.ci/run`` at commit f2545b5 (doc/ci_budget.rst), which ran ``signoff run signoff/sar8.toml`` on the extracted layout (Magic, capacitance only, 301.5 fF of wiring) and ended in SIGNOFF OPEN with the open rows below listed in signoff/pending. DRC, LVS and extraction passed. An eight-core ``make`` on the same code printed the same figures.
+Every figure below comes from the two-core clean-clone run of ``.ci/run`` at commit c572598 (doc/ci_budget.rst), which ran ``signoff run signoff/sar8.toml`` on the extracted layout (Magic, capacitance only, 301.5 fF of wiring) and ended in SIGNOFF OPEN with the open rows below listed in signoff/pending. DRC, LVS and extraction passed. Apart from the three noise rows, which the new S-curve made, every figure equals that of the clean-clone run at commit f2545b5, and all 30 samples printed the same figures as the run of commit 495c41c.
 
 .. list-table::
    :header-rows: 1
@@ -168,9 +168,9 @@ Every figure below comes from the two-core clean-clone run of ``.ci/run`` at com
      - fast (ff, 1.32 V, -40 C)
      - Limit
    * - noise, sigma of the S-curve (uV)
-     - 204.8
-     - 255.9
-     - 157.9
+     - 199.9
+     - 239.4
+     - 162.6
      - 400 (comparator_noise)
    * - noise from .noise and the window (uV)
      - 188.1
@@ -178,9 +178,9 @@ Every figure below comes from the two-core clean-clone run of ``.ci/run`` at com
      - 153.5
      -
    * - S-curve against .noise (%)
-     - 8.9
      - 6.3
-     - 2.9
+     - 0.6
+     - 5.9
      - 20 (own row)
    * - decision time at 1 mV, clk to ready (ns)
      - 5.14
@@ -237,6 +237,11 @@ Every figure below comes from the two-core clean-clone run of ``.ci/run`` at com
      - -0.053, -0.029, -0.064
      - 0.006, 0.018, -0.006
      -
+   * - trim bits in which the search by the median draw differs from the full majority
+     - 0
+     - not run
+     - not run
+     - 0 at typical (own row)
    * - integration window (ns)
      - 2.54
      - 4.14
@@ -255,16 +260,18 @@ How the bench measures
 
 The bench (``benches/comparator.py``) runs on the extracted netlist at each corner and in each mismatch sample. Every decision of a search starts from the reset operating point, as one a clock period does in the converter, and its outputs are read at the strobe, 0.9 of the high phase, with the high phase 1.5 times the decision time at 1 mV plus 2 ns.
 
-- The raw offset is a 9-step bisection over plus and minus 24 mV at the middle code, with a 16 ns high phase (94 uV resolution).
+- The raw offset is a 9-step bisection over plus and minus 24 mV at the middle code, with a 16 ns high phase (94 uV resolution). The decision time at 1 mV past it follows in the same deck.
 - The trim search sets trim8 down to trim1 in turn, with trim0 low. A bit stays set when ``outp`` wins at zero input. trim8 to trim4 take one decision each, and trim3 to trim1 the majority of 31. Each decision sees one Gaussian input value of the sigma that .noise and the integration window give. Decisions still open at the strobe count against the bit, and more than 2% of them fail the run.
+- Every decision of the search starts from the same operating point, so the answer of the simulated comparator rises with its input, and more than half of 31 draws win exactly when the median draw wins. In the samples and at slow and fast, the bench runs the one decision at the median of the 31 draws of each majority bit. At typical it runs all 31 as well, and the own row comparator_search_median holds the two codes equal. The long form runs both at every corner and in every sample.
 - With trim0 set, the calibrated offset is a 7-step bisection over plus and minus 0.75 mV (12 uV) at VcmS and at the two held common modes. k comes from csar as C_p/(C1 + C_p), with C_p the predicted input capacitance plus 20 fF for the switches of the track_hold and dac.
 - The thresholds at the lowest and highest codes are 6-step bisections over plus and minus 48 mV (1.5 mV). The margins subtract half that resolution.
 - On a corner run, the MSB step is the threshold at code 128 less the one at code 127, both with trim0 high (8 uV). No other transition of the code is measured in the short form, so the step row covers the MSB transition only. The decision time is taken at the calibrated offset plus 1 mV, from ``clk`` to ``ready`` at vdd/2. The energy is the supply charge over a 30 ns high phase and a 5 ns reset times vdd, plus vdd times the charge that the clock source puts on ``clk``, which a clock driver would draw from vdd.
 - The memory runs two decisions on the 5 ns reset, the first at -5 mV or +5 mV, and searches the threshold of the second. The part of the shift that changes sign with the first decision is the memory, and the common part is the clocking shift. The larger of the two shifts against the trimmed threshold is printed as well.
-- The S-curve applies a ramp of plus and minus three predicted sigmas about the calibrated offset over 450 decisions on the bench clock, with trrandom noise of the .noise density held for an eighth of the window, and fits a Gaussian to the decisions.
+- The S-curve applies a ramp of plus and minus 2.5 predicted sigmas over 600 decisions on the bench clock and fits a Gaussian to the decisions. The ramp is centred on the calibrated offset plus the clocking shift, where decisions that follow each other have their threshold. The noise is a B-source through Gaussian values an eighth of the integration window apart, joined by straight lines, with the .noise density at low frequencies; a boxcar window sees 3% less sigma from it than from white noise. A B-source sets no breakpoints. The plan names ngspice's trnoise, which makes the same kind of waveform but breaks the time at every value, as trrandom, which the bench used before, does: on a 50-cycle S-curve deck at typical, trnoise took 11792 time points and the B-source 3505, as many as the deck without noise (scratch runs on the extracted cell of commit 495c41c, not kept).
+- For an ideal comparator, the fitted sigma of 600 decisions over 2.5 sigmas spreads by 6.8% (``python -m csar.model.scurve 600 2.5``, 400 trials), against 8.5% for the 450 decisions over 3 sigmas that the bench took before.
 - The input capacitance is the imaginary part of the input current at 1 MHz with ``clk`` low, driven alone and together with the other input, the larger of the two.
 
-Each run prints the decisions it took: 148 in a sample and 639 at a corner.
+Each run prints the decisions it took: 51 in a sample, 699 at slow and fast and 797 at typical, where the full search adds 98.
 
 Calibration
 ~~~~~~~~~~~
@@ -292,8 +299,8 @@ csar's figures in build/sar8/sizing.json against the extracted cell, from the sa
      - worst error
    * - noise (uV)
      - 189.2 / 246.7 / 151.8
-     - 204.8 / 255.9 / 157.9
-     - 8%
+     - 199.9 / 239.4 / 162.6
+     - 7% at fast
    * - decision time (ns)
      - 4.24 / 6.58 / 2.92
      - 5.14 / 8.79 / 3.28
@@ -319,7 +326,7 @@ The noise prediction is sqrt(4 k T gamma / ((gm/Id) C_f (vdd - V_th,hold))), wit
 
 The decision model misses at slow by 25%, against the own limit of 20%, and stands in signoff/pending under csar:comparator_decision_model. Its regeneration term takes the latch tail current at vdd, while at slow the latch regenerates from a small imbalance through weak devices.
 
-As a hand check of the noise at typical, the pair gives gm = 10.2 x 16.7 uA = 0.17 mS a device, and with C_f = 38.7 fF and a swing of 0.78 V the formula gives 189 uV, against 188 uV from .noise and 205 uV from the S-curve.
+As a hand check of the noise at typical, the pair gives gm = 10.2 x 16.7 uA = 0.17 mS a device, and with C_f = 38.7 fF and a swing of 0.78 V the formula gives 189 uV, against 188 uV from .noise and 200 uV from the S-curve.
 
 Planted fault
 ~~~~~~~~~~~~~
@@ -333,7 +340,7 @@ The only row that the fault fails, comparator_trim_range_sigma, fails without it
 Long form
 ~~~~~~~~~
 
-``make comparator-long`` runs the same bench on the extracted cell with 1000-decision S-curves and the calibrated offset at four more held common modes (-0.45, -0.3, -0.15 and +0.1 of k), at every corner and over the 30 samples, into build/signoff/comparator-long. CI does not run it. It was run once on commit 34ebcd0, whose comparator, sizing and bench equal those of f2545b5, in 7 minutes on six cores (1217 decisions at a corner, 176 in a sample). Every other figure repeated the short form.
+``make comparator-long`` runs the same bench on the extracted cell with 1000-decision S-curves, the calibrated offset at four more held common modes (-0.45, -0.3, -0.15 and +0.1 of k) and the trim search with all 31 comparisons as well as by the median draw, at every corner and over the 30 samples, into build/signoff/comparator-long. CI does not run it. It was run on commit c572598 in 3.9 minutes on six cores, 21.9 core-minutes (1225 decisions at a corner, 177 in a sample). The search by the median draw gave the code of the full majority in all 33 runs, and every other figure repeated the short form.
 
 .. list-table::
    :header-rows: 1
@@ -343,15 +350,15 @@ Long form
      - slow
      - fast
    * - noise, sigma of a 1000-decision S-curve (uV)
-     - 177.1
-     - 222.0
-     - 149.1
+     - 177.7
+     - 222.4
+     - 149.5
    * - S-curve against .noise (%)
-     - 5.9
-     - 7.8
-     - 2.9
+     - 5.6
+     - 7.6
+     - 2.6
 
-The two S-curve lengths differ by 13% at typical and slow, about one and a half times their combined fit spread, and both lie within 8% of the .noise figure, so we quote the noise row from the short form and take the long form as the better estimate.
+The two S-curve lengths differ by 12.5%, 7.6% and 8.8% of the long figure at typical, slow and fast. Their fits spread by 6.8% and 5.0% for an ideal comparator, 8.4% together, so the differences lie within one and a half of that. Both lie within 8% of the .noise figure, so we quote the noise row from the short form and take the long form as the better estimate.
 
 Over the 30 samples, the magnitude of the calibrated offset at mean plus 3 sigma (population sigma) along the held common mode was:
 

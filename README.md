@@ -20,7 +20,7 @@ The comparator's datasheet is `doc/comparator.rst`. The findings of the design r
     make          # sizes, writes every netlist and layout from source, then runs signoff run signoff/sar8.toml
     make test     # the test suite
 
-`make comparator-long` runs the long form of the comparator bench (1000-decision S-curves, the calibrated offset at more held common modes) outside CI.
+`make comparator-long` runs the long form of the comparator bench (1000-decision S-curves, the calibrated offset at more held common modes, the trim search with all 31 comparisons in every run) outside CI.
 
 Both commands set up Python on their own. On first use they make a virtual environment in `build/venv` with `python3 -m venv` and install the pinned packages of `requirements.txt` into it, and they make it again whenever that file changes. Every Python step of the Makefile runs `build/venv/bin/python`. `make clean` removes the environment with the rest of `build/`.
 
