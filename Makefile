@@ -29,6 +29,8 @@ $(SIZING): $(INSTALLED) $(DESIGN) $(wildcard csar/*.py csar/sizing/*.py csar/net
 
 netlists: $(SIZING)
 	$(PYTHON) -m csar netlist --sizing $(SIZING) --out build/cells/comparator.spice
+	$(PYTHON) -m csar netlist --cell bootstrap --sizing $(SIZING) --out build/cells/bootstrap.spice
+	$(PYTHON) -m csar netlist --cell track_hold --sizing $(SIZING) --out build/cells/track_hold.spice
 
 layouts: $(SIZING)
 	$(PYTHON) -m csar layout --sizing $(SIZING) --out build/gds/comparator.gds

@@ -770,3 +770,63 @@ def body_effect(device, corner, l, path=BODY_TABLE):
     slope = (table["vth_body"] - table["vth"]) / table["vsb"]
     return sum(weight * float(slope[index]) for index, weight in _length_weights(table["l_um"], l, "body-effect table",
                                                                                   device, corner))
+
+
+# SWITCH TABLE
+
+SWITCH_TABLE = Path(__file__).parent / "data" / "switch_sg13_lv.csv"
+SWITCH_COLUMNS = ("corner", "device", "drive", "l_um", "vs", "g_per_w")
+SWITCH_DRIVES = ("boost90", "boost100", "rail")  # gate at vs + 0.9 vdd, at vs + vdd, or at the far rail
+SWITCH_LENGTHS_UM = (0.13, 0.25, 0.5)
+
+
+@functools.lru_cache(maxsize=4)
+def _load_switch(key):
+    path = Path(key[0])
+    header, rows = _table_rows(path, "switch table")
+    if header != SWITCH_COLUMNS:
+        raise TableError(f"header of {path} is not {','.join(SWITCH_COLUMNS)}")
+    data = {}
+    for number, row in rows:
+        if len(row) != len(SWITCH_COLUMNS):
+            raise TableError(f"line {number} of {path} has {len(row)} fields, expected {len(SWITCH_COLUMNS)}")
+        if row[2] not in SWITCH_DRIVES:
+            raise TableError(f"field drive on line {number} of {path} is {row[2]!r}")
+        shuffled = [row[0], row[1], row[3], row[4], row[5]]
+        corner, device, (length, vs, conductance) = _row_values(shuffled, ("corner", "device", "l_um", "vs", "g_per_w"),
+                                                                 number, path, zero=("vs", "g_per_w"))
+        data.setdefault((corner, device, row[2], length), []).append((vs, conductance))
+
+    tables = {}
+    for key_of, values in data.items():
+        array = np.array(sorted(values))
+        if len(array) < 2 or np.any(np.diff(array[:, 0]) <= 0):
+            raise TableError(f"vs of {key_of[1]} ({key_of[2]}) at {key_of[0]}, l = {key_of[3]:g} um, "
+                             f"does not rise strictly in {path}")
+        tables[key_of] = array
+    return tables
+
+
+def switch_conductance(device, drive, corner, l, vs, path=SWITCH_TABLE):
+    """Channel conductance per um of width (S/um) of an on switch whose channel sits at vs (V).
+
+    drive boost90 and boost100 hold the gate 0.9 vdd or vdd above vs, and rail holds an nMOS gate
+    at vdd or a pMOS gate at 0, the bulk at the near rail."""
+    _check_device(device, "switch_conductance")
+    if drive not in SWITCH_DRIVES:
+        raise ValueError(f"switch drive {drive!r} is not one of {', '.join(SWITCH_DRIVES)}")
+    corner_of(corner)
+    path = _table_file(path, "switch table")
+    tables = _load_switch(_file_key(path))
+    lengths = sorted({length for (c, d, r, length) in tables if (c, d, r) == (corner, device, drive)})
+    if not lengths:
+        raise TableError(f"no rows for {device} ({drive}) at corner {corner} in {path}")
+    chosen = _length_weights(np.array(lengths), l, "switch table", device, corner)
+    result = 1.0
+    for index, weight in chosen:
+        array = tables[corner, device, drive, lengths[index]]
+        if not array[0, 0] <= vs <= array[-1, 0]:
+            raise ValueError(f"vs = {vs} V is outside the switch table of {device} at {corner} "
+                             f"({array[0, 0]:g} to {array[-1, 0]:g} V)")
+        result *= max(float(np.interp(vs, array[:, 0], array[:, 1])), 1e-30) ** weight
+    return result

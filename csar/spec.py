@@ -108,6 +108,15 @@ class Comparator:
 
 
 @dataclass(frozen=True)
+class TrackHold:
+    corner: str
+    pre_boost_ns: float
+    settling_lsb: float
+    boost_overdrive: float
+    cm_error_mv: float
+
+
+@dataclass(frozen=True)
 class NoiseBudget:
     corner: str
     sources_mv: tuple  # (name, mV) pairs
@@ -131,8 +140,18 @@ class Spec:
     unit_capacitor: UnitCapacitor
     dac: Dac
     comparator: Comparator
+    track_hold: TrackHold
     noise_budget: NoiseBudget
     corners: tuple
+
+    @property
+    def track_time_ns(self):
+        """clk is high for half a sample period."""
+        return 0.5e9 / self.sample_rate_sps
+
+    @property
+    def lsb_v(self):
+        return 2 * self.input.full_scale_diff_v / 2**self.bits
 
     def corner(self, name):
         for corner in self.corners:
@@ -359,6 +378,19 @@ def _comparator(top, corners, sample_rate_sps, bits):
     )
 
 
+def _track_hold(top, corners, track_time_ns):
+    table = top.table("track_hold", ("corner", "pre_boost_ns", "settling_lsb", "boost_overdrive", "cm_error_mv"))
+    positive = dict(low=0.0, low_open=True)
+    return TrackHold(
+        corner=_corner_name(table, "corner", corners),
+        pre_boost_ns=table.number("pre_boost_ns", high=track_time_ns, high_open=True,
+                                  high_name="half a sample period", **positive),
+        settling_lsb=table.number("settling_lsb", high=1.0, **positive),
+        boost_overdrive=table.number("boost_overdrive", high=1.0, high_open=True, **positive),
+        cm_error_mv=table.number("cm_error_mv", **positive),
+    )
+
+
 def _noise_budget(top, corners):
     table = top.table("noise_budget", ("corner",) + NOISE_SOURCES)
     corner = _corner_name(table, "corner", corners)
@@ -383,7 +415,7 @@ def load(path, pdk_root=None):
         raise SpecError(file, "toml", str(error)) from None
 
     keys = ("name", "kit", "bits", "sample_rate_sps", "vdd_v", "vref_v", "input",
-            "enob", "unit_capacitor", "dac", "comparator", "noise_budget", "corner")
+            "enob", "unit_capacitor", "dac", "comparator", "track_hold", "noise_budget", "corner")
     top = _Table(file, "", data, keys)
 
     name = top.string("name")
@@ -415,6 +447,7 @@ def load(path, pdk_root=None):
                          f"2 C_MSB vref / C_s = {full_scale_v:.4g} V from dac and vref_v")
 
     comparator = _comparator(top, corners, sample_rate_sps, bits)
+    track_hold = _track_hold(top, corners, 0.5e9 / sample_rate_sps)
     noise_budget = _noise_budget(top, corners)
 
     return Spec(
@@ -431,6 +464,7 @@ def load(path, pdk_root=None):
         unit_capacitor=unit_capacitor,
         dac=dac,
         comparator=comparator,
+        track_hold=track_hold,
         noise_budget=noise_budget,
         corners=corners,
     )

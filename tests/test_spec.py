@@ -163,6 +163,14 @@ PAST_LIMITS = [
     ("comparator.decision_time_ns", 0.0),
     ("comparator.decision_time_ns", 62.51),
     ("comparator.decision_input_mv", 0.0),
+    ("track_hold.corner", "nocorner"),
+    ("track_hold.pre_boost_ns", 0.0),
+    ("track_hold.pre_boost_ns", 500.0),
+    ("track_hold.settling_lsb", 0.0),
+    ("track_hold.settling_lsb", 1.01),
+    ("track_hold.boost_overdrive", 0.0),
+    ("track_hold.boost_overdrive", 1.0),
+    ("track_hold.cm_error_mv", 0.0),
     ("noise_budget.corner", "nocorner"),
     ("noise_budget.sampling_ktc_mv", 0.0),
     ("noise_budget.precharge_ktc_mv", 0.0),
@@ -346,3 +354,16 @@ def test_misspelt_top_level_field(tmp_path, pdk_root):
 def test_misspelt_corner_field(tmp_path, pdk_root):
     path = write_variant(tmp_path, renames={"corner[2].temp_c": "temp"})
     assert "did you mean temp_c" in expect_error(path, pdk_root, "corner[2].temp")
+
+
+@pytest.mark.parametrize("key", ["corner", "pre_boost_ns", "settling_lsb", "boost_overdrive", "cm_error_mv"])
+def test_track_hold_target_missing(tmp_path, pdk_root, key):
+    path = write_variant(tmp_path, {f"track_hold.{key}": DELETE})
+    assert "missing" in expect_error(path, pdk_root, f"track_hold.{key}")
+
+
+def test_track_time_and_lsb(pdk_root):
+    design = spec.load("designs/sar8.toml", pdk_root=pdk_root)
+    assert design.track_time_ns == pytest.approx(500.0)
+    assert design.lsb_v == pytest.approx(2.4 / 256)
+    assert design.track_hold.pre_boost_ns == 100

@@ -174,14 +174,19 @@ class Mos:
         self.near_top = max(y1 for layer, (x0, y0, x1, y1) in self.shapes)
 
         # pMOS implant and well
-        if self.polarity == "p":
-            self._rect(L.PSD, -L.PSD_GATE, -L.PSD_GATE, aw + L.PSD_GATE, self.span_w + L.PSD_GATE)
-            self._rect(L.NWELL, -L.NW_ENC_P, -L.NW_ENC_P, aw + L.NW_ENC_P, self.span_w + L.NW_ENC_P)
+        self._implant()
 
         # far reach
         far_m1 = [y0 for layer, (x0, y0, x1, y1) in self.shapes if layer == L.METAL1]
         far_poly = [y0 for layer, (x0, y0, x1, y1) in self.shapes if layer == L.GATPOLY]
         self.far_m1, self.far_poly = min(far_m1), min(far_poly)
+
+    def _implant(self):
+        """PSD and NWell of a pMOS, drawn once the fingers and gate bars stand. HvMos draws its own."""
+        aw = self.width
+        if self.polarity == "p":
+            self._rect(L.PSD, -L.PSD_GATE, -L.PSD_GATE, aw + L.PSD_GATE, self.span_w + L.PSD_GATE)
+            self._rect(L.NWELL, -L.NW_ENC_P, -L.NW_ENC_P, aw + L.NW_ENC_P, self.span_w + L.NW_ENC_P)
 
     # PLACEMENT
     def extents(self, mirror_x=False):
