@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from csar import devices, spec  # noqa: E402
+from csar.model.noise_source import waveform as noise_waveform  # noqa: E402,F401
 from csar.model.scurve import ScurveError, fit  # noqa: E402
 from csar.sizing.comparator import RESET_TIME_NS, TRIM_SIGMAS  # noqa: E402
 
@@ -361,23 +362,6 @@ def noise_source(density, integration):
     if step < SHORTEST_NOISE_STEP:
         raise BenchError(f"integration time {integration} s is too short for the noise grid")
     return step, math.sqrt(density**2 / (2 * step))
-
-
-def noise_waveform(step, amplitude, stop, seed, name="bnoise d ramp"):
-    """A B-source line that adds the noise waveform to its reference node, through stop.
-
-    A B-source sets no breakpoints, so the solver keeps the steps that the
-    circuit needs; an independent source would break the time at every value
-    and cost three times as many points."""
-    count = math.ceil(stop / step) + 2
-    values = np.random.default_rng(seed).normal(0.0, amplitude, count)
-    pairs = [f"{index * step:.9g}, {level:.6g}" for index, level in enumerate(values)]
-    lines = [f"{name} v = pwl(time,"]
-    for first in range(0, count, 8):
-        chunk = ", ".join(pairs[first:first + 8])
-        lines.append(f"+ {chunk}{',' if first + 8 < count else ''}")
-    lines.append("+ )")
-    return "\n".join(lines) + "\n"
 
 
 # TRIM SEARCH

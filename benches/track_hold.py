@@ -13,12 +13,13 @@ sys.path.insert(0, str(ROOT))
 
 from csar import spec  # noqa: E402
 from csar.check import stress  # noqa: E402
+from csar.model import noise_source, sampled_noise  # noqa: E402
 
 DESIGN = ROOT / "designs/sar8.toml"
 SIZING = ROOT / "build/sar8/sizing.json"
 COMPARATOR = ROOT / "cells/comparator.spice"
 PERIOD = 1e-6
-EDGE = 50e-12
+EDGE = 200e-12
 BOOST_DELAY = 100e-9       # pre-boost phase, as track_hold.pre_boost_ns
 SAMPLE = 500e-9            # track falls: bottom-plate sampling on node B
 BOOST_FALL = 501e-9        # then the switches
@@ -29,7 +30,10 @@ SETTLE_READ = SAMPLE - 1e-9
 MAX_STEP = "2n"
 HIGH_CM_SHIFT = 0.2        # the reduced-amplitude case at VcmS + 0.2 V
 HIGH_CM_FILL = 0.9         # of the largest amplitude that keeps both inputs in range there
-LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0)
+NOISE_TOP_HZ = 1e12          # the density falls to a flat floor of models near 8 pV/rtHz above this
+TRANSIENT_TAUS = 1500        # length of the noise transient, in time constants
+TRANSIENT_SKIP = 10
+TRANSIENT_SEED = 1
 PORTS = ["vdd", "vss", "vinp", "vinn", "vcm", "vp", "vn", "track", "boost", "share", "cal"]
 
 
@@ -161,6 +165,78 @@ wrdata transient.txt all
 """
 
 
+# SAMPLED NOISE
+
+def boosted_gate(netlist_text, switch):
+    """Name of a bootstrap's switch-gate net under x1, hierarchical in a schematic, flat in an extraction."""
+    if re.search(rf"(?mi)^{switch}\s", netlist_text):
+        return f"x1.{switch}.b"
+    flat = f"{switch}_b"
+    if not re.search(rf"(?i)\s{flat}\s", netlist_text):
+        raise BenchError(f"the netlist has neither an instance {switch} nor a net {flat}")
+    return f"x1.{flat}"
+
+
+def noise_deck(env, netlist_text, comparator_text, trims, overdrive):
+    """.noise of the held differential while tracking, inputs at VcmS, the switch gates held at their boost."""
+    vdd = env["vdd"]
+    trim_nets = " ".join(["vdd" if level else "0" for level in trims])
+    gates = "".join(f"vgate{index} {boosted_gate(netlist_text, switch)} 0 {vdd / 2 + overdrive * vdd:.6g}\n"
+                    for index, switch in enumerate(("xbp", "xbn")))
+    return f"""* track-and-hold sampled noise
+.include {env['header']}
+.include {env['netlist']}
+{comparator_text}vdd vdd 0 {{vdd}}
+vcm vcm 0 {{vdd/2}}
+vinp vinp 0 dc {{vdd/2}} ac 1
+vinn vinn 0 {{vdd/2}}
+vtrack track 0 {{vdd}}
+vboost boost 0 {{vdd}}
+vshare share 0 0
+vcal cal 0 0
+{gates}x1 vdd 0 vinp vinn vcm vp vn track boost share cal track_hold
+xload vdd 0 0 vp vn lp ln ready {trim_nets} comparator
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(vp, vn) vinp dec 20 1 {NOISE_TOP_HZ:g}
+setplot noise1
+wrdata density.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def transient_noise_deck(amplitude, step, tau, seconds):
+    """The sized noise source through one pole of the switch's time constant.
+
+    The source is the seeded waveform of the comparator's S-curve, Gaussian values joined by straight
+    lines as trnoise makes them, because trnoise does not repeat between runs on this ngspice."""
+    return f"""* transient noise sized from the sampled-noise integral
+{noise_source.waveform(step, amplitude, seconds + step, TRANSIENT_SEED, name="bnoise n 0")}r1 n out 1k
+c1 out 0 {tau / 1e3:.6g}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step:.6g} {seconds:.6g} 0 {step:.6g}
+linearize v(out)
+wrdata transient_noise.txt v(out)
+.endc
+.end
+"""
+
+
+def rms_after(path, skip):
+    columns = read_columns(path)
+    time, value = columns["time"], columns.get("out")
+    if value is None:
+        raise BenchError(f"{path} has no v(out)")
+    kept = value[time > skip]
+    if kept.size < 100:
+        raise BenchError(f"{path} holds too few points after {skip} s")
+    return float(np.sqrt(np.mean(kept**2)))
+
+
 # FIGURES
 
 def read_columns(path):
@@ -231,6 +307,18 @@ def transfer(found):
     return float(gain), float(offset), residual
 
 
+def boost_levels(columns, samples, vdd):
+    """(vinp, gate less input over vdd) of the positive switch just before each sample is taken."""
+    gate = next((name for name in ("x1.xbp.b", "x1.xbp_b") if name in columns), None)
+    if gate is None:
+        raise BenchError("the transient saved no switch gate of xbp")
+    found = []
+    for index, (_, vinp, _) in enumerate(samples):
+        time = index * PERIOD + SETTLE_READ
+        found.append((vinp, (at(columns, gate, time) - at(columns, "vinp", time)) / vdd))
+    return found
+
+
 def model_error_pct(predicted, measured):
     if measured == 0 or not math.isfinite(predicted) or not math.isfinite(measured):
         raise BenchError(f"model error of {predicted} against {measured} needs a finite, non-zero measurement")
@@ -298,6 +386,27 @@ def main():
     print(f"held_gain_csar = {csar['held_gain']:.5f}")
     print(f"held_offset_mv = {offset * 1e3:.3f}")
     print(f"held_residual_lsb = {residual / lsb:.4f}")
+
+    # boosted switch gate above its input, late in track, against csar's charge sharing
+    overdrive = boost_levels(columns, samples, env["vdd"])
+    low, high = min(overdrive, key=lambda item: item[1]), max(overdrive, key=lambda item: item[1])
+    print(f"boost_overdrive_min = {low[1]:.4f}")
+    print(f"boost_overdrive_min_at_v = {low[0]:.3f}")
+    print(f"boost_overdrive_max = {high[1]:.4f}")
+    print(f"boost_overdrive_csar = {csar['boost_overdrive']:.4f}")
+
+    # sampled noise, and a trnoise source sized from it
+    run(env["dir"], "noise", noise_deck(env, netlist_text, include, trims, csar["boost_overdrive"]))
+    noise = sampled_noise.integrate(env["dir"] / "density.txt")
+    print(f"sampled_noise_uv = {noise * 1e6:.3f}")
+    print(f"sampled_noise_csar_uv = {csar['ktc_uv']:.3f}")
+    print(f"sampled_noise_model_pct = {model_error_pct(csar['ktc_uv'], noise * 1e6):.1f}")
+    tau = csar["settling_tau_ns"] * 1e-9
+    amplitude, step = sampled_noise.trnoise_amplitude(noise, tau)
+    run(env["dir"], "transient_noise", transient_noise_deck(amplitude, step, tau, TRANSIENT_TAUS * tau))
+    transient = rms_after(env["dir"] / "transient_noise.txt", TRANSIENT_SKIP * tau)
+    print(f"transient_noise_uv = {transient * 1e6:.3f}")
+    print(f"transient_noise_check_pct = {model_error_pct(noise, transient):.1f}")
 
     ports = {port: ("0" if port == "vss" else port) for port in PORTS}
     result = stress.check(netlist_text, "track_hold", env["dir"] / "transient.txt", "x1", ports)

@@ -102,3 +102,24 @@ def test_missing_environment_is_named(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(bench.BenchError, match="SIGNOFF_DIR"):
         bench.environment()
+
+
+def test_boosted_gate_in_a_schematic_and_in_a_flat_extraction():
+    assert bench.boosted_gate("xbp vdd vss boost vinp vp bootstrap\n", "xbp") == "x1.xbp.b"
+    assert bench.boosted_gate("X3 vp xbp_b vinp vss sg13_lv_nmos w=1u l=0.13u\n", "xbp") == "x1.xbp_b"
+    with pytest.raises(bench.BenchError, match="neither"):
+        bench.boosted_gate("X3 vp b vinp vss sg13_lv_nmos\n", "xbp")
+
+
+def test_rms_after_skips_the_start(tmp_path):
+    path = tmp_path / "transient_noise.txt"
+    time = np.linspace(0, 1e-6, 1001)
+    value = np.where(time > 1e-7, np.where(np.arange(time.size) % 2, 1e-4, -1e-4), 5.0)
+    np.savetxt(path, np.column_stack([time, value]), header="time v(out)", comments="")
+    assert bench.rms_after(path, 2e-7) == pytest.approx(1e-4)
+    with pytest.raises(bench.BenchError, match="too few"):
+        bench.rms_after(path, 0.99e-6)
+
+
+def test_transient_noise_deck_repeats():
+    assert bench.transient_noise_deck(1e-4, 1e-10, 2e-9, 2e-8) == bench.transient_noise_deck(1e-4, 1e-10, 2e-9, 2e-8)

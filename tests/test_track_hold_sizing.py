@@ -155,3 +155,17 @@ def test_missing_size_group_is_named():
 def test_sizing_file_round_trips(sized):
     again = json.loads(json.dumps(sized))
     assert track_hold.sizes_from(again["bootstrap"])["switch"][0] == pytest.approx(sized["bootstrap"]["switch_um"] * 1e-6)
+
+
+def test_plates_are_joined_before_they_are_grounded_and_b_joins_a_after():
+    gates = {name: gate for name, _, _, gate, _, _, _ in topology.TRACK_HOLD_DEVICES}
+    assert gates["meqn"] == "share" and gates["meqp"] == "shareb"
+    assert gates["mn3"] == gates["mn4"] == "ground"
+    assert gates["m3n"] == "ground" and gates["m3p"] == "groundb"
+    assert gates["mn5"] == "track"
+
+
+def test_boosted_node_devices_are_thick_oxide():
+    kinds = {name: kind for name, kind, *_ in topology.BOOTSTRAP_DEVICES}
+    assert kinds["mp1"] == kinds["mp2"] == "hp"
+    assert kinds["mn2"] == "hn"

@@ -15,7 +15,7 @@ BOOTSTRAP_DEVICES = [
     ("mn2", "hn", "b", "vdd", "x", "vss", "protect"),
     # boosted node to the switch gate, and the recharge of the boot capacitor
     ("mp1", "hp", "b", "gb", "a", "a", "pass"),
-    ("mp2", "p", "a", "b", "vdd", "a", "recharge"),
+    ("mp2", "hp", "a", "b", "vdd", "a", "recharge"),
     # bottom plate of the boot capacitor, driven from the input
     ("mi2p", "p", "c", "gb", "vin", "vin", "logic_p"),
     ("mi2n", "n", "c", "gb", "vss", "vss", "logic_n"),
@@ -36,11 +36,13 @@ TRACK_HOLD_DEVICES = [
     ("msip", "p", "shareb", "share", "vdd", "vdd", "logic_p"),
     ("mcin", "n", "calb", "cal", "vss", "vss", "logic_n"),
     ("mcip", "p", "calb", "cal", "vdd", "vdd", "logic_p"),
-    # pre = track and not boost, then its complement
+    # pre = track and not boost and not cal, then its complement
     ("mrn1", "n", "pre", "trackb", "vss", "vss", "logic_n"),
     ("mrn2", "n", "pre", "boost", "vss", "vss", "logic_n"),
+    ("mrn3", "n", "pre", "cal", "vss", "vss", "logic_n"),
     ("mrp1", "p", "rmid", "trackb", "vdd", "vdd", "nor_p"),
-    ("mrp2", "p", "pre", "boost", "rmid", "vdd", "nor_p"),
+    ("mrp2", "p", "rtop", "boost", "rmid", "vdd", "nor_p"),
+    ("mrp3", "p", "pre", "cal", "rtop", "vdd", "nor_p"),
     ("mrin", "n", "preb", "pre", "vss", "vss", "logic_n"),
     ("mrip", "p", "preb", "pre", "vdd", "vdd", "logic_p"),
     # held nodes brought to the inputs before the boost
@@ -56,12 +58,25 @@ TRACK_HOLD_DEVICES = [
     # TG4: node A to vcm
     ("m4n", "n", "a", "track", "vcm", "vss", "tg_n"),
     ("m4p", "p", "a", "trackb", "vcm", "vdd", "tg_p"),
-    # TG3: node B to node A while sharing
-    ("m3n", "n", "b", "share", "a", "vss", "tg_n"),
-    ("m3p", "p", "b", "shareb", "a", "vdd", "tg_p"),
+    # TG3: node B to node A once the C3 and C4 plates are grounded, so that node A is held when B joins it
+    ("m3n", "n", "b", "ground", "a", "vss", "tg_n"),
+    ("m3p", "p", "b", "groundb", "a", "vdd", "tg_p"),
+    # C3 and C4 plates joined first, then grounded: grounding them apart while node A floats
+    # would drag the lower plate below ground by half the input difference
+    ("meqn", "n", "c4", "share", "c3", "vss", "tg_n"),
+    ("meqp", "p", "c4", "shareb", "c3", "vdd", "tg_p"),
+    ("mdn", "n", "late", "share", "vss", "vss", "delay_n"),
+    ("mdp", "p", "late", "share", "vdd", "vdd", "delay_p"),
+    ("mdc", "p", "vdd", "late", "vdd", "vdd", "delay_c"),
+    ("mgn1", "n", "ground", "shareb", "vss", "vss", "logic_n"),
+    ("mgn2", "n", "ground", "late", "vss", "vss", "logic_n"),
+    ("mgp1", "p", "gmid", "shareb", "vdd", "vdd", "nor_p"),
+    ("mgp2", "p", "ground", "late", "gmid", "vdd", "nor_p"),
+    ("mgin", "n", "groundb", "ground", "vss", "vss", "logic_n"),
+    ("mgip", "p", "groundb", "ground", "vdd", "vdd", "logic_p"),
     # N3, N4 and N5
-    ("mn3", "n", "c3", "share", "vss", "vss", "ground"),
-    ("mn4", "n", "c4", "share", "vss", "vss", "ground"),
+    ("mn3", "n", "c3", "ground", "vss", "vss", "ground"),
+    ("mn4", "n", "c4", "ground", "vss", "vss", "ground"),
     ("mn5", "n", "b", "track", "vss", "vss", "ground_b"),
     # calibration switches
     ("mkpn", "n", "vp", "cal", "vcm", "vss", "cal_n"),
@@ -89,7 +104,7 @@ BOOTSTRAP_SIZES = {
     "pulldown": (0.5e-6, 0.13e-6, 1),
     "protect": (0.5e-6, 0.45e-6, 1),
     "pass": (0.5e-6, 0.45e-6, 1),
-    "recharge": (0.5e-6, 0.13e-6, 1),
+    "recharge": (0.5e-6, 0.45e-6, 1),
     "plate": (0.5e-6, 0.13e-6, 1),
     "switch": (1e-6, 0.13e-6, 1),
 }
@@ -105,6 +120,9 @@ TRACK_HOLD_SIZES = {
     "ground_b": (2e-6, 0.13e-6, 1),
     "cal_n": (0.3e-6, 0.13e-6, 1),
     "cal_p": (0.6e-6, 0.13e-6, 1),
+    "delay_n": (0.15e-6, 2e-6, 1),     # a few ns between joining and grounding the C3 and C4 plates
+    "delay_p": (0.3e-6, 2e-6, 1),
+    "delay_c": (2e-6, 2e-6, 1),
 }
 UNIT_W_UM = 4.0  # the converter's cap_cmim unit
 UNIT_L_UM = 4.0

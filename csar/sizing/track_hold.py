@@ -14,6 +14,7 @@ BOOT_UNITS_MAX = 32
 DISTORTION_SHARE = 0.5  # of the switch budget left to the switch's own distortion
 INPUT_FREQUENCY_FS = 0.49  # near-Nyquist test tone, as a fraction of the sample rate
 HV_JUNCTION_FF_PER_UM = 1.0  # drain junction of an sg13_hv device, estimated
+HV_GATE_FF_PER_UM2 = 5.0  # thick-oxide gate, estimated
 WELL_FF = 4.0  # n-wells of P1 and P2 on node A, to the substrate
 WIRE_FF = {"vp": 2.0, "a": 5.0, "b": 5.0, "boot": 3.0}  # held and boost nodes, until extraction sets them
 CHARGE_POINTS = 13  # inputs at which the held common mode is solved over a range
@@ -123,12 +124,12 @@ def boot_load_ff(corner, boot_sizes, switch_um):
     """Capacitance that the boot capacitor shares its charge with when the switch turns on."""
     name = corner.name
     plate = _um(boot_sizes["plate"])[0]
-    recharge = _um(boot_sizes["recharge"])[0]
+    recharge_w, recharge_l = _um(boot_sizes["recharge"])
     pass_w = _um(boot_sizes["pass"])[0]
     protect = _um(boot_sizes["protect"])[0]
     gates = (gate_ff("sg13_lv_nmos", name, switch_um) + gate_ff("sg13_lv_nmos", name, plate)
-             + gate_ff("sg13_lv_pmos", name, recharge))
-    junctions = (HV_JUNCTION_FF_PER_UM * (2 * pass_w + protect) + drain_ff("sg13_lv_pmos", name, recharge))
+             + HV_GATE_FF_PER_UM2 * recharge_w * recharge_l)
+    junctions = HV_JUNCTION_FF_PER_UM * (2 * pass_w + protect + 2 * recharge_w)
     return gates + junctions + WELL_FF + WIRE_FF["boot"]
 
 
