@@ -34,6 +34,8 @@ netlists: $(SIZING)
 
 layouts: $(SIZING)
 	$(PYTHON) -m csar layout --sizing $(SIZING) --out build/gds/comparator.gds
+	$(PYTHON) -m csar layout --cell bootstrap --sizing $(SIZING) --out build/gds/bootstrap.gds
+	$(PYTHON) -m csar layout --cell track_hold --sizing $(SIZING) --out build/gds/track_hold.gds
 
 signoff: netlists layouts
 	signoff run signoff/sar8.toml

@@ -30,7 +30,8 @@ SETTLE_READ = SAMPLE - 1e-9
 MAX_STEP = "2n"
 HIGH_CM_SHIFT = 0.2        # the reduced-amplitude case at VcmS + 0.2 V
 HIGH_CM_FILL = 0.9         # of the largest amplitude that keeps both inputs in range there
-NOISE_TOP_HZ = 1e12          # the density falls to a flat floor of models near 8 pV/rtHz above this
+NOISE_SWEEP_HZ = 1e12
+NOISE_TOP_HZ = 1e11          # far above the sampling pole and below the floor of the wire pieces
 TRANSIENT_TAUS = 1500        # length of the noise transient, in time constants
 TRANSIENT_SKIP = 10
 TRANSIENT_SEED = 1
@@ -199,7 +200,7 @@ xload vdd 0 0 vp vn lp ln ready {trim_nets} comparator
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(vp, vn) vinp dec 20 1 {NOISE_TOP_HZ:g}
+noise v(vp, vn) vinp dec 20 1 {NOISE_SWEEP_HZ:g}
 setplot noise1
 wrdata density.txt onoise_spectrum
 .endc
@@ -397,8 +398,9 @@ def main():
 
     # sampled noise, and a trnoise source sized from it
     run(env["dir"], "noise", noise_deck(env, netlist_text, include, trims, csar["boost_overdrive"]))
-    noise = sampled_noise.integrate(env["dir"] / "density.txt")
+    noise, top_share = sampled_noise.integrate_below(env["dir"] / "density.txt", NOISE_TOP_HZ)
     print(f"sampled_noise_uv = {noise * 1e6:.3f}")
+    print(f"sampled_noise_top_decade_pct = {top_share * 100:.2f}")
     print(f"sampled_noise_csar_uv = {csar['ktc_uv']:.3f}")
     print(f"sampled_noise_model_pct = {model_error_pct(csar['ktc_uv'], noise * 1e6):.1f}")
     tau = csar["settling_tau_ns"] * 1e-9

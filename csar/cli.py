@@ -79,12 +79,22 @@ def netlist(arguments):
 
 
 def layout(arguments):
-    from csar.layout import comparator as drawing
-
     sizing = _sizing(arguments.sizing)
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    drawing.write(comparator.sizes_from(sizing["comparator"]), out)
+    try:
+        if arguments.cell == "comparator":
+            from csar.layout import comparator as drawing
+            drawing.write(comparator.sizes_from(sizing["comparator"]), out)
+        elif arguments.cell == "bootstrap":
+            from csar.layout import bootstrap as drawing
+            drawing.write(track_hold.sizes_from(sizing["bootstrap"]), sizing["bootstrap"]["units"], out)
+        else:
+            from csar.layout import track_hold as drawing
+            drawing.write(track_hold.sizes_from(sizing["track_hold"]), sizing["track_hold"]["units"],
+                          track_hold.sizes_from(sizing["bootstrap"]), sizing["bootstrap"]["units"], out)
+    except KeyError as error:
+        raise SystemExit(f"csar: {arguments.sizing} has no entry {error} for the {arguments.cell} layout")
     print(f"wrote {out}")
 
 
@@ -103,7 +113,8 @@ def main(argv=None):
     command.add_argument("--out", default="cells/comparator.spice")
     command.set_defaults(run=netlist)
 
-    command = commands.add_parser("layout", help="draw the comparator")
+    command = commands.add_parser("layout", help="draw a cell")
+    command.add_argument("--cell", choices=("comparator", "bootstrap", "track_hold"), default="comparator")
     command.add_argument("--sizing", default="build/sar8/sizing.json")
     command.add_argument("--out", default="build/gds/comparator.gds")
     command.set_defaults(run=layout)

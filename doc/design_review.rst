@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The sar8 architecture has had three design reviews. The first found ten faults, and each was fixed in the plan before design work began. The second added four cases that the plan still lets through, and the first comparator raised five findings of our own. The third read the plan of the calibrated comparator and found four more faults (11 to 14), which were fixed in the plan before the calibrated comparator was built. Every finding names the test or run that covers it. Until the part that carries it is built and that test or run passes, the finding keeps a row in signoff/pending under the key given in its last column.
+The sar8 architecture has had four design reviews. The first found ten faults, and each was fixed in the plan before design work began. The second added four cases that the plan still lets through, and the first comparator raised five findings of our own. The third read the plan of the calibrated comparator and found four more faults (11 to 14), which were fixed in the plan before the calibrated comparator was built. The fourth read the changes to the track-and-hold and found eleven (15 to 25), which stand open below. Every finding names the test or run that covers it. Until the part that carries it is built and that test or run passes, the finding keeps a row in signoff/pending under the key given in its last column.
 
 First review
 ------------
@@ -216,3 +216,111 @@ These findings came from sizing the comparators with csar and simulating them, o
      - medium for the dnl row
      - Majority decisions on more bits, for the review of the controller.
      - The rows comparator_cal_offset, comparator_cal_offset_low and comparator_cal_offset_high run over the 30 samples and stand unmet in signoff/pending with their figures.
+
+Review of the track-and-hold changes
+------------------------------------
+
+Simulating the schematic of the track-and-hold with the stress check led to three changes: the C3 and C4 plates are joined before they are grounded and TG3 joins node B to node A only then, P2 and N2 of the bootstrap are sg13_hv, and the cell takes the controls track, boost, share and cal with the pre-boost gates on while track is high and boost and cal are low. One reviewer read the plan, the earlier review and the locked limits with these changes, for one round, and found the eleven faults below. The reviewer accepted the hold order with conditions (15 and 20), N2 as sg13_hv, P2 only with the sequencing of 18, and the controls with 16 and 19. In the table, node A and node B are those of the track-and-hold, and the bootstrap's own nodes are named with the instance (xbp.a).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 7 24 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and status
+   * - 15
+     - First decision before B joins A
+     - The join of B to A now follows share by a few ns inside the cell. A decision taken before it sees VP and VN at the inputs, not at VcmS (5 mV and 0 V in place of 0.6025 and 0.5975 V near code 128).
+     - high
+     - Bring the delayed signal out of the cell, or a held signal after it, and start the search from it. The conversion timing table gives the full order and its length at slow.
+     - Not built (logic). The bench reads the held nodes 95 ns into the hold. Stands under csar:review4_hold_ready.
+   * - 16
+     - No calibration gating in the cell
+     - With track following clk and boost low during calibration, the pre-boost gates would drive VP and VN from the inputs while the calibration gates pull them to vcm.
+     - high
+     - The pre-boost condition is track and not boost and not cal. boost, share and the delayed signal stay low while cal is high, and N5 stays on.
+     - The pre-boost NOR takes cal (built). Holding the phases during calibration is the controller's, and a calibration case with the inputs at the rails is not in any bench. Stands under csar:review4_calibration.
+   * - 17
+     - Stress at node A below ground
+     - At an input common mode of VcmS + 0.2 V node A holds -0.2 V for the whole hold, so the TG3 and TG4 pMOS (gates at vdd) see 1.40 V at typical and 1.52 V at fast.
+     - medium
+     - Drive the off level of those pMOS gates to VcmS, or narrow the input common mode to 0 to VcmS, which still covers every single-ended and full-scale case.
+     - The stress check reads +0.18, +0.03 and +0.29 V at typical, slow and fast on the extracted cell (the TG4 and TG3 pMOS). Stands unmet under sar8:spec:stress_track_hold.
+   * - 18
+     - P2 returns boot charge
+     - At the start of the boost P2's gate (xbp.b) lags its source (xbp.a), so P2 conducts into vdd until xbp.b catches up. The loss depends on the input.
+     - medium
+     - Turn P1 on one gate delay before I2 lifts the plate, limit the plate's slew, and check the condition in csar.
+     - The bench prints the switch gate over its input late in track: 0.896 of vdd at vin = 1.2 V and 0.972 at 0 V on the extracted cell at typical, against 0.930 from csar, and 0.882 at the top at fast. P2 is sg13_hv, and the sequencing is not changed. Stands under csar:review4_boot_sequence and csar:bootstrap.
+   * - 19
+     - Order of boost falling and share rising
+     - If share is timed from track falling and the weak thick-oxide N2 turns the switch off late at ss, -40 C, TG3 moves B while the switches still hold VP and VN at the inputs, and equation 8 is lost.
+     - medium
+     - Derive share from boost falling, once the switch gate is below vin + Vt at ss, -40 C, and size N1 and N2 for that fall time.
+     - The bench raises share 4 ns after boost falls. The ss, -40 C case is part of the crossing study, which runs outside CI and is not built. Stands under csar:review4_share_order.
+   * - 20
+     - Race between N3, N4 and TG3
+     - TG3 and N3, N4 share the delayed signal. If TG3 closes first, node A with floating plates is pulled towards B.
+     - low
+     - Join B to A one gate delay after the plates are grounded.
+     - Not fixed. TG3's nMOS closes with N3 and N4, and only its pMOS one gate delay later. The plates stay above -0.04 V on the schematic and above -0.06 V on the extracted cell at typical and fast.
+   * - 21
+     - Bottom-plate sampling freezes the common mode only
+     - Node B is shared and the held nodes are the top plates, so the differential is taken when the boosted switches open, with their input-dependent injection.
+     - low
+     - Keep the order, and model the opening of the switches in csar's distortion prediction and in a 0.49 fs transfer case.
+     - The bench's transfer uses dc inputs. The dynamic transfer stands under csar:review2_dynamic_th.
+   * - 22
+     - Stress check coverage
+     - The plan runs the stress check over the power and dnl transients only, whose inputs stay near VcmS.
+     - medium
+     - Run it over every track_hold case at three corners on the extracted cell, over a calibration sequence and at ss, -40 C.
+     - The track_hold bench runs it over every case at typical, slow and fast on the extracted cell. Calibration and ss at -40 C stand under csar:review4_calibration and csar:crossing_study.
+   * - 23
+     - Gate-to-bulk stress while a device turns on
+     - The sampling nMOS reads |Vgb| of 1.45 V while its gate passes through threshold at the start of the boost, with |Vgs| and |Vgd| near 0.25 V. The oxide then sees about |Vgs|.
+     - low
+     - Count a device as off only while its gate is on the off side of both source and drain.
+     - The stress check keeps its definition (off below 0.3 V of |Vgs| and |Vgd|), so the case counts and is part of the unmet stress row.
+   * - 24
+     - No thick-oxide tables
+     - csar holds sg13_lv tables only, so the gate and junction of P1, P2 and N2 on the boost node are estimates.
+     - low
+     - Add sg13_hv tables at each corner and use them in the boot capacitor's sizing.
+     - csar takes 5 fF/um2 for a thick-oxide gate and 1 fF/um for its drain. Stands under csar:hv_tables.
+   * - 25
+     - Names used twice
+     - Nodes A and B and C1 to C4 name different things in the bootstrap, the track-and-hold and the DAC.
+     - low
+     - Rename them in the plan.
+     - Our netlists and documents name the bootstrap's nodes with the instance (xbp.a). The plan is not changed here.
+
+Our own findings of the track-and-hold
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 7 24 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and status
+   * - H
+     - Plates grounded while node A floats
+     - The plan grounds the C3 and C4 plates and joins B to A at once. At a full-scale single-ended input the plates' common mode collapses first and the C4 plate falls to -0.32 V, and joining B to A before the plates are grounded drags A and both plates down.
+     - medium for the held common mode and the stress check
+     - Join the plates on share, then ground them and join B to A a few ns later.
+     - Built and run: the plates stay above -0.04 V on the schematic and -0.06 V on the extracted cell. tests/test_track_hold_sizing.py holds the order of the gates.
+   * - I
+     - N2 and P2 over the thin-oxide limit
+     - N2 of the bootstrap has its drain on the boosted node and its gate at vdd, so its drain-source voltage reaches about 1.65 V at full scale. P2 saw |Vgd| of 1.63 V at typical at the start of the boost.
+     - high for the stress check
+     - N2 and P2 are sg13_hv.
+     - Built and run; the thick-oxide devices keep 1.13 V of margin or more on the extracted cell. P2 stays open under finding 18.

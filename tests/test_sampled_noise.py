@@ -7,6 +7,7 @@ import sys
 import numpy as np
 import pytest
 
+from csar.model import sampled_noise
 from csar.model.sampled_noise import SampledNoiseError, integrate, ktc_rms, trnoise_amplitude
 
 TEMPERATURE = 27.0
@@ -215,3 +216,32 @@ wrdata tran.txt v(out)
     time, voltage = data[settled, 0], data[settled, 1]
     rms = math.sqrt(np.trapezoid(voltage**2, time) / (time[-1] - time[0]))
     assert rms == pytest.approx(target, rel=0.10)
+
+
+# BAND BELOW A FLOOR
+
+def write_pole_with_floor(path, floor):
+    frequency = np.logspace(0, 12, 241)
+    density = np.sqrt((1e-8 / np.sqrt(1 + (frequency / 1e8) ** 2)) ** 2 + floor**2)
+    np.savetxt(path, np.column_stack([frequency, density]), header="frequency onoise_spectrum", comments="")
+
+
+def test_band_below_a_floor_integrates_the_pole(tmp_path):
+    # a one-pole density of 10 nV/rtHz at 100 MHz holds (1e-8)^2 x pi/2 x 1e8 V^2 in all
+    path = tmp_path / "density.txt"
+    write_pole_with_floor(path, 4e-11)
+    rms, share = sampled_noise.integrate_below(path, 1e11)
+    hand = math.sqrt(1e-16 * 1e8 * math.atan(1e11 / 1e8) + (4e-11) ** 2 * 1e11)
+    assert rms == pytest.approx(hand, rel=0.01)
+    assert 0 < share < 0.05
+    with pytest.raises(SampledNoiseError):
+        sampled_noise.integrate(path)
+
+
+def test_band_that_ends_before_the_pole_is_refused(tmp_path):
+    path = tmp_path / "density.txt"
+    write_pole_with_floor(path, 0.0)
+    with pytest.raises(SampledNoiseError, match="before the sampling pole"):
+        sampled_noise.integrate_below(path, 1e9)
+    with pytest.raises(SampledNoiseError, match="outside the sweep"):
+        sampled_noise.integrate_below(path, 1e13)

@@ -9,6 +9,7 @@ BOLTZMANN = 1.380649e-23  # J/K
 ZERO_CELSIUS = 273.15  # K
 DENSITY_COLUMNS = ("onoise_spectrum", "inoise_spectrum")
 TOP_DECADE_LIMIT = 0.01  # share of the integral allowed in the last decade
+ROLL_OFF = 0.03  # density at the top of a band cut below a floor, against its low-frequency value
 
 
 class SampledNoiseError(ValueError):
@@ -114,6 +115,34 @@ def integrate(path, column=None):
                                 f"{100 * share:.2g}% of the noise, over {100 * TOP_DECADE_LIMIT:g}%, "
                                 "so the sweep stops too early")
     return math.sqrt(total)
+
+
+def integrate_below(path, top_hz, column=None, roll_off=ROLL_OFF):
+    """Rms noise in V up to top_hz, and the share of it in the decade below top_hz.
+
+    For a network whose density has a flat floor above its sampling pole, such
+    as an rc extraction, where each wire piece adds the noise of its resistance
+    over a few fF. The density at top_hz must have fallen to roll_off of its
+    value at the lowest frequency, so that the sampling pole lies inside the band."""
+    frequency, density, numbers = read_spectrum(path, column)
+    if not frequency[0] < top_hz <= frequency[-1]:
+        raise SampledNoiseError(f"{path}: top_hz {top_hz:g} Hz is outside the sweep "
+                                f"({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    log_frequency = np.log(frequency)
+    log_top = math.log(top_hz)
+    grid = np.concatenate((log_frequency[log_frequency < log_top], [log_top]))
+    values = np.interp(grid, log_frequency, frequency * density**2)
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
+    total = cumulative[-1]
+    if total <= 0:
+        raise SampledNoiseError(f"{path}: the density is zero at every point")
+    at_top = float(np.interp(log_top, log_frequency, density))
+    if at_top > roll_off * density[0]:
+        first = numbers[int(np.searchsorted(log_frequency, log_top))]
+        raise SampledNoiseError(f"{path}:{first}: the density at {top_hz:g} Hz is {at_top / density[0]:.3g} of its "
+                                f"low-frequency value, over {roll_off:g}, so the band ends before the sampling pole")
+    share = (total - np.interp(log_top - math.log(10), grid, cumulative)) / total
+    return math.sqrt(total), float(share)
 
 
 def ktc_rms(capacitance_f, temperature_c):

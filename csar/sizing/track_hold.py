@@ -16,7 +16,7 @@ INPUT_FREQUENCY_FS = 0.49  # near-Nyquist test tone, as a fraction of the sample
 HV_JUNCTION_FF_PER_UM = 1.0  # drain junction of an sg13_hv device, estimated
 HV_GATE_FF_PER_UM2 = 5.0  # thick-oxide gate, estimated
 WELL_FF = 4.0  # n-wells of P1 and P2 on node A, to the substrate
-WIRE_FF = {"vp": 2.0, "a": 5.0, "b": 5.0, "boot": 3.0}  # held and boost nodes, until extraction sets them
+WIRE_FF = {"vp": 2.0, "a": 5.0, "b": 5.0, "boot": 11.5}  # boot: nodes a and b of the extracted bootstrap (4.7 and 6.8 fF)
 CHARGE_POINTS = 13  # inputs at which the held common mode is solved over a range
 
 

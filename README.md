@@ -6,14 +6,15 @@ csar is the Python tool that sizes the converter from equations, writes its ngsp
 
 ## Status
 
-The comparator, with its offset trim array, is sized and drawn, and signoff runs DRC, LVS, extraction and its testbench on it at the three corners of the specification and over 30 mismatch samples. Its calibrated offset, trim reach at slow and energy rows are not met yet. The track-and-hold, the DAC, the controller and the whole converter are not built yet, so `signoff run` ends in `SIGNOFF OPEN` and nothing is signed off. Everything that is not built or not met is listed in `signoff/pending` with its reason.
+The comparator, with its offset trim array, is sized and drawn, and signoff runs DRC, LVS, extraction and its testbench on it at the three corners of the specification and over 30 mismatch samples. Its calibrated offset, trim reach at slow and energy rows are not met yet. The track-and-hold and its bootstrapped switch are sized and drawn, and signoff runs DRC, LVS, rc extraction, their testbench and the device-stress check at the three corners; their held common-mode error and device stress are not met yet. The DAC, the controller and the whole converter are not built, so `signoff run` ends in `SIGNOFF OPEN` and nothing is signed off. Everything that is not built or not met is listed in `signoff/pending` with its reason.
 
 | Block | State |
 |---|---|
 | comparator | sized, netlist, layout, benches; calibrated offset, trim reach at slow and energy open |
-| bootstrap, track_hold, dac, sar8_core, logic, sar8 | not built |
+| bootstrap, track_hold | sized, netlist, layout, bench and stress check; held common mode, switch overdrive at the top of the range and stress open |
+| dac, sar8_core, logic, sar8 | not built |
 
-The comparator's datasheet is `doc/comparator.rst`. The findings of the design reviews and where each is covered are in `doc/design_review.rst`, and the measured time of each CI step is in `doc/ci_budget.rst`.
+The datasheets are `doc/comparator.rst` and `doc/track_hold.rst`. The findings of the design reviews and where each is covered are in `doc/design_review.rst`, and the measured time of each CI step is in `doc/ci_budget.rst`.
 
 ## Commands
 
