@@ -1,7 +1,7 @@
 CI budget
 =========
 
-``.ci/run`` was timed on a clean clone of commit c572598 with an empty HOME, CI=true, a bare environment (``env -i`` with PATH and PDK_ROOT) and ``taskset -c 0,1``, so signoff, which takes its core count from the process affinity, ran two jobs at a time. The system python3 of this machine has numpy and docutils but not scipy, gdstk or pytest, and ``make test`` built ``build/venv`` from ``requirements.txt`` before it ran the suite. The run ended in SIGNOFF OPEN with exit 0 after 483 s (8.1 minutes), which leaves 52 minutes of the 60-minute limit.
+``.ci/run`` was timed on a clean clone of commit 480fc02 with an empty HOME, CI=true, a bare environment (``env -i`` with PATH and PDK_ROOT) and ``taskset -c 0,1``, so signoff, which takes its core count from the process affinity, ran two jobs at a time. The system python3 of this machine has numpy and docutils but not scipy, gdstk or pytest, and ``make test`` built ``build/venv`` from ``requirements.txt`` before it ran the suite. The run ended in SIGNOFF OPEN with exit 0 after 697 s (11.6 minutes), which leaves 48 minutes of the 60-minute limit. The same run at commit c572598, before the track-and-hold, took 483 s.
 
 .. list-table::
    :header-rows: 1
@@ -10,28 +10,28 @@ CI budget
      - Two cores (s)
      - Notes
    * - venv
-     - 14
+     - 17
      - from the registry, pinned in requirements.txt
    * - make test
-     - 51
-     - 416 tests in 49.6 s
+     - 84
+     - 600 tests in 79.7 s
    * - build
-     - 3
-     - sizing, netlist and layout
+     - 4
+     - sizing, three netlists and three layouts
    * - signoff run
-     - 415
-     - the rest of the 483 s; its checks overlap, as below
-   * - signoff rebuilt, lock, lvs, pex
-     - 2
+     - 592
+     - the rest of the 697 s; its checks overlap, as below
+   * - signoff rebuilt, lock, lvs, drc
+     - 22
      -
-   * - signoff drc
-     - 112
-     - KLayout runs beside the first benches and shares the two cores with them
+   * - signoff pex
+     - 150
+     - the rc extraction of track_hold, with 634 resistors
    * - signoff spec
-     - 343
-     - the comparator bench at three corners and over 30 samples, two at a time
+     - 513
+     - the comparator bench at three corners and over 30 samples and the track_hold bench at three corners, two at a time
    * - signoff faults
-     - 71
+     - 81
      - the sizing tests on a copy with the halved pair, after the spec
 
 Comparator bench
@@ -39,7 +39,7 @@ Comparator bench
 
 Each run of the bench counts its decisions and prints them. A decision is one transient of the extracted comparator from the reset operating point to the strobe, except in the memory searches and the S-curve, where decisions follow each other on the bench clock.
 
-The times below come from ``signoff sim signoff/sar8.toml comparator -j 2`` on the same clean clone, run on two cores of their own (``taskset -c 2,3``) with nothing else running, so that no run waited for a core. Its processes took 541.5 s of user and 7.1 s of system time, 9.1 core-minutes, and the 33 bench runs 546.6 s between them, each on one core. In the CI run itself the same runs took 681 s end to end, because the DRC shared the two cores with the first of them; that is waiting, not work.
+The times below come from ``signoff sim signoff/sar8.toml comparator -j 2`` on a clean clone of commit c572598, whose comparator bench differs from that of commit 480fc02 only in the module that holds its noise waveform, run on two cores of their own (``taskset -c 2,3``) with nothing else running, so that no run waited for a core. Its processes took 541.5 s of user and 7.1 s of system time, 9.1 core-minutes, and the 33 bench runs 546.6 s between them, each on one core. In the CI run of commit c572598 the same runs took 681 s end to end, because the DRC shared the two cores with the first of them; that is waiting, not work.
 
 .. list-table::
    :header-rows: 1
@@ -75,6 +75,11 @@ The short form of commit f2545b5 took 19.3 core-minutes. Three changes brought i
 
 With the time that the B-source freed, the S-curve went from 450 to 600 decisions: at 450, the fitted sigma spreads by 8.5% for an ideal comparator, and the first run with the new noise read 20.46% at fast against the 20% of comparator_noise_check.
 
+Track-and-hold bench
+--------------------
+
+``signoff sim signoff/sar8.toml track_hold -j 2`` on the clean clone of commit 480fc02, on two cores of their own, took 241.4 s of user and 9.0 s of system time, 4.2 core-minutes, which include its own rc extraction of the cell. Its three runs took 80.9 to 84.4 s each. A run is one transient of 13 samples (13 us) on the extracted cell with the comparator's schematic as load, a .noise run, a noise transient of 1500 time constants and the stress check over the transient. In the CI run they took 70 to 88 s each, beside the comparator's runs.
+
 Budget
 ------
 
@@ -94,15 +99,15 @@ The plan's table, rebalanced from these measurements. Every figure is core-minut
    * - DRC, LVS and extraction of every cell
      - 10
      - 6
-     - measured for the comparator (2 minutes of wall time on two cores), the other cells not built
+     - measured for the comparator, bootstrap and track_hold (3 minutes of wall time on two cores, most of it the rc extraction), the dac and the whole converter not built
    * - comparator, three corners and 30 samples
      - 10
      - 9.1
      - measured, above
    * - track_hold, three corners
      - 8
-     - 8
-     - not built
+     - 4.2
+     - measured, above, with the cell's extraction
    * - fft, three corners
      - 15
      - 15
@@ -121,7 +126,7 @@ The plan's table, rebalanced from these measurements. Every figure is core-minut
      - the halved-pair sizing fault takes 1
    * - reserve
      - 16
-     - 24.9
+     - 28.7
      -
 
 The long form (``make comparator-long``, 1000-decision S-curves, four more common modes and the full majority everywhere) runs outside CI.

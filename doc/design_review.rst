@@ -53,25 +53,25 @@ Three reviewers worked concrete cases through the whole design, one in normal op
      - C_p on VP scales its step to V_B C1/(C1 + C_p). At V_A = 0.6 V, 20 fF of C_p on a 0.2 pF C1 gives 54 mV whatever the size of C3.
      - medium
      - csar predicts V_A C_p/(C1 + C_p) from the extracted capacitances, and the agreement row holds that prediction. C1 grows to 0.79 pF with the larger unit.
-     - Not built yet. The track_hold bench and the agreement row will cover it, and they stand under sar8:track_hold and sar8:spec:agreement.
+     - Built and run. csar solves the charges of the hold with every node capacitance, and the own row track_hold_cm_model holds it against the extracted track_hold bench at the worst single-ended input: 17.1 to 17.4% against 20%, met by two errors that offset (doc/track_hold.rst). The held error itself is -48 to -69 mV, far above the plan's 12 mV, and stands under csar:track_hold. The agreement row is not built (sar8:spec:agreement).
    * - 7
      - Input range against full scale
      - A full scale of +-1.2 V at a common mode of 0.8 V drives vinp to 1.4 V and forward-biases TG1. At a common mode of 0 V, vinn reaches -0.6 V.
      - medium
      - Each input stays between 0 and vdd, and full scale applies only at CM = vdd/2. The differential swing is 2 min(CM, vdd - CM), and a reduced-amplitude case runs at CM = VcmS + 0.2 V.
-     - Range built and run. csar/spec.py rejects a full scale outside these bounds, and tests/test_spec.py covers both sides. The track_hold cases are not built yet and stand under sar8:track_hold.
+     - Built and run. csar/spec.py rejects a full scale outside these bounds, and tests/test_spec.py covers both sides. benches/track_hold.py keeps every input between 0 and vdd in its single-ended, differential and VcmS + 0.2 V cases (tests/test_track_hold_bench.py), and the reduced-amplitude case at VcmS + 0.2 V runs at every corner on the extracted cell.
    * - 8
      - Bootstrap P1 overstress
      - The gate of P1 sits at 0 V while its source reaches vdd plus the input, 2.4 V at full scale and 2.64 V at fast, against 1.32 V for sg13_lv.
      - high
      - P1 is an sg13_hv pMOS. The stress check holds Vgs, Vgd and Vds of each device type to its own limit, and Vgb only while the device is off.
-     - Not built yet. The bootstrap and the stress check stand under sar8:bootstrap and csar:stress.
+     - Built and run. P1 is sg13_hv, and so are P2 and N2 (finding I). The stress check (csar.check.stress, tests/test_stress.py) runs over every extracted track_hold transient at three corners, where the thick-oxide devices keep 1.13 V of margin or more. The power and dnl transients are not built (csar:stress).
    * - 9
      - Bootstrap bottom plate for low inputs
      - The pMOS of I2 has a Vsg equal to the input. Below abs(Vtp) (0.45 V at ss and 125 C, 0.57 V at ss and -40 C) the plate of the boot capacitor stays near 0 V and N_b gets only vdd - vin. At ss, -40 C and vin = 0.5 V, N_b is below threshold.
      - high
      - An nMOS gated by node B drives the plate from the input.
-     - Not built yet. The track_hold case at vin = abs(Vtp) at ss, 1.08 V and -40 C will cover it, and the bootstrap stands under sar8:bootstrap.
+     - The nMOS gated by the switch gate that drives the boot capacitor's plate from the input is built and drawn. The single-ended samples at vin = 0 run at every corner, but the case at vin = abs(Vtp) at ss, 1.08 V and -40 C belongs to the crossing study, which runs outside CI and is not built (csar:crossing_study).
    * - 10
      - Halved comparator pair against its row
      - In a double-tail first stage, halving the pair at the same current changes gm/Id and the integration capacitance only a little. Noise rises by about 8%, so comparator_noise may still pass, while the offset grows by a factor of 1.41.
@@ -111,7 +111,7 @@ The second review was filed as the issue "Cases from a second review of the plan
      - The held nodes are near vdd/2 (0.66 V at fast) when tracking starts. With the input at 0 or 1.32 V and the gate boosted to about 2.64 V, the sg13_lv switch sees about 1.9 V.
      - high
      - Each held node is brought to its input through a plain transmission gate before the boosted gate rises. The stress check also runs over the track_hold bench, with full-scale steps between samples.
-     - Not built yet. Stands in signoff/pending under csar:review2_switch_stress.
+     - Built and run. The pre-boost transmission gates bring VP and VN to the inputs while track is high and boost and cal are low, and the bench's single-ended samples alternate between 0 and vref so that every track phase starts with the held nodes at the far end, in both directions, at every corner. The stress check reads every device of the cell, the sampling switches with them. Its worst devices are the TG3 and TG4 pMOS (finding 17), and it also counts the switch's |Vgb| while the gate passes through threshold (finding 23); whether any other device of the switch exceeds its limit is not broken out. The row stress_track_hold is unmet and stands under sar8:spec:stress_track_hold, and csar:review2_switch_stress names the case.
    * - 4
      - Track-and-hold transfer measured at DC
      - The near-Nyquist enob row can be met with a transfer measured at DC. A 10% difference in a 58 ns settling time constant between mid-scale and the peaks gives about 3.5 mV rms of third harmonic, against 2.40 mV allowed.
