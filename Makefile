@@ -3,9 +3,12 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 DESIGN = designs/sar8.toml
+# a Python with KLayout's module, for the own layout checks and their tests
+PYTHON_EXE ?= $(shell command -v python3)
+export PYTHON_EXE
 SIZING = build/sar8/sizing.json
 
-.PHONY: all venv sizing netlists layouts signoff comparator-long test clean
+.PHONY: all venv sizing netlists layouts signoff comparator-long crossings test clean
 
 all: signoff
 
@@ -51,3 +54,11 @@ test: $(INSTALLED)
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# The shortest bench of each built block at the crossings of the specification's ranges,
+# once outside CI. doc/crossings.rst holds the figures.
+CROSSINGS = slow_cold,fast_hot_low,fast_cap_wcs,slow_cap_bcs
+
+crossings: netlists layouts
+	signoff sim signoff/crossings.toml comparator track_hold --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings

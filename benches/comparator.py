@@ -87,13 +87,25 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def corner_name(env):
+def corner_name(env, process=None):
+    """Corner of the design whose tables and predictions the run uses.
+
+    A crossing run (signoff/crossings.toml) has a supply and temperature of
+    its own, and takes the design corner of its process."""
     design = spec.load(DESIGN)
+    process = process if process is not None else os.environ.get("SIGNOFF_PROCESS", "")
     corners = [corner for corner in design.corners
-               if abs(corner.vdd_v - env["vdd"]) < 1e-6 and abs(corner.temp_c - env["temp"]) < 1e-6]
-    if len(corners) != 1:
-        raise BenchError(f"{len(corners)} corners of {DESIGN} run at {env['vdd']} V and {env['temp']} C")
-    return corners[0].name
+               if abs(corner.vdd_v - env["vdd"]) < 1e-6 and abs(corner.temp_c - env["temp"]) < 1e-6
+               and process in ("", corner.process)]
+    if len(corners) == 1:
+        return corners[0].name
+    same = [corner for corner in design.corners if corner.process == process]
+    if len(corners) == 0 and len(same) == 1:
+        print(f"comparator bench: {env['vdd']} V and {env['temp']} C is no design corner; "
+              f"csar's figures are those of {same[0].name}", file=sys.stderr)
+        return same[0].name
+    raise BenchError(f"{len(corners)} corners of {DESIGN} run at {env['vdd']} V and {env['temp']} C, "
+                     f"and {len(same)} have process {process!r}")
 
 
 def _body(netlist_text):

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import os
@@ -35,6 +36,7 @@ NOISE_TOP_HZ = 1e11          # far above the sampling pole and below the floor o
 TRANSIENT_TAUS = 1500        # length of the noise transient, in time constants
 TRANSIENT_SKIP = 10
 TRANSIENT_SEED = 1
+VTP_SLOW_COLD = 0.57         # |Vtp| at ss and -40 C, where the boot plate's pMOS alone would stop driving
 PORTS = ["vdd", "vss", "vinp", "vinn", "vcm", "vp", "vn", "track", "boost", "share", "cal"]
 
 
@@ -58,12 +60,21 @@ def environment():
     }
 
 
-def corner_of(design, env):
+def corner_of(design, env, process=None):
+    """Design corner of the run; a crossing takes the one of its process, at its own supply and temperature."""
+    process = process if process is not None else os.environ.get("SIGNOFF_PROCESS", "")
     corners = [corner for corner in design.corners
-               if abs(corner.vdd_v - env["vdd"]) < 1e-6 and abs(corner.temp_c - env["temp"]) < 1e-6]
-    if len(corners) != 1:
-        raise BenchError(f"{len(corners)} corners of {DESIGN} run at {env['vdd']} V and {env['temp']} C")
-    return corners[0]
+               if abs(corner.vdd_v - env["vdd"]) < 1e-6 and abs(corner.temp_c - env["temp"]) < 1e-6
+               and process in ("", corner.process)]
+    if len(corners) == 1:
+        return corners[0]
+    same = [corner for corner in design.corners if corner.process == process]
+    if len(corners) == 0 and len(same) == 1:
+        print(f"track_hold bench: {env['vdd']} V and {env['temp']} C is no design corner; "
+              f"csar's figures are those of {same[0].name}", file=sys.stderr)
+        return dataclasses.replace(same[0], vdd_v=env["vdd"], temp_c=env["temp"])
+    raise BenchError(f"{len(corners)} corners of {DESIGN} run at {env['vdd']} V and {env['temp']} C, "
+                     f"and {len(same)} have process {process!r}")
 
 
 def predictions(corner, path=SIZING):
@@ -358,6 +369,9 @@ def main():
     trims = [index == elements - 1 for index in range(elements)]
 
     samples = cases(design, corner)
+    # a slow, cold crossing adds the input at |Vtp| (design review, finding 9)
+    if corner.process == "ss" and env["temp"] < 0:
+        samples.append(("vtp", VTP_SLOW_COLD, 0.0))
     run(env["dir"], "transient", deck(env, samples, include, trims))
     columns = read_columns(env["dir"] / "transient.txt")
     vcms = env["vdd"] / 2
@@ -395,14 +409,21 @@ def main():
     print(f"boost_overdrive_min_at_v = {low[0]:.3f}")
     print(f"boost_overdrive_max = {high[1]:.4f}")
     print(f"boost_overdrive_csar = {csar['boost_overdrive']:.4f}")
+    low_input = [entry for entry in found if entry["kind"] == "vtp"]
+    if low_input:
+        index = samples.index(("vtp", VTP_SLOW_COLD, 0.0))
+        print(f"vtp_settling_lsb = {low_input[0]['settle_lsb']:.4f}")
+        print(f"vtp_boost_overdrive = {overdrive[index][1]:.4f}")
 
     # sampled noise, and a trnoise source sized from it
     run(env["dir"], "noise", noise_deck(env, netlist_text, include, trims, csar["boost_overdrive"]))
     noise, top_share = sampled_noise.integrate_below(env["dir"] / "density.txt", NOISE_TOP_HZ)
     print(f"sampled_noise_uv = {noise * 1e6:.3f}")
     print(f"sampled_noise_top_decade_pct = {top_share * 100:.2f}")
-    print(f"sampled_noise_csar_uv = {csar['ktc_uv']:.3f}")
-    print(f"sampled_noise_model_pct = {model_error_pct(csar['ktc_uv'], noise * 1e6):.1f}")
+    # csar's 2kT/C holds at its corner's temperature; a crossing has its own
+    ktc_uv = csar["ktc_uv"] * math.sqrt((env["temp"] + 273.15) / (design.corner(corner.name).temp_c + 273.15))
+    print(f"sampled_noise_csar_uv = {ktc_uv:.3f}")
+    print(f"sampled_noise_model_pct = {model_error_pct(ktc_uv, noise * 1e6):.1f}")
     tau = csar["settling_tau_ns"] * 1e-9
     amplitude, step = sampled_noise.trnoise_amplitude(noise, tau)
     run(env["dir"], "transient_noise", transient_noise_deck(amplitude, step, tau, TRANSIENT_TAUS * tau))

@@ -80,6 +80,11 @@ Track-and-hold bench
 
 ``signoff sim signoff/sar8.toml track_hold -j 2`` on the clean clone of commit 480fc02, on two cores of their own, took 241.4 s of user and 9.0 s of system time, 4.2 core-minutes, which include its own rc extraction of the cell. Its three runs took 80.9 to 84.4 s each. A run is one transient of 13 samples (13 us) on the extracted cell with the comparator's schematic as load, a .noise run, a noise transient of 1500 time constants and the stress check over the transient. In the CI run they took 70 to 88 s each, beside the comparator's runs.
 
+Layout checks
+-------------
+
+The LU.b and wide-line spacing checks take about a second a cell (0.25 s for LU.b on each cell, measured by the check's own tests), and signoff runs them at each of the three corners although no corner bears on them. They are counted with DRC, LVS and extraction below.
+
 Budget
 ------
 

@@ -71,7 +71,7 @@ Three reviewers worked concrete cases through the whole design, one in normal op
      - The pMOS of I2 has a Vsg equal to the input. Below abs(Vtp) (0.45 V at ss and 125 C, 0.57 V at ss and -40 C) the plate of the boot capacitor stays near 0 V and N_b gets only vdd - vin. At ss, -40 C and vin = 0.5 V, N_b is below threshold.
      - high
      - An nMOS gated by node B drives the plate from the input.
-     - The nMOS gated by the switch gate that drives the boot capacitor's plate from the input is built and drawn. The single-ended samples at vin = 0 run at every corner, but the case at vin = abs(Vtp) at ss, 1.08 V and -40 C belongs to the crossing study, which runs outside CI and is not built (csar:crossing_study).
+     - Built and run. The nMOS gated by the switch gate drives the boot capacitor's plate from the input. The crossing slow_cold of ``make crossings`` (ss, 1.08 V, -40 C, doc/crossings.rst) adds a sample at vin = 0.57 V, where the held node settles to 0.0002 LSB and the switch gate stands 0.945 of vdd above its input.
    * - 10
      - Halved comparator pair against its row
      - In a double-tail first stage, halving the pair at the same current changes gm/Id and the integration capacitance only a little. Noise rises by about 8%, so comparator_noise may still pass, while the offset grows by a factor of 1.41.
@@ -261,7 +261,7 @@ Simulating the schematic of the track-and-hold with the stress check led to thre
      - If share is timed from track falling and the weak thick-oxide N2 turns the switch off late at ss, -40 C, TG3 moves B while the switches still hold VP and VN at the inputs, and equation 8 is lost.
      - medium
      - Derive share from boost falling, once the switch gate is below vin + Vt at ss, -40 C, and size N1 and N2 for that fall time.
-     - The bench raises share 4 ns after boost falls. The ss, -40 C case is part of the crossing study, which runs outside CI and is not built. Stands under csar:review4_share_order.
+     - The bench raises share 4 ns after boost falls. At the slow_cold crossing (ss, 1.08 V, -40 C) the single-ended error is -48.8 mV, near the -48.0 mV of slow, so the order held there, but the fall of the switch gate is not measured. Stands under csar:review4_share_order.
    * - 20
      - Race between N3, N4 and TG3
      - TG3 and N3, N4 share the delayed signal. If TG3 closes first, node A with floating plates is pulled towards B.
@@ -279,7 +279,7 @@ Simulating the schematic of the track-and-hold with the stress check led to thre
      - The plan runs the stress check over the power and dnl transients only, whose inputs stay near VcmS.
      - medium
      - Run it over every track_hold case at three corners on the extracted cell, over a calibration sequence and at ss, -40 C.
-     - The track_hold bench runs it over every case at typical, slow and fast on the extracted cell. Calibration and ss at -40 C stand under csar:review4_calibration and csar:crossing_study.
+     - The track_hold bench runs it over every case at typical, slow and fast on the extracted cell, and ``make crossings`` at the four crossings (+0.11 V at ss, -40 C). Calibration stands under csar:review4_calibration.
    * - 23
      - Gate-to-bulk stress while a device turns on
      - The sampling nMOS reads |Vgb| of 1.45 V while its gate passes through threshold at the start of the boost, with |Vgs| and |Vgd| near 0.25 V. The oxide then sees about |Vgs|.

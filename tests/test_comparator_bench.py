@@ -579,3 +579,14 @@ def test_following_shift_picks_the_larger(after_low, after_high, expected):
 
 def test_following_shift_tie_gives_the_low_side():
     assert bench.following_shift(40e-6, 40e-6) == pytest.approx(40e-6)
+
+
+@pytest.mark.parametrize("vdd, temp, process, name", [(1.08, -40.0, "ss", "slow"), (1.08, 125.0, "ff", "fast"),
+                                                      (1.32, -40.0, "ss", "slow"), (1.08, 125.0, "ss", "slow")])
+def test_crossing_takes_the_design_corner_of_its_process(vdd, temp, process, name):
+    assert bench.corner_name({"vdd": vdd, "temp": temp}, process) == name
+
+
+def test_crossing_of_an_unknown_process_is_an_error():
+    with pytest.raises(bench.BenchError, match="process 'xx'"):
+        bench.corner_name({"vdd": 1.08, "temp": -40.0}, "xx")

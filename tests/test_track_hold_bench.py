@@ -123,3 +123,18 @@ def test_rms_after_skips_the_start(tmp_path):
 
 def test_transient_noise_deck_repeats():
     assert bench.transient_noise_deck(1e-4, 1e-10, 2e-9, 2e-8) == bench.transient_noise_deck(1e-4, 1e-10, 2e-9, 2e-8)
+
+
+# CROSSINGS
+
+@pytest.mark.parametrize("vdd, temp, process, name", [(1.08, -40.0, "ss", "slow"), (1.08, 125.0, "ff", "fast"),
+                                                      (1.2, 27.0, "ff", "fast"), (1.2, 27.0, "tt", "typical")])
+def test_crossing_takes_the_design_corner_of_its_process(design, vdd, temp, process, name):
+    corner = bench.corner_of(design, {"vdd": vdd, "temp": temp}, process)
+    assert corner.name == name
+    assert (corner.vdd_v, corner.temp_c) == (vdd, temp)
+
+
+def test_crossing_of_an_unknown_process_is_an_error(design):
+    with pytest.raises(bench.BenchError, match="process 'xx'"):
+        bench.corner_of(design, {"vdd": 1.08, "temp": -40.0}, "xx")

@@ -1,0 +1,177 @@
+Crossings
+=========
+
+The specification closes each row at typical, slow and fast. The ranges that those corners stand for also allow four crossings, and each built block's shortest bench runs once at each of them before its corners count as closed. ``make crossings`` runs them with ``signoff sim signoff/crossings.toml comparator track_hold`` on the extracted netlists, outside CI. signoff/crossings.toml includes signoff/sar8.toml and adds the four corners. The bootstrap is measured inside the track_hold bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - slow_cold
+     - ss
+     - 1.08
+     - -40
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 1.08
+     - 125
+     - bcs
+   * - fast_cap_wcs
+     - ff
+     - 1.32
+     - -40
+     - wcs
+   * - slow_cap_bcs
+     - ss
+     - 1.08
+     - 125
+     - bcs
+
+A crossing is no corner of designs/sar8.toml, so the benches take csar's figures and device tables from the design corner of the same process (slow for ss, fast for ff) and say so on their error output. Those figures do not follow the crossing's supply, temperature or capacitor corner, except the sampled noise, whose 2kT/C the track_hold bench scales to the crossing's temperature. The comparator's integration window takes the threshold of the hold nMOS from the same table, so its predicted noise is that of the design corner too. The model rows below are therefore a comparison with another corner and say little. The comparator's search by the median draw runs in every crossing, and the full majority only at typical, so comparator_search_median reads nothing here.
+
+Every figure is from ``make crossings`` on the work tree of the commit that adds this page (build/signoff/crossings), one run at each crossing without mismatch samples.
+
+Comparator
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - fast_cap_wcs
+     - slow_cap_bcs
+     - Limit
+   * - noise, sigma of the S-curve (uV)
+     - 174.0
+     - 239.5
+     - 162.6
+     - 239.4
+     - 400
+   * - S-curve against .noise (%)
+     - 16.4
+     - 3.1
+     - 5.9
+     - 0.6
+     - 20 (own row)
+   * - decision time at 1 mV (ns)
+     - 6.74
+     - 6.45
+     - 3.28
+     - 8.79
+     - 10 (own row)
+   * - energy a decision (pJ)
+     - 0.214
+     - 0.268
+     - 0.355
+     - 0.230
+     - 0.25 at typical only
+   * - trim step at the MSB transition (mV)
+     - 0.113
+     - 0.191
+     - 0.168
+     - 0.184
+     - 0.25 (own row)
+   * - trim reach over 4.5 predicted sigmas (mV)
+     - -7.06
+     - 4.01
+     - 4.01
+     - -0.97
+     - 0 (own row, unmet at slow too)
+   * - calibrated offset (mV)
+     - 0.006
+     - 0.006
+     - 0.006
+     - -0.053
+     -
+   * - threshold of a following decision against the trimmed one (uV)
+     - -246
+     - -59
+     - -145
+     - -176
+     - 50 either way (own row, unmet at every corner)
+   * - input capacitance in reset (fF)
+     - 12.98
+     - 12.97
+     - 12.97
+     - 13.05
+     - 40 (own row)
+
+The comparator has no MIM capacitor or resistor, so fast_cap_wcs repeats fast and slow_cap_bcs repeats slow. At slow_cold the trim step shrinks to 0.113 mV and the code's reach with it, so the trim reaches 7.06 mV short of 4.5 predicted sigmas, where slow falls 0.97 mV short, and the following decision moves furthest. Both rows stand unmet in signoff/pending at the design corners, and csar:crossing_comparator holds the crossing figures.
+
+Track-and-hold
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - fast_cap_wcs
+     - slow_cap_bcs
+     - Limit
+   * - held common-mode error, single-ended (mV)
+     - -48.8
+     - -59.5
+     - -58.2
+     - -57.2
+     - 10 (stretch)
+   * - held common-mode error, differential (mV)
+     - -10.1
+     - -10.6
+     - -12.9
+     - -11.4
+     - 10 (stretch)
+   * - held common-mode error at VcmS + 0.2 V (mV)
+     - 10.6
+     - 63.1
+     - 10.3
+     - 18.4
+     -
+   * - csar's model against the bench (%)
+     - 18.4
+     - 3.7
+     - 1.7
+     - 30.3
+     - 20 (own row)
+   * - held node against its input at the end of track (LSB)
+     - 0.0003
+     - 0.0009
+     - 0.0005
+     - 0.0001
+     - 0.25 (own row)
+   * - switch gate over its input at the top of the range (of vdd)
+     - 0.909
+     - 0.880
+     - 0.902
+     - 0.887
+     - 0.9 (csar's sizing)
+   * - sampled noise (uV)
+     - 86.3
+     - 124.4
+     - 86.1
+     - 124.3
+     -
+   * - against 2kT/C at the crossing's temperature (%)
+     - 1.2
+     - 1.4
+     - 9.0
+     - 10.4
+     - 10 (own row)
+   * - device stress, worst excess (V)
+     - +0.11
+     - +0.02
+     - +0.30
+     - +0.03
+     - 0 (own row, unmet at every corner)
+
+The stretch rows take the magnitudes of the held common-mode errors, and the table gives their signs. The slow_cold run adds a single-ended sample at vinp = |Vtp| (0.57 V at ss and -40 C), where the pMOS of the boot capacitor's plate driver alone would stop driving (design review, finding 9). There the held node settles to 0.0002 LSB and the switch gate stands 0.945 of vdd above its input, so the nMOS that drives the plate from the input does its work.
+
+At fast_hot_low the VcmS + 0.2 V case holds its common mode 63 mV off, against 10 to 18 mV elsewhere. Fast devices at a low supply and high temperature leak most, and node A holds -0.2 V in that case, where N5 and the TG4 nMOS, with their gates at 0 V, conduct slightly (design review, finding 17). The model and sampled-noise rows miss at slow_cap_bcs because csar's figures there are those of slow, whose capacitors are the wcs ones. csar:crossing_track_hold holds these figures.

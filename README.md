@@ -21,7 +21,7 @@ The datasheets are `doc/comparator.rst` and `doc/track_hold.rst`. The findings o
     make          # sizes, writes every netlist and layout from source, then runs signoff run signoff/sar8.toml
     make test     # the test suite
 
-`make comparator-long` runs the long form of the comparator bench (1000-decision S-curves, the calibrated offset at more held common modes, the trim search with all 31 comparisons in every run) outside CI.
+`make crossings` runs the comparator and track_hold benches once at the four crossings of the specification's ranges (`doc/crossings.rst`), outside CI. `make comparator-long` runs the long form of the comparator bench (1000-decision S-curves, the calibrated offset at more held common modes, the trim search with all 31 comparisons in every run) outside CI.
 
 Both commands set up Python on their own. On first use they make a virtual environment in `build/venv` with `python3 -m venv` and install the pinned packages of `requirements.txt` into it, and they make it again whenever that file changes. Every Python step of the Makefile runs `build/venv/bin/python`. `make clean` removes the environment with the rest of `build/`.
 
@@ -29,7 +29,7 @@ Both commands set up Python on their own. On first use they make a virtual envir
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine (`signoff help`). It runs DRC, LVS and extraction on each layout and then the benches under `benches/` on the extracted netlists, at every corner of `signoff/sar8.limits.toml`. That file is the locked specification, copied unchanged from the shared lock and included by `signoff/sar8.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs `signoff`, the sign-off command of this machine (`signoff help`). It runs DRC, LVS and extraction on each layout and then the benches under `benches/` on the extracted netlists, at every corner of `signoff/sar8.limits.toml`. Our own LU.b and wide-line spacing checks (`csar/check/latchup.py`, `csar/check/spacing.py`, KLayout Python, run by `benches/layout_checks.py` with `$PYTHON_EXE` or the `python3` of the PATH) read the GDS of every cell and print its rows. That file is the locked specification, copied unchanged from the shared lock and included by `signoff/sar8.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## Requirements
 
