@@ -8,8 +8,20 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "latchup"
+CASES = ROOT / "build" / "test_cases" / "latchup"
 GENERATOR = ROOT / "tests" / "cases" / "make_latchup_cases.py"
+
+
+# The cases are written afresh from their generator, never committed as GDS.
+def _write_cases():
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        raise RuntimeError("PYTHON_EXE is not set; it must name a Python that has the klayout module")
+    subprocess.run([python, str(GENERATOR), "--output", str(CASES)], cwd=ROOT, check=True, capture_output=True,
+                   timeout=120)
+
+
+_write_cases()
 
 
 # HELPERS
@@ -175,7 +187,7 @@ def test_wrong_kit(tmp_path):
 
 # CASE FILES
 
-def test_cases_are_current(tmp_path):
+def test_generator_repeats_its_cases(tmp_path):
     subprocess.run([klayout_python(), str(GENERATOR), "--output", str(tmp_path)],
                    cwd=ROOT, check=True, capture_output=True, timeout=120)
     written = sorted(path.name for path in tmp_path.glob("*.gds"))

@@ -11,8 +11,19 @@ import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "spacing"
+CASES = ROOT / "build" / "test_cases" / "spacing"
 LIBRARY = CASES / "cases.gds"
+
+
+# The cases are written afresh from their generator, never committed as GDS.
+def _write_cases():
+    loader = util.spec_from_file_location("make_spacing_cases", ROOT / "tests" / "cases" / "make_spacing_cases.py")
+    module = util.module_from_spec(loader)
+    loader.loader.exec_module(module)
+    module.write_cases(CASES)
+
+
+_write_cases()
 KIT_TECH = Path("ihp-sg13g2/libs.tech/klayout/tech")
 
 # cell: worst shortfall in um, rule of the worst pair, pairs measured
@@ -192,7 +203,7 @@ def test_cases_match_their_script(tmp_path):
                 for cell in library.cells}
 
     for name in ("cases.gds", "deck.gds"):
-        assert shapes(tmp_path / name) == shapes(CASES / name), f"{name} is stale, run make_spacing_cases.py"
+        assert shapes(tmp_path / name) == shapes(CASES / name), f"{name} differs between two runs of the generator"
 
 
 # RULES

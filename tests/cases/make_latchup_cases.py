@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from csar.check.latchup import default_layer_file, read_layers  # noqa: E402
 
-OUTPUT = Path(__file__).resolve().parent / "latchup"
+OUTPUT = Path(__file__).resolve().parents[2] / "build" / "test_cases" / "latchup"
 DBU = 0.001
 STRIP = 0.05    # N+ strip width, narrow so that the kit's deck sees nearly the same distance
 TIE_WIDTH = 0.36

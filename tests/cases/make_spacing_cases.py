@@ -138,7 +138,7 @@ def write_cases(out):
 
 def main():
     parser = argparse.ArgumentParser(description="Write the GDS cases of the wide-line spacing check.")
-    parser.add_argument("--out", type=Path, default=HERE / "spacing")
+    parser.add_argument("--out", type=Path, default=HERE.parents[1] / "build" / "test_cases" / "spacing")
     write_cases(parser.parse_args().out)
 
 
