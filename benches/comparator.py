@@ -2,7 +2,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from csar import devices, spec  # noqa: E402
+from csar.bench import BenchError, run, write_spiceinit  # noqa: E402
 from csar.model.noise_source import waveform as noise_waveform  # noqa: E402,F401
 from csar.model.scurve import ScurveError, fit  # noqa: E402
 from csar.sizing.comparator import RESET_TIME_NS, TRIM_SIGMAS  # noqa: E402
@@ -45,10 +45,6 @@ SCURVE_SPAN = 2.5  # ramp half-width in predicted sigmas, about the threshold of
 UNRESOLVED = 0.02  # share of search or S-curve decisions that may still be open at the strobe
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # ENVIRONMENT
 
 def environment():
@@ -75,16 +71,6 @@ def _seed(text):
         return abs(int(text))
     except ValueError:
         raise BenchError(f"SIGNOFF_SEED {text!r} is not an integer") from None
-
-
-def write_spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    models = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-    for model in models:
-        if not (osdi / model).is_file():
-            raise BenchError(f"missing model library {osdi / model}")
-    lines = ["set num_threads=1", "set ngbehavior=hsa"] + [f"osdi '{osdi / model}'" for model in models]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def corner_name(env, process=None):
@@ -159,17 +145,6 @@ def predictions(corner, path=SIZING):
 
 
 # NGSPICE
-
-def run(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small",
-                                           result.stdout + result.stderr):
-        raise BenchError(f"ngspice failed on {name}.sp, see {name}.out")
-    return result.stdout
-
 
 def value(text, name):
     match = re.search(rf"(?m)^\s*(?:\w+\.)?{name}\s*=\s*([-+0-9.eE]+)", text)

@@ -3,7 +3,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from csar import spec  # noqa: E402
+from csar.bench import BenchError, run, write_spiceinit  # noqa: E402
 from csar.check import stress  # noqa: E402
 from csar.model import noise_source, sampled_noise  # noqa: E402
 
@@ -38,10 +38,6 @@ TRANSIENT_SKIP = 10
 TRANSIENT_SEED = 1
 VTP_SLOW_COLD = 0.57         # |Vtp| at ss and -40 C, where the boot plate's pMOS alone would stop driving
 PORTS = ["vdd", "vss", "vinp", "vinn", "vcm", "vp", "vn", "track", "boost", "share", "cal"]
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # ENVIRONMENT
@@ -85,27 +81,6 @@ def predictions(corner, path=SIZING):
         raise BenchError(f"{path} is missing; run csar size first") from None
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise BenchError(f"{path} lacks the track_hold predictions at {corner}: {error}") from None
-
-
-def write_spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    models = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-    for model in models:
-        if not (osdi / model).is_file():
-            raise BenchError(f"missing model library {osdi / model}")
-    lines = ["set num_threads=1", "set ngbehavior=hsa"] + [f"osdi '{osdi / model}'" for model in models]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small",
-                                           result.stdout + result.stderr):
-        raise BenchError(f"ngspice failed on {name}.sp, see {name}.out")
-    return result.stdout
 
 
 # INPUT CASES
@@ -415,7 +390,7 @@ def main():
         print(f"vtp_settling_lsb = {low_input[0]['settle_lsb']:.4f}")
         print(f"vtp_boost_overdrive = {overdrive[index][1]:.4f}")
 
-    # sampled noise, and a trnoise source sized from it
+    # sampled noise, and a seeded noise source sized from it
     run(env["dir"], "noise", noise_deck(env, netlist_text, include, trims, csar["boost_overdrive"]))
     noise, top_share = sampled_noise.integrate_below(env["dir"] / "density.txt", NOISE_TOP_HZ)
     print(f"sampled_noise_uv = {noise * 1e6:.3f}")
