@@ -34,11 +34,13 @@ netlists: $(SIZING)
 	$(PYTHON) -m csar netlist --sizing $(SIZING) --out build/cells/comparator.spice
 	$(PYTHON) -m csar netlist --cell bootstrap --sizing $(SIZING) --out build/cells/bootstrap.spice
 	$(PYTHON) -m csar netlist --cell track_hold --sizing $(SIZING) --out build/cells/track_hold.spice
+	$(PYTHON) -m csar netlist --cell dac --sizing $(SIZING) --out build/cells/dac.spice
 
 layouts: $(SIZING)
 	$(PYTHON) -m csar layout --sizing $(SIZING) --out build/gds/comparator.gds
 	$(PYTHON) -m csar layout --cell bootstrap --sizing $(SIZING) --out build/gds/bootstrap.gds
 	$(PYTHON) -m csar layout --cell track_hold --sizing $(SIZING) --out build/gds/track_hold.gds
+	$(PYTHON) -m csar layout --cell dac --sizing $(SIZING) --out build/gds/dac.gds
 
 signoff: netlists layouts
 	signoff run signoff/sar8.toml
@@ -61,4 +63,4 @@ clean:
 CROSSINGS = slow_cold,fast_hot_low,fast_cap_wcs,slow_cap_bcs
 
 crossings: netlists layouts
-	signoff sim signoff/crossings.toml comparator track_hold --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	signoff sim signoff/crossings.toml comparator track_hold dac --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings

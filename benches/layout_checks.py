@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("comparator", "bootstrap", "track_hold")
+CELLS = ("comparator", "bootstrap", "track_hold", "dac")
 CHECKS = {"latchup": ("latchup_max_um", "latchup_areas"), "spacing": ("spacing_worst_um", "spacing_pairs")}
 
 

@@ -16,10 +16,13 @@ VDD_RANGE_V = (0.9, 1.5)
 TEMP_RANGE_C = (-55.0, 175.0)
 MAX_BACKOFF_DB = 6.0
 
-# cap_cmim rules MIM.a and MIM.f, and our own ceiling on a unit
-MIM_MIN_SIDE_UM = 1.14
-MIM_MIN_AREA_UM2 = 1.3
-UNIT_MAX_SIDE_UM = 30.0
+# sizes that csar now derives, each with what replaces it
+REMOVED = {
+    "unit_capacitor": "csar sizes the unit from its kT/C, mismatch and rule bounds",
+    "dac.weights_units": "csar builds the bank from bits",
+    "dac.sampling_units": "csar sets C1 = C2 = 4 C_MSB",
+    "dac.cm_units": "csar sizes C3 and C4 with the track-and-hold",
+}
 
 NOISE_SOURCES = (
     "sampling_ktc_mv",
@@ -65,31 +68,12 @@ class EnobTarget:
 
 
 @dataclass(frozen=True)
-class UnitCapacitor:
-    device: str
-    width_um: float
-    length_um: float
-
-    @property
-    def area_um2(self):
-        return self.width_um * self.length_um
-
-
-@dataclass(frozen=True)
 class Dac:
-    weights_units: tuple  # MSB first
-    sampling_units: int
-    cm_units: int
-
-    @property
-    def held_units(self):
-        """Differential sampling capacitance C_s, half of C1."""
-        return self.sampling_units / 2
-
-    @property
-    def switched_units(self):
-        """Sum of the weights switched onto the held nodes, all but C0."""
-        return sum(self.weights_units[:-1])
+    corner: str
+    dnl_lsb: float
+    settling_lsb: float
+    search_fraction: float
+    precharge_fraction: float
 
 
 @dataclass(frozen=True)
@@ -137,7 +121,6 @@ class Spec:
     vref_v: float
     input: InputRange
     enob: EnobTarget
-    unit_capacitor: UnitCapacitor
     dac: Dac
     comparator: Comparator
     track_hold: TrackHold
@@ -147,6 +130,11 @@ class Spec:
     @property
     def track_time_ns(self):
         """clk is high for half a sample period."""
+        return 0.5e9 / self.sample_rate_sps
+
+    @property
+    def hold_time_ns(self):
+        """clk is low for the other half."""
         return 0.5e9 / self.sample_rate_sps
 
     @property
@@ -316,34 +304,25 @@ def _input_range(top, vdd_v):
     return table, InputRange(min_v, max_v, vcms_v, full_scale_diff_v, full_scale_cm_v)
 
 
-def _unit_capacitor(top):
-    table = top.table("unit_capacitor", ("device", "width_um", "length_um"))
-    side = dict(low=MIM_MIN_SIDE_UM, high=UNIT_MAX_SIDE_UM, low_name="MIM.a")
-    unit = UnitCapacitor(
-        device=table.string("device", CAPACITOR_DEVICES),
-        width_um=table.number("width_um", **side),
-        length_um=table.number("length_um", **side),
-    )
-    if unit.area_um2 < MIM_MIN_AREA_UM2:
-        table.fail("length_um", f"width_um x length_um = {unit.area_um2:.4g} um2 is below "
-                                f"MIM.f ({MIM_MIN_AREA_UM2:g} um2)")
-    return unit
+def _removed(file, data):
+    for field, instead in REMOVED.items():
+        table, _, key = field.rpartition(".")
+        holder = data.get(table) if table else data
+        if isinstance(holder, dict) and key in holder:
+            raise SpecError(file, field, f"is no longer an input, {instead}")
 
 
-def _dac(top, bits):
-    table = top.table("dac", ("weights_units", "sampling_units", "cm_units"))
-    weights = table.get("weights_units")
-    if not isinstance(weights, list):
-        table.fail("weights_units", f"must be a list of integers, got {weights!r}")
-    if len(weights) != bits:
-        table.fail("weights_units", f"needs one weight per bit ({bits}), got {len(weights)}")
-    for index, weight in enumerate(weights):
-        if isinstance(weight, bool) or not isinstance(weight, int) or weight < 1:
-            table.fail("weights_units", f"entry {index} must be a positive integer, got {weight!r}")
-    return table, Dac(
-        weights_units=tuple(weights),
-        sampling_units=table.integer("sampling_units", low=1),
-        cm_units=table.integer("cm_units", low=1),
+def _dac(top, corners):
+    keys = ("corner", "dnl_lsb", "settling_lsb", "search_fraction", "precharge_fraction")
+    table = top.table("dac", keys)
+    positive = dict(low=0.0, low_open=True)
+    share = dict(low=0.0, high=1.0, low_open=True, high_open=True)
+    return Dac(
+        corner=_corner_name(table, "corner", corners),
+        dnl_lsb=table.number("dnl_lsb", high=1.0, **positive),
+        settling_lsb=table.number("settling_lsb", high=1.0, **positive),
+        search_fraction=table.number("search_fraction", **share),
+        precharge_fraction=table.number("precharge_fraction", **share),
     )
 
 
@@ -414,8 +393,9 @@ def load(path, pdk_root=None):
     except tomllib.TOMLDecodeError as error:
         raise SpecError(file, "toml", str(error)) from None
 
+    _removed(file, data)
     keys = ("name", "kit", "bits", "sample_rate_sps", "vdd_v", "vref_v", "input",
-            "enob", "unit_capacitor", "dac", "comparator", "track_hold", "noise_budget", "corner")
+            "enob", "dac", "comparator", "track_hold", "noise_budget", "corner")
     top = _Table(file, "", data, keys)
 
     name = top.string("name")
@@ -436,15 +416,12 @@ def load(path, pdk_root=None):
         backoff_db=enob_table.number("backoff_db", low=0.0, high=MAX_BACKOFF_DB),
     )
 
-    unit_capacitor = _unit_capacitor(top)
-    dac_table, dac = _dac(top, bits)
-
-    # C_s V_fs = 2 C_MSB vref, so full scale follows from the weights
-    full_scale_v = 2 * dac.weights_units[0] * vref_v / dac.held_units
-    if not math.isclose(input_range.full_scale_diff_v, full_scale_v, rel_tol=1e-3):
+    # C1 = 4 C_MSB, so C_s V_fs = 2 C_MSB vref gives a differential full scale of vref
+    if not math.isclose(input_range.full_scale_diff_v, vref_v, rel_tol=1e-3):
         input_table.fail("full_scale_diff_v",
-                         f"{input_range.full_scale_diff_v:g} V does not match "
-                         f"2 C_MSB vref / C_s = {full_scale_v:.4g} V from dac and vref_v")
+                         f"{input_range.full_scale_diff_v:g} V is not vref_v ({vref_v:g} V), "
+                         f"which C1 = 4 C_MSB sets")
+    dac = _dac(top, corners)
 
     comparator = _comparator(top, corners, sample_rate_sps, bits)
     track_hold = _track_hold(top, corners, 0.5e9 / sample_rate_sps)
@@ -461,7 +438,6 @@ def load(path, pdk_root=None):
         vref_v=vref_v,
         input=input_range,
         enob=enob,
-        unit_capacitor=unit_capacitor,
         dac=dac,
         comparator=comparator,
         track_hold=track_hold,

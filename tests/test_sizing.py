@@ -130,9 +130,9 @@ def test_input_capacitance_at_every_corner(sizing):
 
 
 def test_held_common_mode_gain(design, sizing):
-    # C_p = largest input capacitance + 20 fF of switches, C1 = 32 units of 4 um x 4 um at typical
+    # C_p = largest input capacitance + 20 fF of switches, C1 = 32 units of 4.8 um x 4.8 um at typical
     held = max(prediction["input_capacitance_ff"] for prediction in sizing["predictions"].values()) + 20
-    sampling = 32 * devices.cmim_capacitance(4.0, 4.0, "typical") * 1e15
+    sampling = 32 * devices.cmim_capacitance(4.8, 4.8, "typical") * 1e15
     assert sizing["held_capacitance_ff"] == pytest.approx(held, rel=1e-9)
     assert sizing["held_cm_k"] == pytest.approx(held / (sampling + held), rel=1e-6)
 
@@ -263,7 +263,7 @@ def test_held_capacitance_from_the_largest_input(design, monkeypatch, largest):
 
     monkeypatch.setattr(comparator, "predict", predict)
     result = comparator.size(design)
-    sampling = 32 * devices.cmim_capacitance(4.0, 4.0, "typical") * 1e15
+    sampling = 32 * devices.cmim_capacitance(4.8, 4.8, "typical") * 1e15
     assert result["held_capacitance_ff"] == pytest.approx(50.0)
     assert result["held_cm_k"] == pytest.approx(50.0 / (sampling + 50.0))
 

@@ -96,9 +96,9 @@ def test_committed_design_loads():
     assert design.bits == 8
     assert design.sample_rate_sps == 1e6
     assert design.vref_v == design.vdd_v == 1.2
-    assert design.dac.weights_units == (8, 4, 2, 1, 1, 1, 1, 1)
-    assert design.dac.held_units == 16
-    assert design.dac.switched_units == 18
+    assert design.dac.dnl_lsb == 0.35
+    assert design.dac.settling_lsb == 0.25
+    assert design.hold_time_ns == 500.0
     assert [corner.name for corner in design.corners] == ["typical", "slow", "fast"]
     assert design.typical.name == "typical"
     assert design.vref_at(design.corner("slow")) == pytest.approx(1.08)
@@ -143,19 +143,15 @@ PAST_LIMITS = [
     ("enob.target_bits", 8.01),
     ("enob.backoff_db", -0.01),
     ("enob.backoff_db", 6.01),
-    ("unit_capacitor.device", "cap_mim"),
-    ("unit_capacitor.width_um", 1.13),
-    ("unit_capacitor.width_um", 30.01),
-    ("unit_capacitor.length_um", 1.13),
-    ("unit_capacitor.length_um", 30.01),
-    ("dac.weights_units", "8 4 2 1 1 1 1 1"),
-    ("dac.weights_units", [8, 4, 2, 1, 1, 1, 1]),
-    ("dac.weights_units", [8, 4, 2, 1, 1, 1, 1, 1, 1]),
-    ("dac.weights_units", [8, 4, 2, 1, 1, 1, 1, 0]),
-    ("dac.weights_units", [8, 4, 2, 1, 1, 1, 1, 1.5]),
-    ("dac.sampling_units", 0),
-    ("dac.sampling_units", 32.0),
-    ("dac.cm_units", 0),
+    ("dac.corner", "nocorner"),
+    ("dac.dnl_lsb", 0.0),
+    ("dac.dnl_lsb", 1.01),
+    ("dac.settling_lsb", 0.0),
+    ("dac.settling_lsb", 1.01),
+    ("dac.search_fraction", 0.0),
+    ("dac.search_fraction", 1.0),
+    ("dac.precharge_fraction", 0.0),
+    ("dac.precharge_fraction", 1.0),
     ("comparator.corner", "nocorner"),
     ("comparator.noise_limit_uv", 0.0),
     ("comparator.noise_target_uv", 0.0),
@@ -240,14 +236,22 @@ def test_non_finite_value(tmp_path, pdk_root):
     assert "finite" in expect_error(path, pdk_root, "vdd_v")
 
 
-def test_unit_area_below_rule(tmp_path, pdk_root):
-    path = write_variant(tmp_path, {"unit_capacitor.width_um": 1.14,
-                                    "unit_capacitor.length_um": 1.14})
-    assert "MIM.f" in expect_error(path, pdk_root, "unit_capacitor.length_um")
+@pytest.mark.parametrize("field, value, says", [
+    ("unit_capacitor", {"device": "cap_cmim", "width_um": 4.0, "length_um": 4.0}, "unit"),
+    ("dac.weights_units", [8, 4, 2, 1, 1, 1, 1, 1], "bits"),
+    ("dac.sampling_units", 32, "C1 = C2 = 4 C_MSB"),
+    ("dac.cm_units", 16, "C3 and C4"),
+])
+def test_removed_size_is_named(tmp_path, pdk_root, field, value, says):
+    # each of these was an input before csar sized the bank
+    message = expect_error(write_variant(tmp_path, {field: value}), pdk_root, field)
+    assert "no longer an input" in message and says in message
 
-    path = write_variant(tmp_path, {"unit_capacitor.width_um": 1.14,
-                                    "unit_capacitor.length_um": 1.15})
-    assert spec.load(path, pdk_root=pdk_root).unit_capacitor.area_um2 > 1.3
+
+@pytest.mark.parametrize("key", ["corner", "dnl_lsb", "settling_lsb", "search_fraction", "precharge_fraction"])
+def test_dac_target_missing(tmp_path, pdk_root, key):
+    path = write_variant(tmp_path, {f"dac.{key}": DELETE})
+    assert "missing" in expect_error(path, pdk_root, f"dac.{key}")
 
 
 @pytest.mark.parametrize("full_scale_cm_v", [0.5, 0.7])
@@ -256,9 +260,10 @@ def test_full_scale_headroom_either_side(tmp_path, pdk_root, full_scale_cm_v):
     expect_error(path, pdk_root, "input.full_scale_diff_v")
 
 
-def test_full_scale_must_match_weights(tmp_path, pdk_root):
-    path = write_variant(tmp_path, {"input.full_scale_diff_v": 1.1})
-    assert "C_MSB" in expect_error(path, pdk_root, "input.full_scale_diff_v")
+@pytest.mark.parametrize("full_scale", [1.19, 1.1])
+def test_full_scale_must_be_vref(tmp_path, pdk_root, full_scale):
+    path = write_variant(tmp_path, {"input.full_scale_diff_v": full_scale})
+    assert "C1 = 4 C_MSB" in expect_error(path, pdk_root, "input.full_scale_diff_v")
 
 
 # CORNER LIST

@@ -2,9 +2,9 @@ import json
 
 import pytest
 
-from csar import spec
+from csar import devices, spec
 from csar.netlist import track_hold as topology
-from csar.sizing import comparator, track_hold
+from csar.sizing import capacitors, comparator, track_hold
 from csar.sizing.comparator import SizingError
 
 from test_spec import write_variant
@@ -21,9 +21,13 @@ def design():
     return spec.load("designs/sar8.toml")
 
 
+def size(design):
+    return track_hold.size(design, comparator.size(design), capacitors.size(design))
+
+
 @pytest.fixture(scope="module")
 def sized(design):
-    return track_hold.size(design, comparator.size(design))
+    return size(design)
 
 
 # HELD COMMON MODE
@@ -104,7 +108,7 @@ def test_sampled_noise_is_2kt_over_c(sized):
 
 def test_faster_sample_rate_shortens_the_window_and_widens_the_switch(tmp_path, design, sized):
     fast = spec.load(write_variant(tmp_path, {"sample_rate_sps": 4e6, "comparator.decision_time_ns": 10.0}))
-    result = track_hold.size(fast, comparator.size(fast))
+    result = size(fast)
     assert result["track_hold"]["settling_window_ns"] == pytest.approx(25.0)
     assert result["bootstrap"]["switch_um"] >= sized["bootstrap"]["switch_um"]
 
@@ -113,13 +117,19 @@ def test_window_too_short_for_any_switch_is_named(tmp_path):
     fast = spec.load(write_variant(tmp_path, {"sample_rate_sps": 4.9e6, "track_hold.pre_boost_ns": 102.0,
                                               "comparator.decision_time_ns": 10.0}))
     with pytest.raises(SizingError, match="settles within"):
-        track_hold.size(fast, comparator.size(fast))
+        size(fast)
 
 
-def test_other_unit_capacitor_is_refused(tmp_path):
-    other = spec.load(write_variant(tmp_path, {"unit_capacitor.width_um": 5.0}))
-    with pytest.raises(SizingError, match="4 um x 4 um"):
-        track_hold.size(other, {"predictions": {}})
+def test_unit_and_counts_come_from_the_capacitor_sizing(design):
+    bank = dict(capacitors.size(design), unit_w_um=5.0, unit_l_um=5.0, sampling_units=20, cm_units=10)
+    result = track_hold.size(design, comparator.size(design), bank)
+    typical = result["track_hold"]["predictions"]["typical"]
+    assert typical["c1_ff"] == pytest.approx(20 * devices.cmim_capacitance(5.0, 5.0, "typical") * 1e15)
+    assert typical["c3_ff"] == pytest.approx(10 * devices.cmim_capacitance(5.0, 5.0, "typical") * 1e15)
+    assert result["track_hold"]["unit_um"] == result["bootstrap"]["unit_um"] == [5.0, 5.0]
+    text = topology.track_hold(track_hold.sizes_from(result["track_hold"]), result["track_hold"]["units"],
+                               result["track_hold"]["unit_um"])
+    assert text.count("cap_cmim w=5u l=5u") == 2 * 20 + 2 * 10
 
 
 # NETLISTS

@@ -261,10 +261,10 @@ class BootCapacitor(Cmim):
 
     The plates are those of the full frame, so the top plate also covers the empty places."""
 
-    def __init__(self, count):
+    def __init__(self, count, unit=None):
         self.wanted = count
         columns = min(count, max(COLUMNS, math.isqrt(count - 1) + 1))
-        super().__init__(topology.UNIT_W_UM, topology.UNIT_L_UM, -(-count // columns), columns)
+        super().__init__(*topology.unit_of(unit), -(-count // columns), columns)
 
     def _draw(self):
         super()._draw()
@@ -326,11 +326,11 @@ class Bootstrap:
     at the top edge on Metal2, vss and vdd at the left end of the Metal1 rails along the bottom
     and the top edge. Each point is on the centre line of its wire."""
 
-    def __init__(self, sizes=None, units=None):
+    def __init__(self, sizes=None, units=None, unit=None):
         self.sizes = resolve(sizes)
         self.units = unit_count(units)
         self.devices = _devices(self.sizes)
-        self.capacitor = BootCapacitor(self.units)
+        self.capacitor = BootCapacitor(self.units, unit)
         self.canvas = Canvas()
         self.ports = {}
         self.n_row = [self.devices[name] for name in N_ROW]
@@ -575,23 +575,23 @@ class Bootstrap:
         return self.canvas.gds_cell(CELL)
 
 
-def draw(sizes=None, units=None):
-    return Bootstrap(sizes, units)
+def draw(sizes=None, units=None, unit=None):
+    return Bootstrap(sizes, units, unit)
 
 
-def build(sizes=None, units=None):
+def build(sizes=None, units=None, unit=None):
     """The gdstk cell "bootstrap", lower left corner at the origin."""
-    return draw(sizes, units).cell()
+    return draw(sizes, units, unit).cell()
 
 
-def port_positions(sizes=None, units=None):
+def port_positions(sizes=None, units=None, unit=None):
     """{port: Port(x, y, layer)} in nm for the cell that build() gives with these sizes and units."""
-    return dict(draw(sizes, units).ports)
+    return dict(draw(sizes, units, unit).ports)
 
 
-def write(sizes, units, path):
+def write(sizes, units, path, unit=None):
     """Write top cell "bootstrap" to the GDS at path and return its (width, height) in um."""
-    drawn = draw(sizes, units)
+    drawn = draw(sizes, units, unit)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -605,13 +605,13 @@ def main(argv=None):
     if len(argv) not in (1, 2):
         print("usage: python3 -m csar.layout.bootstrap OUT.gds [SIZING.json]", file=sys.stderr)
         return 2
-    sizes, units = None, None
+    sizes, units, unit = None, None, None
     if len(argv) == 2:
         from csar.sizing.track_hold import sizes_from
 
         entry = json.loads(Path(argv[1]).read_text())["bootstrap"]
-        sizes, units = sizes_from(entry), entry["units"]
-    width, height = write(sizes, units, argv[0])
+        sizes, units, unit = sizes_from(entry), entry["units"], entry["unit_um"]
+    width, height = write(sizes, units, argv[0], unit)
     print(f"{argv[0]}: bootstrap {width:.2f} x {height:.2f} um")
     return 0
 

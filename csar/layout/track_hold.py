@@ -56,7 +56,6 @@ BLOCK_GAP = 1000
 ROOM = 2000                                     # Metal3 lines may stand this far beyond a block's devices
 PLATE_GAP = 1900                                # MIM to MIM between plates on other nets (M5.f 0.6 um)
 COLUMNS = 8
-UNIT = netlist.UNIT_W_UM
 
 DEVICE_GAP = {("activ", "activ"): L.ACT_SP + 20, ("m1", "m1"): L.M1_SP + 20, ("poly", "poly"): L.GAT_SP + 20,
               ("poly", "activ"): L.GAT_ACT + 20, ("activ", "poly"): L.GAT_ACT + 20}
@@ -223,13 +222,13 @@ def layer_extent(cell, layer):
             _nm(max(b[1][0] for b in boxes)), _nm(max(b[1][1] for b in boxes)))
 
 
-def bootstrap_cell(boot_sizes=None, boot_units=None):
+def bootstrap_cell(boot_sizes=None, boot_units=None, unit=None):
     """The bootstrap cell from csar.layout.bootstrap."""
     try:
         from . import bootstrap
     except ImportError:
         raise ValueError("csar.layout.bootstrap is missing: pass the bootstrap cell as boot") from None
-    made = bootstrap.build(boot_sizes, boot_units)
+    made = bootstrap.build(boot_sizes, boot_units, unit)
     if isinstance(made, gdstk.Cell):
         return made
     cell = next((item for item in made if isinstance(item, gdstk.Cell)), None)
@@ -462,17 +461,19 @@ class Block:
 class Capacitor:
     """Units of one capacitor in rows of COLUMNS, the first row's MIM bottom at y0 and x0."""
 
-    def __init__(self, units, x0, y0):
+    def __init__(self, units, x0, y0, unit=None):
+        width, length = netlist.unit_of(unit)
+        self.unit_l = _nm(length)
         full, rest = divmod(units, COLUMNS)
         self.parts = []
         if full:
-            array = Cmim(UNIT, UNIT, rows=full, columns=COLUMNS)
+            array = Cmim(width, length, rows=full, columns=COLUMNS)
             self.parts.append((array, Place(dx=x0, dy=y0)))
         if rest and full:
-            array = Cmim(UNIT, UNIT, rows=1, columns=rest)
+            array = Cmim(width, length, rows=1, columns=rest)
             self.parts.append((array, Place(dx=x0, dy=y0 + full * array.pitch[1])))
         if not full:
-            self.parts.append((Cmim(UNIT, UNIT, rows=1, columns=rest), Place(dx=x0, dy=y0)))
+            self.parts.append((Cmim(width, length, rows=1, columns=rest), Place(dx=x0, dy=y0)))
         self.count = units
         self.pitch = self.parts[0][0].pitch
         self.rows = full + (1 if rest else 0)
@@ -488,7 +489,7 @@ class Capacitor:
         return max(found)
 
     def row_centre(self, row):
-        return self.mim[1] + row * self.pitch[1] + _nm(UNIT) // 2
+        return self.mim[1] + row * self.pitch[1] + self.unit_l // 2
 
     def draw(self, canvas):
         for array, place in self.parts:
@@ -550,9 +551,10 @@ class TrackHold:
     C3 and C4 outside, and the logic in a band along the top edge. A bundle of Metal3 lines at
     the left edge carries the inputs, the supplies and the controls between the bands."""
 
-    def __init__(self, sizes=None, units=None, boot=None):
+    def __init__(self, sizes=None, units=None, boot=None, unit=None):
         self.sizes = resolve(sizes)
         self.units = unit_counts(units)
+        self.unit = netlist.unit_of(unit)
         if boot is None:
             raise ValueError("no bootstrap cell")
         self.boot = boot
@@ -619,8 +621,8 @@ class TrackHold:
         # capacitors, C1 next to the centre line and C3 outside it
         plate_x0 = self.x_stack + ISLAND // 2 + WIDE_SP
         self.mim_x0 = plate_x0 + M5_ENC_MIM
-        self.c1 = Capacitor(self.units["sampling"], self.mim_x0, PLATE_GAP // 2)
-        self.c3 = Capacitor(self.units["cm"], self.mim_x0, self.c1.mim[3] + PLATE_GAP)
+        self.c1 = Capacitor(self.units["sampling"], self.mim_x0, PLATE_GAP // 2, self.unit)
+        self.c3 = Capacitor(self.units["cm"], self.mim_x0, self.c1.mim[3] + PLATE_GAP, self.unit)
         plate_x1 = max(self.c1.plate[2], self.c3.plate[2])
         self.cap_top = self.c3.plate[3]
 
@@ -948,10 +950,10 @@ class Renamed:
 
 # OUTPUT
 
-def build(sizes=None, units=None, boot=None):
+def build(sizes=None, units=None, boot=None, unit=None):
     """(TrackHold, gdstk.Library) with the top cell "track_hold" at the origin and the bootstrap cell
     referenced twice, the lower copy mirrored."""
-    layout = TrackHold(sizes, units, boot)
+    layout = TrackHold(sizes, units, boot, unit)
     sheet = layout.draw()
     x0, y0, x1, y1 = sheet.bbox()
     moved = Sheet()
@@ -974,12 +976,12 @@ def build(sizes=None, units=None, boot=None):
     return layout, library
 
 
-def write(sizes, units, boot_sizes, boot_units, path, boot=None):
+def write(sizes, units, boot_sizes, boot_units, path, boot=None, unit=None):
     """Write top cell "track_hold" to the GDS at path and return its (width, height) in um. The
     bootstrap cell comes from csar.layout.bootstrap unless boot gives one."""
     if boot is None:
-        boot = bootstrap_cell(boot_sizes, boot_units)
-    layout, library = build(sizes, units, boot)
+        boot = bootstrap_cell(boot_sizes, boot_units, unit)
+    layout, library = build(sizes, units, boot, unit)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
@@ -991,13 +993,14 @@ def main(argv=None):
     if len(argv) not in (1, 2):
         print("usage: python3 -m csar.layout.track_hold OUT.gds [SIZING.json]", file=sys.stderr)
         return 2
-    sizes = units = boot_sizes = boot_units = None
+    sizes = units = boot_sizes = boot_units = unit = None
     if len(argv) == 2:
         from csar.sizing.track_hold import sizes_from
         found = json.loads(Path(argv[1]).read_text())
         sizes, units = sizes_from(found["track_hold"]), found["track_hold"]["units"]
         boot_sizes, boot_units = sizes_from(found["bootstrap"]), found["bootstrap"]["units"]
-    width, height = write(sizes, units, boot_sizes, boot_units, argv[0])
+        unit = found["track_hold"]["unit_um"]
+    width, height = write(sizes, units, boot_sizes, boot_units, argv[0], unit=unit)
     print(f"{argv[0]}: track_hold {width:.2f} x {height:.2f} um = {width * height:.0f} um2")
     return 0
 

@@ -124,7 +124,7 @@ TRACK_HOLD_SIZES = {
     "delay_p": (0.3e-6, 2e-6, 1),
     "delay_c": (2e-6, 2e-6, 1),
 }
-UNIT_W_UM = 4.0  # the converter's cap_cmim unit
+UNIT_W_UM = 4.0  # cap_cmim unit when no sizing gives one
 UNIT_L_UM = 4.0
 DEFAULT_UNITS = {"boot": 4, "sampling": 32, "cm": 16}
 
@@ -145,32 +145,42 @@ def _devices(devices, sizes):
     return lines
 
 
-def _capacitors(capacitors, units):
+def unit_of(unit=None):
+    """(width, length) of the cap_cmim unit in um."""
+    width, length = (UNIT_W_UM, UNIT_L_UM) if unit is None else unit
+    for name, value in (("unit width", width), ("unit length", length)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ValueError(f"{name} must be a positive number of um, got {value!r}")
+    return float(width), float(length)
+
+
+def _capacitors(capacitors, units, unit=None):
     # a capacitor of n units is n unit instances, so that the layout's array and the netlist match device for device
+    width, length = unit_of(unit)
     lines = []
     for name, top, bottom, group in capacitors:
         count = units.get(group)
         if not isinstance(count, int) or count < 1:
             raise ValueError(f"unit count {group} must be a positive integer, got {count!r}")
         for index in range(count):
-            lines.append(f"x{name}_{index} {top} {bottom} cap_cmim w={UNIT_W_UM:g}u l={UNIT_L_UM:g}u")
+            lines.append(f"x{name}_{index} {top} {bottom} cap_cmim w={width:g}u l={length:g}u")
     return lines
 
 
-def bootstrap(sizes=None, units=None):
+def bootstrap(sizes=None, units=None, unit=None):
     merged = {**BOOTSTRAP_SIZES, **(sizes or {})}
     counts = {**DEFAULT_UNITS, **(units or {})}
     lines = [f".subckt bootstrap {' '.join(BOOTSTRAP_PORTS)}"]
-    lines += _devices(BOOTSTRAP_DEVICES, merged) + _capacitors(BOOTSTRAP_CAPACITORS, counts)
+    lines += _devices(BOOTSTRAP_DEVICES, merged) + _capacitors(BOOTSTRAP_CAPACITORS, counts, unit)
     lines.append(".ends bootstrap")
     return "\n".join(lines) + "\n"
 
 
-def track_hold(sizes=None, units=None):
+def track_hold(sizes=None, units=None, unit=None):
     merged = {**TRACK_HOLD_SIZES, **(sizes or {})}
     counts = {**DEFAULT_UNITS, **(units or {})}
     lines = [f".subckt track_hold {' '.join(TRACK_HOLD_PORTS)}"]
     lines += [f"{name} {' '.join(ports)} bootstrap" for name, ports in TRACK_HOLD_SWITCHES]
-    lines += _devices(TRACK_HOLD_DEVICES, merged) + _capacitors(TRACK_HOLD_CAPACITORS, counts)
+    lines += _devices(TRACK_HOLD_DEVICES, merged) + _capacitors(TRACK_HOLD_CAPACITORS, counts, unit)
     lines.append(".ends track_hold")
     return "\n".join(lines) + "\n"

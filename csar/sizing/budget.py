@@ -116,12 +116,14 @@ def noise_budget_fits(sources, allowance_mv):
 # FROM A SPECIFICATION
 
 def spec_attenuation(spec, c_p_units=0.0):
-    return comparator_attenuation(spec.dac.held_units, spec.dac.switched_units, c_p_units)
+    from csar.sizing import capacitors
+    return comparator_attenuation(capacitors.held_units(spec.bits), capacitors.switched_units(spec.bits), c_p_units)
 
 
 def spec_code_dependent_offset_mv(spec):
+    from csar.sizing import capacitors
     return code_dependent_offset(spec.comparator.calibrated_offset_mv,
-                                 spec.dac.held_units, spec.dac.switched_units)
+                                 capacitors.held_units(spec.bits), capacitors.switched_units(spec.bits))
 
 
 def corner_allowance_mv(spec, corner_name):

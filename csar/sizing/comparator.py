@@ -409,8 +409,8 @@ def size(spec):
         raise SizingError(f"input capacitance {largest_input:.1f} fF exceeds comparator.input_capacitance_ff "
                           f"({target.input_capacitance_ff} fF)")
     held = largest_input + target.held_switch_capacitance_ff
-    sampling = spec.dac.sampling_units * devices.cmim_capacitance(
-        spec.unit_capacitor.width_um, spec.unit_capacitor.length_um, typical.name) * 1e15
+    from csar.sizing import capacitors
+    sampling = capacitors.sampling_ff(spec, typical.name)
 
     pair_width, pair_length = _um(sizes["input"])
     raw = forecasts[typical.name]["offset_raw_sigma_mv"]

@@ -16,7 +16,10 @@ INPUT_FREQUENCY_FS = 0.49  # near-Nyquist test tone, as a fraction of the sample
 HV_JUNCTION_FF_PER_UM = 1.0  # drain junction of an sg13_hv device, estimated
 HV_GATE_FF_PER_UM2 = 5.0  # thick-oxide gate, estimated
 WELL_FF = 4.0  # n-wells of P1 and P2 on node A, to the substrate
-WIRE_FF = {"vp": 2.0, "a": 5.0, "b": 5.0, "boot": 11.5}  # boot: nodes a and b of the extracted bootstrap (4.7 and 6.8 fF)
+# Wiring to fixed nets in the hold, from the rc extraction of track_hold drawn with 4.8 um units: vp to
+# vss, vinp and vcm, and nodes a and b to vss. Their couplings to each other (vp to b 9.7 fF, a to b
+# 12.7 fF) are not in the charge model. boot: nodes a and b of the extracted bootstrap (4.7 and 6.8 fF).
+WIRE_FF = {"vp": 5.0, "a": 7.3, "b": 16.9, "boot": 11.5}
 CHARGE_POINTS = 13  # inputs at which the held common mode is solved over a range
 
 
@@ -168,20 +171,18 @@ def _width_steps():
 
 # SIZE
 
-def size(spec, comparator_sizing):
+def size(spec, comparator_sizing, capacitor_sizing):
     """Sizes of the track-and-hold and its bootstrapped switch, and their predictions at each corner."""
     target = spec.track_hold
     worst = spec.corner(target.corner)
-    unit_w, unit_l = spec.unit_capacitor.width_um, spec.unit_capacitor.length_um
-    if (unit_w, unit_l) != (topology.UNIT_W_UM, topology.UNIT_L_UM):
-        raise SizingError(f"the track-and-hold is drawn from {topology.UNIT_W_UM:g} um x {topology.UNIT_L_UM:g} um units, "
-                          f"not {unit_w:g} um x {unit_l:g} um")
+    unit_w, unit_l = capacitor_sizing["unit_w_um"], capacitor_sizing["unit_l_um"]
+    sampling_units, cm_units = capacitor_sizing["sampling_units"], capacitor_sizing["cm_units"]
     sizes = dict(topology.TRACK_HOLD_SIZES)
     boot_sizes = dict(topology.BOOTSTRAP_SIZES)
 
     def capacitors(corner):
         unit = devices.cmim_capacitance(unit_w, unit_l, corner.name)
-        return unit, spec.dac.sampling_units * unit, spec.dac.cm_units * unit
+        return unit, sampling_units * unit, cm_units * unit
 
     def comparator_ff(corner):
         return comparator_sizing["predictions"][corner.name]["input_capacitance_ff"]
@@ -220,12 +221,7 @@ def size(spec, comparator_sizing):
         ca, cb = (value * 1e-15 for value in node_parasitics_ff(corner, sizes))
         caps = {"c1": c1, "c2": c1, "c3": c3, "c4": c3, "cp": cp, "ca": ca, "cb": cb}
         vcms = spec.input.vcms_v * corner.vdd_v / spec.vdd_v
-        single, differential = input_ranges(spec, corner)
-        single_error, single_at = worst_cm_error_mv(single, vcms, caps)
-        differential_error, _ = worst_cm_error_mv(differential, vcms, caps)
-        vcm_high = vcms + 0.2
-        amplitude = min(vcm_high, corner.vdd_v - vcm_high) * 0.9
-        high_error = cm_error_mv(vcm_high + amplitude / 2, vcm_high - amplitude / 2, vcms, caps)
+        errors = cm_errors(spec, corner, caps)
         tau = settling_tau(corner, switch_um, sizes, c1, cp)
         boot = boot_units * unit * 1e15
         load = boot_load_ff(corner, boot_sizes, switch_um)
@@ -238,10 +234,7 @@ def size(spec, comparator_sizing):
             "node_a_ff": ca * 1e15,
             "node_b_ff": cb * 1e15,
             "cm_k": cp / (c1 + cp),
-            "cm_error_single_mv": single_error,
-            "cm_error_single_at_v": single_at[0],
-            "cm_error_differential_mv": differential_error,
-            "cm_error_high_cm_mv": high_error,
+            **errors,
             "held_gain": held_gain(vcms, caps),
             "on_resistance_ohm": {f"{vs:g}": on_resistance(corner, switch_um, vs)
                                   for vs in (0.0, corner.vdd_v / 2, corner.vdd_v)},
@@ -259,14 +252,42 @@ def size(spec, comparator_sizing):
                 for group, (w, l, fingers) in entries.items()}
 
     return {
-        "track_hold": {"sizes": table(sizes), "units": {"sampling": spec.dac.sampling_units, "cm": spec.dac.cm_units},
+        "track_hold": {"sizes": table(sizes), "units": {"sampling": sampling_units, "cm": cm_units},
+                       "unit_um": [unit_w, unit_l],
                        "settling_tau_max_ns": tau_max * 1e9, "settling_window_ns": window * 1e9,
                        "cm_error_target_mv": target.cm_error_mv,
                        "cm_error_target_met": all(abs(p["cm_error_single_mv"]) <= target.cm_error_mv
                                                   for p in predictions.values()),
                        "predictions": predictions},
-        "bootstrap": {"sizes": table(boot_sizes), "units": {"boot": boot_units}, "switch_um": switch_um},
+        "bootstrap": {"sizes": table(boot_sizes), "units": {"boot": boot_units}, "unit_um": [unit_w, unit_l],
+                      "switch_um": switch_um},
     }
+
+
+def cm_errors(spec, corner, caps):
+    """Held common-mode errors at the worst single-ended and differential inputs and in the case at VcmS + 0.2 V."""
+    vcms = spec.input.vcms_v * corner.vdd_v / spec.vdd_v
+    single, differential = input_ranges(spec, corner)
+    single_error, single_at = worst_cm_error_mv(single, vcms, caps)
+    differential_error, _ = worst_cm_error_mv(differential, vcms, caps)
+    vcm_high = vcms + 0.2
+    amplitude = min(vcm_high, corner.vdd_v - vcm_high) * 0.9
+    return {"cm_error_single_mv": single_error, "cm_error_single_at_v": single_at[0],
+            "cm_error_differential_mv": differential_error,
+            "cm_error_high_cm_mv": cm_error_mv(vcm_high + amplitude / 2, vcm_high - amplitude / 2, vcms, caps)}
+
+
+def in_core(spec, entry, dac_entry):
+    """The held common-mode errors with the DAC's capacitance on VP and VN as well, as in sar8_core."""
+    found = {}
+    for corner in spec.corners:
+        own = entry["predictions"][corner.name]
+        extra = dac_entry["predictions"][corner.name]["held_node_ff"]
+        caps = {"c1": own["c1_ff"], "c2": own["c1_ff"], "c3": own["c3_ff"], "c4": own["c3_ff"],
+                "cp": own["held_parasitic_ff"] + extra, "ca": own["node_a_ff"], "cb": own["node_b_ff"]}
+        caps = {name: value * 1e-15 for name, value in caps.items()}
+        found[corner.name] = dict(cm_errors(spec, corner, caps), held_parasitic_ff=caps["cp"] * 1e15, dac_ff=extra)
+    return found
 
 
 def sizes_from(entry):

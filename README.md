@@ -2,26 +2,27 @@
 
 sar8 is an 8-bit 1 MS/s charge-sharing SAR converter at 1.2 V in IHP SG13G2. Two sampling capacitors hold a differential input, and a floating bank of binary-weighted cap_cmim capacitors, precharged during tracking, is switched across the held nodes one bit at a time. A double-tail latch comparator decides the sign of the held differential, and a self-timed controller steps the search from the comparator's ready output.
 
-csar is the Python tool that sizes the converter from equations, writes its ngspice subcircuits and draws its layout with gdstk. Every figure that a specification row depends on is predicted by csar and then measured by ngspice on the extracted layout.
+csar is the Python tool that sizes the converter from equations, writes its ngspice subcircuits and draws its layout with gdstk. Every figure that a specification row depends on is predicted by csar and then measured by ngspice on the extracted layout. The specification (`designs/sar8.toml`) holds no size: csar takes the unit capacitor as the largest of its kT/C, mismatch and rule bounds, builds the bank from the bits and sets C1 = C2 = 4 C_MSB.
 
 ## Status
 
-The comparator, with its offset trim array, is sized and drawn, and signoff runs DRC, LVS, extraction and its testbench on it at the three corners of the specification and over 30 mismatch samples. Its calibrated offset, trim reach at slow and energy rows are not met yet. The track-and-hold and its bootstrapped switch are sized and drawn, and signoff runs DRC, LVS, rc extraction, their testbench and the device-stress check at the three corners; their held common-mode error and device stress are not met yet. The DAC, the controller and the whole converter are not built, so `signoff run` ends in `SIGNOFF OPEN` and nothing is signed off. Everything that is not built or not met is listed in `signoff/pending` with its reason.
+The comparator, with its offset trim array, is sized and drawn, and signoff runs DRC, LVS, extraction and its testbench on it at the three corners of the specification and over 30 mismatch samples. Its calibrated offset, trim reach at slow and energy rows are not met yet. The track-and-hold and its bootstrapped switch are sized and drawn, and signoff runs DRC, LVS, rc extraction, their testbench and the device-stress check at the three corners; their held common-mode error and device stress are not met yet. The capacitor DAC, with its precharge bus, stepwise precharge and LSB sharing, is sized, drawn and measured after rc extraction at the three corners and over 20 mismatch samples. sar8_core, the controller and the whole converter are not built, so `signoff run` ends in `SIGNOFF OPEN` and nothing is signed off. Everything that is not built or not met is listed in `signoff/pending` with its reason.
 
 | Block | State |
 |---|---|
 | comparator | sized, netlist, layout, benches; calibrated offset, trim reach at slow and energy open |
 | bootstrap, track_hold | sized, netlist, layout, bench and stress check; held common mode, switch overdrive at the top of the range and stress open |
-| dac, sar8_core, logic, sar8 | not built |
+| dac | sized, netlist, layout, bench and stress check |
+| sar8_core, logic, sar8 | not built |
 
-The datasheets are `doc/comparator.rst` and `doc/track_hold.rst`. The findings of the design reviews and where each is covered are in `doc/design_review.rst`, and the measured time of each CI step is in `doc/ci_budget.rst`.
+The datasheets are `doc/comparator.rst`, `doc/track_hold.rst` and `doc/dac.rst`. The findings of the design reviews and where each is covered are in `doc/design_review.rst`, and the measured time of each CI step is in `doc/ci_budget.rst`.
 
 ## Commands
 
     make          # sizes, writes every netlist and layout from source, then runs signoff run signoff/sar8.toml
     make test     # the test suite
 
-`make crossings` runs the comparator and track_hold benches once at the four crossings of the specification's ranges (`doc/crossings.rst`), outside CI. `make comparator-long` runs the long form of the comparator bench (1000-decision S-curves, the calibrated offset at more held common modes, the trim search with all 31 comparisons in every run) outside CI.
+`make crossings` runs the comparator, track_hold and dac benches once at the four crossings of the specification's ranges (`doc/crossings.rst`), outside CI. `make comparator-long` runs the long form of the comparator bench (1000-decision S-curves, the calibrated offset at more held common modes, the trim search with all 31 comparisons in every run) outside CI.
 
 Both commands set up Python on their own. On first use they make a virtual environment in `build/venv` with `python3 -m venv` and install the pinned packages of `requirements.txt` into it, and they make it again whenever that file changes. Every Python step of the Makefile runs `build/venv/bin/python`. `make clean` removes the environment with the rest of `build/`.
 
@@ -47,7 +48,7 @@ The project needs `signoff`, the sign-off command of this machine (`signoff help
 
 | Folder | Contents |
 |---|---|
-| `designs/` | `sar8.toml`, the design input of csar |
+| `designs/` | `sar8.toml`, the design input of csar; `tests/cases/` holds a 10-bit and a 2 MS/s variant |
 | `csar/` | the tool: specification, device tables, sizing, netlists, layout |
 | `cells/` | generated subcircuits |
 | `benches/` | testbenches run by signoff |
