@@ -47,14 +47,14 @@ def test_subcircuit_devices(sized):
     assert lines[0] == ".subckt dac " + " ".join(topology.ports(8))
     assert text.count("cap_cmim w=4.8u l=4.8u") == 19
     assert " m=" not in text
-    # four transmission gates on each switched capacitor, none on C0
-    for k in range(7, 0, -1):
-        assert len([line for line in lines if re.match(rf"xm[pn][tb]{k}[np] ", line)]) == 8
-    assert not any(re.match(r"xm[pn][tb]0", line) for line in lines)
-    # the gates of C7 repeat the unit finger once a unit
-    assert "xmpt7n t7 cp7 vp vss sg13_lv_nmos w=1.2u l=0.13u ng=8" in lines
-    assert "xmgb4 b4 pre vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1" in lines
-    assert "xmsh1 t1 share1 t0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1" in lines
+    # each unit of a switched capacitor has its own four transmission gates, C0 has none
+    for k, count in zip(range(7, 0, -1), [8, 4, 2, 1, 1, 1, 1]):
+        gates = [line for line in lines if re.match(rf"xm[pn][tb]{k}_\d+[np] ", line)]
+        assert len(gates) == 8 * count
+    assert not any(re.match(r"xm[pn][tb]0_", line) for line in lines)
+    assert "xmpt7_5n t7_5 cp7 vp vss sg13_lv_nmos w=0.15u l=0.13u ng=1" in lines
+    assert "xmgb4_0 b4_0 pre vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1" in lines
+    assert "xmsh1 t1_0 share1 t0_0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1" in lines
 
 
 @pytest.mark.parametrize("sizes, says", [({"select": (1e-6, 0.13e-6, 1)}, "unknown size group"),
@@ -140,7 +140,6 @@ def test_held_node_by_hand(design, sized):
 
 def test_charges_without_parasitics_are_binary(design, sized, monkeypatch):
     monkeypatch.setattr(dac, "WIRE_FF", {key: 0.0 for key in dac.WIRE_FF})
-    monkeypatch.setattr(dac, "METAL5_FF_PER_UM2", 0.0)
     monkeypatch.setattr(dac, "tg_ff", lambda corner, width: 0.0)
     monkeypatch.setattr(dac, "drain_ff", lambda device, corner, width: 0.0)
     bank = dac.Bank(design, design.typical, (4.8, 4.8), dac.sizes_from(sized["dac"]))

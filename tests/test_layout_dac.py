@@ -5,6 +5,7 @@ from csar.layout import dac, layers
 from csar.netlist import dac as topology
 
 RIGHT = {"vp", "vn"}
+PLATE_LAYERS = (layers.METAL1, layers.METAL2, layers.METAL3, layers.METAL4, layers.METAL5, layers.TOPMETAL1)
 
 
 # HELPERS
@@ -19,6 +20,28 @@ def _layer(cell, key):
     return [p for p in cell.polygons if (p.layer, p.datatype) == key]
 
 
+def _units(bank):
+    """{(k, index): (row, site)} of every unit."""
+    return {unit: key for key, unit in bank.cells.items()}
+
+
+def _in_cell(bank, row, site, box):
+    """A box of the moved sheet in the frame of the cell at (row, site)."""
+    dx, dy = bank.shift
+    place = bank.place(row, site)
+    x0, y0, x1, y1 = box
+    corners = []
+    for x, y in ((x0 - dx, y0 - dy), (x1 - dx, y1 - dy)):
+        corners.append(((x - place.dx) * place.sx, (y - place.dy) * place.sy))
+    (a, b), (c, d) = corners
+    return min(a, c), min(b, d), max(a, c), max(b, d)
+
+
+def _wiring(bank, net, row, site):
+    return sorted((layer, _in_cell(bank, row, site, box)) for layer, box in bank.sheet.wiring[net]
+                  if layer in PLATE_LAYERS)
+
+
 # GENERATED CELL
 
 @pytest.fixture(scope="module")
@@ -26,6 +49,11 @@ def drawn(tmp_path_factory):
     path = tmp_path_factory.mktemp("layout") / "dac.gds"
     size = dac.write(None, 8, 4.8, 4.8, path)
     return _read(path), size
+
+
+@pytest.fixture(scope="module")
+def bank():
+    return dac.build()[0]
 
 
 def test_top_cell_is_dac(drawn):
@@ -59,14 +87,17 @@ def test_every_coordinate_is_on_the_grid(drawn):
         assert abs(x / grid - round(x / grid)) < 1e-6 and abs(y / grid - round(y / grid)) < 1e-6, (x, y)
 
 
+# FLOORPLAN
+
 @pytest.mark.parametrize("bits", [8, 10])
-def test_units_follow_the_bits(bits, tmp_path):
+def test_units_follow_the_bits(bits):
     bank, library = dac.build(bits=bits)
     cell = library.top_level()[0]
-    active = [k for row in bank.grid for k in row if k is not None]
-    assert len(active) == sum(topology.units(bits))
+    active = [unit for row in bank.grid for unit in row if unit is not None]
+    assert len(active) == len(set(active)) == sum(topology.units(bits))
     for k, count in zip(range(bits - 1, -1, -1), topology.units(bits)):
-        assert active.count(k) == count, k
+        assert sorted(index for j, index in active if j == k) == list(range(count)), k
+    # every site of the two rows and of the dummy rows holds one MIM
     assert len(_layer(cell, layers.MIM)) == bank.sites * (len(bank.grid) + 2)
 
 
@@ -74,32 +105,75 @@ def test_binary_capacitors_share_the_centre():
     bank, _ = dac.build()
     rows, columns = len(bank.grid), len(bank.grid[0])
     for k in range(topology.SHARED + 1, 8):
-        sites = [(r, c) for r in range(rows) for c in range(columns) if bank.grid[r][c] == k]
+        sites = [(r, c) for r in range(rows) for c in range(columns) if (bank.grid[r][c] or (None,))[0] == k]
         assert sum(r for r, _ in sites) * 2 == (rows - 1) * len(sites), k
         assert sum(c for _, c in sites) * 2 == (columns - 1) * len(sites), k
 
 
-def test_vp_and_vn_are_mirror_images():
+def test_shared_units_stand_in_order():
     bank, _ = dac.build()
-    wiring = bank.sheet.wiring
+    row = [unit[0] if unit else None for unit in bank.grid[0]]
+    first = row.index(topology.SHARED - 1)
+    assert row[first:first + topology.SHARED] == list(range(topology.SHARED - 1, -1, -1))
 
-    # the two lines along the band have the same extent
-    lines = {net: [box for layer, box in wiring[net] if layer == layers.METAL2 and box[2] - box[0] > 20000]
-             for net in ("vp", "vn")}
-    assert [(a, c) for a, _, c, _ in lines["vp"]] == [(a, c) for a, _, c, _ in lines["vn"]]
 
-    # in every transmission gate, the vn strips mirror the vp strips about the centre of the chain
-    for route in bank.routes:
-        for polarity in "np":
-            strips = {net: sorted(x for n, x, _, _, kind, pol in route["pins"] if n == net and pol == polarity)
-                      for net in ("vp", "vn")}
-            if not strips["vp"]:
+@pytest.mark.parametrize("unit", [3.0, 6.5])
+def test_other_unit_sizes_draw(unit):
+    bank, library = dac.build(unit_w_um=unit, unit_l_um=unit)
+    assert bank.px >= bank.w + 2 * (600 + 820)
+    assert len(_layer(library.top_level()[0], layers.MIM)) == bank.sites * 4
+
+
+# EQUAL WIRING OF THE UNITS
+
+def test_units_charged_from_the_bus_are_wired_alike(bank):
+    """The plates of every unit of C7 to C4 have the same wiring in their own cell's frame."""
+    units = _units(bank)
+    reference = None
+    for (k, index), (row, site) in sorted(units.items()):
+        if k < topology.SHARED:
+            continue
+        wiring = [_wiring(bank, f"{plate}{k}_{index}", row, site) for plate in "tb"]
+        if reference is None:
+            reference = wiring
+        assert wiring == reference, (k, index)
+
+
+def test_plates_of_different_units_keep_apart(bank):
+    """Apart from the top plates joined by the share switches, no plate comes within 1.4 um of
+    the plate of another unit on the same layer."""
+    shapes = []
+    for net, items in bank.sheet.wiring.items():
+        if net[0] in "tb" and "_" in net:
+            shapes += [(net, layer, box) for layer, box in items if layer in PLATE_LAYERS]
+    shared = {f"t{k}_0" for k in range(topology.SHARED)}
+    for i, (net, layer, box) in enumerate(shapes):
+        for other, layer2, box2 in shapes[i + 1:]:
+            if other[1:] == net[1:] or layer2 != layer or (net in shared and other in shared):
                 continue
-            ends = [x for n, x, _, _, kind, pol in route["pins"]
-                    if pol == polarity and n == f"t{route['slice'].k}" and kind == "diff"]
-            ends = [x for x in ends if min(strips["vp"] + strips["vn"]) - 1000 < x < max(strips["vp"] + strips["vn"]) + 1000]
-            centre = min(ends) + max(ends)
-            assert sorted(centre - x for x in strips["vp"]) == strips["vn"], (route["slice"].k, polarity)
+            across = max(box2[0] - box[2], box[0] - box2[2], 0)
+            down = max(box2[1] - box[3], box[1] - box2[3], 0)
+            assert across ** 2 + down ** 2 >= 1400 ** 2, (net, other, layer, box, box2)
+
+
+def test_bus_stays_off_the_cleared_top_plates(bank):
+    """Over the cells of C2 to C0 the bus runs on Metal5 alone."""
+    units = _units(bank)
+    for k in range(topology.SHARED - 1):
+        row, site = units[k, 0]
+        for layer, box in bank.sheet.wiring["bus"]:
+            x0, y0, x1, y1 = _in_cell(bank, row, site, box)
+            if x1 > 0 and x0 < bank.px and y1 > bank.y["bottom"] and y0 < 0:
+                assert layer == layers.METAL5, (k, layer, box)
+
+
+def test_vp_and_vn_are_alike(bank):
+    """vp and vn reach every switched unit, and their wiring differs by less than 5% in length."""
+    length = {}
+    for net in ("vp", "vn"):
+        items = [(layer, box) for layer, box in bank.sheet.wiring[net] if layer in PLATE_LAYERS]
+        length[net] = sum(max(c - a, d - b) for _, (a, b, c, d) in items)
+    assert abs(length["vp"] - length["vn"]) < 0.05 * length["vp"]
 
 
 # BAD INPUT
@@ -121,6 +195,12 @@ def test_unknown_size_group_is_named():
 def test_bad_size_is_named(size):
     with pytest.raises(ValueError, match="ground"):
         dac.build(dict(topology.DEFAULT_SIZES, ground=size))
+
+
+def test_unequal_transmission_gate_fingers_are_named():
+    sizes = dict(topology.DEFAULT_SIZES, select_p=(0.6e-6, 0.13e-6, 2))
+    with pytest.raises(ValueError, match="select_n"):
+        dac.build(sizes)
 
 
 @pytest.mark.parametrize("unit", [0, -4.8, "4.8", True])

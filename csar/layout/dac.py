@@ -1,3 +1,5 @@
+import itertools
+import math
 import sys
 from collections import defaultdict
 from dataclasses import dataclass
@@ -11,31 +13,31 @@ from . import cmim
 from . import layers as L
 from . import tap
 from .cmim import Cmim
-from .mos import GATE_X, STRIP, Mos
-from .mos import PAD as MOS_PAD
+from .mos import GATE_X, STRIP, Mos, contact_rows
 from .route import Canvas, Place, snap, snap_down
 
 CELL = "dac"
 TOPVIA1 = (125, 0)
 MIN_W = L.ACT_W
 
-# UNIT SITE (nm)
+# UNIT CELL (nm)
 ENC = cmim.M5_ENC_MIM                          # Metal5 plate beyond the MIM
 ISLAND = cmim.VMIM + 2 * 100                   # Metal5 under a TopVia1 (TV1.c)
 WIDE_SP = 300                                  # beside a plate wider than 0.39 um (Mn.e is 0.24)
 TAB = cmim.TM1_W                               # TopMetal1 from the top plate out to its TopVia1
 TAB_REACH = cmim.VMIM // 2 + cmim.TM1_ENC_VMIM
+SHIELD = L.MN_W                                # Metal5 vss line between two plates
+GAP = 2 * WIDE_SP + SHIELD                     # plate to plate between the rows of dummies
+VMIM_Y = cmim.MIM_ENC_VMIM + cmim.VMIM // 2     # the one Vmim of a unit, from the MIM's edge
+WALL_TM1 = cmim.TM1_W                          # TopMetal1 vss wall between two units
 TM1_SP = 1640                                  # TM1.b
-GAP_Y = 1200                                   # plate to plate above and below a unit
-ROWS = 3                                       # active rows of units
 
 # ROUTING (nm)
 # Metal2 to Metal4 lines stay 0.2 um wide, to keep clear of the wide-metal spacings.
 TRACK = L.MN_W
 TRACK_PITCH = TRACK + L.MN_SP                  # 0.41 um
 LINE = L.MN_W
-SLOT = 420                                     # Metal3 lines of one column
-CLEAR = 2 * SLOT                               # a plate's Metal3 line to the lines of other nets
+SLOT = 420                                     # Metal3 lines side by side
 VIA_REACH = L.VIA // 2 + L.MN_END              # line end beyond a via centre
 TRACK_MIN = 800                                # Metal2 area 0.16 um2 at 0.2 um wide
 PAD = 380                                      # Metal landing pad at a via stack
@@ -43,23 +45,26 @@ DEVICE_GAP = {("activ", "activ"): L.ACT_SP + 20, ("m1", "m1"): L.M1_SP + 20, ("p
               ("poly", "activ"): L.GAT_ACT + 20, ("activ", "poly"): L.GAT_ACT + 20}
 SUPPLY = {"n": "vss", "p": "vdd"}
 
-# Rows of the channel between the switch nMOS and pMOS, from the nMOS up. Only vp, vn and the
-# near gate contacts of the transmission gates use it; every other pin leaves its row on the far
-# side, under the nMOS and over the pMOS, on rows of its own. Every nMOS pin lands on a row under
-# every pMOS pin, so that strips of the two rows never meet, as their finger pitches differ. vp
-# and vn run the length of the band with empty rows between them, and the pMOS reach them on
-# short Metal3 drops. vss, the bus and the precharge gates, which hold still while the bits are
-# connected, run along the far sides; only the cp and cn gates and the shares go up to the gate
-# lines on Metal3.
-CHANNEL = ["gate_n", "gate_n2", "vn", "space_1", "space_2", "vp", "apart", "drop_vp", "drop_vn",
-           "gate_p", "gate_p2"]
-FAR_N = ["t_n", "space_5", "b_n", "link", "vss", "bus_n", "pre", "top", "gate_f", "gate_f2"]
-FAR_P = ["t_p", "space_6", "b_p", "bus_p", "topb", "gate_pf", "gate_pf2"]
-DROPS = {"vp": "drop_vp", "vn": "drop_vn"}
-LONG = {"vp", "vn", "vss", "pre", "top", "topb"}        # tracks the length of the band
-PLATE_ROWS = {("t", "up"): "t_p", ("b", "up"): "b_p", ("t", "down"): "t_n", ("b", "down"): "b_n"}
-GATE_ROWS = {("n", "near"): ["gate_n", "gate_n2"], ("n", "far"): ["gate_f", "gate_f2"],
-             ("p", "near"): ["gate_p", "gate_p2"], ("p", "far"): ["gate_pf", "gate_pf2"]}
+# FINGERS OF THE UNIT SWITCHES (nm)
+END = L.ACT_CNT + L.CNT // 2                   # strip centre to the end of its Activ
+CONTACT_W = 2 * L.ACT_CNT + L.CNT              # Activ pad of a narrow finger at its contact
+NARROW_CUT = L.GAT_ACT + L.ACT_CNT             # contact to gate beside such a pad
+GATE_PAD = L.CNT + 2 * L.POLY_CNT              # GatPoly around a gate contact
+HEAD_CUT = (L.POLY_CNT, L.POLY_CNT + L.CNT)    # contact in its pad
+HEAD_M1 = (L.POLY_CNT - L.M1_END, L.POLY_CNT + L.CNT + L.M1_END)
+STRIP_END = 20                                 # a strip's Metal1 stops this short of the Activ's head side
+
+# Rows of a unit cell, from its MIM down. The gate rows of the nMOS lie between the substrate tie
+# and the nMOS, those of the pMOS between the pMOS and the well tie. In the channel vp and vn
+# run at its two edges, each a track away from the join of its plate, and the bus in the middle,
+# a track away from either join.
+N_GATES = ["pre", "top", "share", "cp", "cn"]
+P_GATES = ["cnb", "cpb", "topb"]
+CHANNEL = ["vp", "jog", "t", "gap_t", "bus", "gap_b", "b", "gap", "vn"]
+CONNECTORS = 7                                 # gate lines that leave one cell, at most
+SLEEVE = L.MN_W + L.MN_SP                      # riser of the top plate to the vss lines beside it
+BALLAST = 900                                  # C0's extra line of its top plate, beside vss
+
 
 # SIZES
 
@@ -97,6 +102,10 @@ def resolve(sizes=None):
             raise ValueError(f"size group {group!r}: {out[group][0] / 1000:g} um a finger is under 0.15 um")
         if out[group][1] < L.GAT_MIN_L:
             raise ValueError(f"size group {group!r}: l = {out[group][1] / 1000:g} um is under 0.13 um")
+    # the pMOS strips of a transmission gate are those of its nMOS, carried on
+    for pair in (("select_n", "select_p"), ("charge_n", "charge_p")):
+        if out[pair[0]][2] != out[pair[1]][2]:
+            raise ValueError(f"size groups {pair[0]!r} and {pair[1]!r} need the same number of fingers")
     return out
 
 
@@ -113,45 +122,27 @@ def unit_nm(name, value):
 # FLOORPLAN OF THE UNITS
 
 def placement(bits):
-    """Capacitor index of every active site, top row first, None for a dummy.
+    """(k, index) of the unit at every site of row A (upper) and row B (lower), None for a dummy.
 
-    Two sites opposite each other through the centre of the array hold one pair of units of a
-    binary capacitor, so every such capacitor has its centroid at the centre and, over its
-    pairs, one row of depth under the switch band for each unit. C0 to C4 sit in the middle
-    row, which has that depth itself. The smaller capacitors take the pairs nearest the centre."""
+    C3 to C0 stand side by side in the middle of row A, in that order, so that each reaches the
+    share switch of the next, and C4 stands in the middle of row B. Every other capacitor has
+    its units in pairs at sites opposite each other through the centre, so that its centroid is
+    the centre; the smaller capacitors take the pairs nearest the centre."""
     counts = dict(zip(range(bits - 1, -1, -1), netlist.units(bits)))
-    pairs = {k: counts[k] // 2 for k in counts if k > netlist.SHARED}
-    singles = [k for k in counts if k <= netlist.SHARED]
-    middle = ROWS // 2
-    columns = len(singles)
-    while True:
-        grid = _fill(columns, pairs, singles, middle)
-        if grid:
-            return grid
-        columns += 1
-
-
-def _fill(columns, pairs, singles, middle):
-    grid = [[None] * columns for _ in range(ROWS)]
-    centre = ((ROWS - 1) / 2, (columns - 1) / 2)
-
-    def distance(site):
-        return abs(site[0] - centre[0]) + abs(site[1] - centre[1])
-
-    # C0 to C4 left to right about the centre, as their switches stand in the band
-    block = sorted(sorted(range(columns), key=lambda c: (abs(c - centre[1]), c))[:len(singles)])
-    for c, k in zip(block, sorted(singles)):
-        grid[middle][c] = k
-    orbits = [((r, c), (ROWS - 1 - r, columns - 1 - c)) for r in range(middle) for c in range(columns)]
-    orbits += [((middle, c), (middle, columns - 1 - c)) for c in range(columns)
-               if c < columns - 1 - c and grid[middle][c] is None and grid[middle][columns - 1 - c] is None]
-    orbits.sort(key=lambda orbit: (distance(orbit[0]), orbit))
-    wanted = [k for k in sorted(pairs, key=lambda k: (pairs[k], k)) for _ in range(pairs[k])]
-    if len(wanted) > len(orbits):
-        return None
-    for k, orbit in zip(wanted, orbits):
-        for r, c in orbit:
-            grid[r][c] = k
+    pairs = [k for k in sorted(counts) if k > netlist.SHARED for _ in range(counts[k] // 2)]
+    columns = len(pairs) + netlist.SHARED
+    grid = [[None] * columns for _ in range(2)]
+    first = (columns - netlist.SHARED) // 2
+    for offset, k in enumerate(range(netlist.SHARED - 1, -1, -1)):
+        grid[0][first + offset] = (k, 0)
+    grid[1][columns - 1 - first - 1] = (netlist.SHARED, 0)
+    centre = (columns - 1) / 2
+    free = sorted((c for c in range(columns) if grid[0][c] is None), key=lambda c: (abs(c - centre), c))
+    used = defaultdict(int)
+    for k, c in zip(pairs, free):
+        for row, column in ((0, c), (1, columns - 1 - c)):
+            grid[row][column] = (k, used[k])
+            used[k] += 1
     return grid
 
 
@@ -172,121 +163,53 @@ class Sheet(Canvas):
             self.wiring[net].append((layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
 
 
+class Painter:
+    """Drawing in a frame of its own, placed on the sheet."""
+
+    def __init__(self, sheet, place=None):
+        self.sheet, self.place = sheet, place or Place()
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        self.sheet.rect(layer, x0, y0, x1, y1, place=self.place, net=net)
+
+    def cut(self, layer, x, y, net=None):
+        size = cmim.VMIM if layer == TOPVIA1 else L.VIA
+        h = size // 2
+        self.rect(layer, x - h, y - h, x - h + size, y - h + size, net=net)
+
+    def square(self, layer, x, y, size, net=None):
+        h = size // 2
+        self.rect(layer, x - h, y - h, x + h, y + h, net=net)
+
+    def vline(self, layer, x, y0, y1, net=None, width=LINE):
+        self.rect(layer, x - width // 2, min(y0, y1), x + width // 2, max(y0, y1), net=net)
+
+    def hline(self, layer, y, x0, x1, net=None, width=TRACK):
+        self.rect(layer, min(x0, x1), y - width // 2, max(x0, x1), y + width // 2, net=net)
+
+    def stack(self, x, y, low, high, net=None, pad=True):
+        """Vias from Metal low up to Metal high at (x, y), with pads on the metals between, or
+        short vertical lines where pad is false."""
+        cuts = {1: L.VIA1, 2: L.VIA2, 3: L.VIA3, 4: L.VIA4}
+        metals = {2: L.METAL2, 3: L.METAL3, 4: L.METAL4}
+        for level in range(low, high):
+            self.cut(cuts[level], x, y, net=net)
+            if level > low and pad:
+                self.square(metals[level], x, y, PAD, net=net)
+            elif level > low:
+                self.vline(metals[level], x, y - TRACK_MIN // 2 + 40, y + TRACK_MIN // 2 - 40, net=net)
+
+
 def cut(canvas, layer, x, y, net=None):
-    size = cmim.VMIM if layer == TOPVIA1 else L.VIA
-    h = size // 2
-    canvas.rect(layer, x - h, y - h, x - h + size, y - h + size, net=net)
-
-
-def square(canvas, layer, x, y, size, net=None):
-    h = size // 2
-    canvas.rect(layer, x - h, y - h, x + h, y + h, net=net)
+    Painter(canvas).cut(layer, x, y, net)
 
 
 def vline(canvas, layer, x, y0, y1, net=None, width=LINE):
-    canvas.rect(layer, x - width // 2, min(y0, y1), x + width // 2, max(y0, y1), net=net)
+    Painter(canvas).vline(layer, x, y0, y1, net, width)
 
 
 def hline(canvas, layer, y, x0, x1, net=None, width=TRACK):
-    canvas.rect(layer, min(x0, x1), y - width // 2, max(x0, x1), y + width // 2, net=net)
-
-
-# SWITCHES OF ONE CAPACITOR
-
-def _repeat(a, b, fingers):
-    """Diffusions of a device of this many fingers between nets a and b, a on the left."""
-    return [a if k % 2 == 0 else b for k in range(fingers + 1)]
-
-
-def _right_of(edge, ext):
-    need = max(edge[k1] + gap - ext[k2][0] for (k1, k2), gap in DEVICE_GAP.items())
-    return -snap_down(-need)
-
-
-def _row(devices):
-    """(Mos, x) of devices packed left to right, the leftmost shape of the first at x = 0."""
-    out, edge = [], None
-    for m in devices:
-        ext = m.extents()
-        x = -min(lo for lo, _ in ext.values()) if edge is None else _right_of(edge, ext)
-        out.append((m, x))
-        edge = {kind: hi + x for kind, (_, hi) in ext.items()}
-    return out
-
-
-@dataclass
-class Slice:
-    """The switches of one capacitor, with one finger of each device for every unit."""
-    k: int
-    n: list                 # (Mos, x from the slice's left end)
-    p: list
-    x: int = 0              # left end in the cell
-
-    @property
-    def width(self):
-        return max(x + max(hi for _, hi in m.extents().values()) for m, x in self.n + self.p)
-
-
-def capacitor_switches(k, count, sizes, bits):
-    """The switches of capacitor k. Strips of vp and vn leave each row on the channel side and
-    all others on the far side."""
-    t, b = f"t{k}", f"b{k}"
-    outward = {t, b, f"t{k + 1}", "vss", "bus"}
-    n, p = [], []
-
-    def device(name, polarity, group, gates, diffs, far, near=None):
-        try:
-            return Mos(name, polarity, sizes[group][0], sizes[group][1], gates, diffs, far, near_gate=near,
-                       rail_nets=outward)
-        except ValueError as error:
-            raise ValueError(f"size group {group!r}: {error}") from None
-
-    # transmission gates, t vp b vn t for every finger
-    if k in netlist.switched(bits):
-        f = sizes["select_n"][2] * count
-        n.append(device(f"select_n{k}", "n", "select_n", [f"cp{k}", f"cn{k}"] * 2 * f,
-                        [t, "vp", b, "vn"] * f + [t], f"cp{k}", f"cn{k}"))
-        f = sizes["select_p"][2] * count
-        p.append(device(f"select_p{k}", "p", "select_p", [f"cp{k}b", f"cn{k}b"] * 2 * f,
-                        [t, "vp", b, "vn"] * f + [t], f"cp{k}b", f"cn{k}b"))
-
-    # precharge, ground and share
-    if k in netlist.charged(bits):
-        f = sizes["charge_n"][2] * count
-        n.append(device(f"charge_n{k}", "n", "charge_n", ["top"] * f, _repeat(t, "bus", f), "top"))
-        f = sizes["charge_p"][2] * count
-        p.append(device(f"charge_p{k}", "p", "charge_p", ["topb"] * f, _repeat(t, "bus", f), "topb"))
-    else:
-        f = sizes["clear"][2]
-        n.append(device(f"clear{k}", "n", "clear", ["top"] * f, _repeat(t, "vss", f), "top"))
-    f = sizes["ground"][2] * count
-    n.append(device(f"ground{k}", "n", "ground", ["pre"] * f, _repeat(b, "vss", f), "pre"))
-    if k < netlist.SHARED - 1:
-        f = sizes["share"][2]
-        n.append(device(f"share{k + 1}", "n", "share", [f"share{k + 1}"] * f, _repeat(t, f"t{k + 1}", f),
-                        f"share{k + 1}"))
-    return Slice(k, _row(n), _row(p))
-
-
-def slice_order(bits):
-    """Capacitors along the band: the largest at the two ends, C0 to C4 in the middle, each
-    next smaller binary one beside them."""
-    binary = sorted((k for k in range(bits) if k > netlist.SHARED), reverse=True)
-    left, right = binary[0::2], binary[1::2]
-    middle = [k for k in range(min(bits, netlist.SHARED + 1))]
-    return left + middle + right[::-1]
-
-
-# ROUTING
-
-@dataclass
-class Vertical:
-    """A Metal3 line: its net, x, lower end and upper end, each ("m2", y), ("m4", y) or (None, y)."""
-    net: str
-    x: int
-    low: tuple
-    high: tuple
-    middle: tuple = ()      # further Metal2 rows that it lands on
+    Painter(canvas).hline(layer, y, x0, x1, net, width)
 
 
 def _segment(a, b, toward=0):
@@ -304,468 +227,712 @@ def _segment(a, b, toward=0):
     return lo, hi
 
 
-class Bank:
-    """The floorplan: the array of units at the bottom and the switch band over it.
+# SWITCHES OF ONE UNIT
 
-    The band holds one slice of switches for each capacitor, the nMOS row facing the array, the
-    channel with vp and vn, then the pMOS row and the gate lines along the top edge.
-    Every unit has its own two Metal3 lines up to the collector lines of its capacitor under the
-    band, one for its top plate and one for its bottom plate. A block at the left edge holds the
-    inverters, the bus switches and the ports of the controls; vp and vn leave at the right edge."""
+@dataclass
+class Part:
+    """A device of a unit cell. gates and diffs hold the role of each finger and diffusion, first
+    the place of its leftmost strip on the cell's strip grid."""
+    name: str
+    polarity: str
+    group: str
+    gates: list
+    diffs: list
+    first: int
+
+
+def _repeat(a, b, fingers):
+    """Diffusions of a device of this many fingers between nets a and b, a on the left."""
+    return [a if k % 2 == 0 else b for k in range(fingers + 1)]
+
+
+def parts(kind, sizes):
+    """Devices of a cell of this kind, and its number of strips: "msb" for a unit charged from
+    the bus, "lsb" for C2 and C1, which are cleared and share their top plates, and "last" for
+    C0, which is never switched and keeps the strips of the others. The share switch of C2 to C0
+    stands at the cell's left edge and joins its top plate to that of the cell on its left
+    ("link"), whose join so stays short and away from the bottom plate."""
+    found, strip = [], 0
+
+    def add(name, polarity, group, gates, diffs, under=False):
+        nonlocal strip
+        found.append(Part(name, polarity, group, gates, diffs, strip))
+        if not under:
+            strip += len(diffs)
+
+    if kind != "msb":
+        f = sizes["share"][2]
+        add("share", "n", "share", ["share"] * f, _repeat("link", "t", f))
+    f = sizes["ground"][2]
+    add("ground", "n", "ground", ["pre"] * f, _repeat("vss", "b", f))
+    f = sizes["select_n"][2]
+    if kind == "last":
+        strip += 4 * f + 1
+    else:
+        add("select_p", "p", "select_p", ["cnb", "cpb"] * 2 * f, ["b", "vp", "t", "vn"] * f + ["b"], under=True)
+        add("select_n", "n", "select_n", ["cn", "cp"] * 2 * f, ["b", "vp", "t", "vn"] * f + ["b"])
+    if kind == "msb":
+        f = sizes["charge_n"][2]
+        add("charge_p", "p", "charge_p", ["topb"] * f, _repeat("t", "bus", f), under=True)
+        add("charge_n", "n", "charge_n", ["top"] * f, _repeat("t", "bus", f))
+    else:
+        f = sizes["clear"][2]
+        add("clear", "n", "clear", ["top"] * f, _repeat("t", "vss", f))
+    return found, strip
+
+
+def strip_pitch(sizes):
+    """Strip to strip, the same in every device of a cell so that nMOS and pMOS strips line up."""
+    pitch = GATE_PAD + L.GAT_SP
+    for group in ("select_n", "select_p", "charge_n", "charge_p", "ground", "clear", "share"):
+        w, l, _ = sizes[group]
+        cut_to_gate = NARROW_CUT if w < CONTACT_W else L.CNT_ACT_POLY
+        pitch = max(pitch, l + 2 * cut_to_gate + L.CNT)
+    return -snap_down(-pitch, 10)
+
+
+def head_gap(pitch):
+    """Activ to the GatPoly pad of a gate contact. The contact's Metal1 must clear the strips'
+    Metal1, half a pitch to the side, which ends STRIP_END short of the Activ."""
+    side = pitch // 2 - STRIP
+    clear = L.M1_SP + 5
+    rise = math.sqrt(clear ** 2 - side ** 2) if side < clear else 0
+    need = rise - STRIP_END - HEAD_M1[0]
+    return max(L.GAT_ACT, L.CNT_POLY_ACT - HEAD_CUT[0], -snap_down(-need, 10))
+
+
+class Fingers:
+    """A device of a cell drawn finger by finger: every gate has a contact of its own at its head,
+    and every diffusion a Metal1 strip that leaves on the other side.
+
+    In its own frame the Activ spans y from 0 to w with the heads above; fy maps that frame's y
+    to the cell's."""
+
+    def __init__(self, part, sizes, pitch, head, x0):
+        self.part = part
+        self.w, self.l, _ = sizes[part.group]
+        self.head = head
+        self.strips = [x0 + (part.first + k) * pitch for k in range(len(part.diffs))]
+        self.gates = [x + pitch // 2 for x in self.strips[:-1]]
+        self.narrow = self.w < CONTACT_W
+        self.cuts = [self.w - CONTACT_W + L.ACT_CNT] if self.narrow else contact_rows(self.w)
+        self.strip_top = self.cuts[-1] + L.CNT + L.M1_END
+        self.pad = self.w + head
+
+    def draw(self, paint, fy, nets):
+        def rect(layer, x0, y0, x1, y1, net=None):
+            paint.rect(layer, x0, fy(y0), x1, fy(y1), net=net)
+
+        w = self.w
+        rect(L.ACTIV, self.strips[0] - END, 0, self.strips[-1] + END, w)
+        for x in self.strips:
+            if self.narrow:
+                rect(L.ACTIV, x - CONTACT_W // 2, w - CONTACT_W, x + CONTACT_W // 2, w)
+            for y in self.cuts:
+                rect(L.CONT, x - L.CNT // 2, y, x + L.CNT // 2, y + L.CNT)
+        for x, role in zip(self.gates, self.part.gates):
+            g0 = snap_down(x - self.l / 2)
+            rect(L.GATPOLY, g0, -L.GAT_EXT, g0 + self.l, self.pad + GATE_PAD)
+            rect(L.GATPOLY, x - GATE_PAD // 2, self.pad, x + GATE_PAD // 2, self.pad + GATE_PAD)
+            rect(L.CONT, x - L.CNT // 2, self.pad + HEAD_CUT[0], x + L.CNT // 2, self.pad + HEAD_CUT[1])
+            rect(L.METAL1, x - STRIP // 2, self.pad + HEAD_M1[0], x + STRIP // 2, self.pad + HEAD_M1[1], net=nets[role])
+
+
+# THE BANK
+
+class Bank:
+    """Two rows of unit cells, the gate lines between them, and the logic at the left edge.
+
+    A unit cell is one MIM unit with its own switches under it, and it is drawn the same for
+    every unit: row A hangs from its MIM row, and row B is row A turned by half a turn, so that
+    the gate lines of both run between the rows. A vss wall of every metal stands between two
+    cells and a Metal5 vss line between their plates, so no plate sees another. C3 to C0 add
+    their share switches and the joins of their top plates. A ring of dummy units closes the
+    array; vp and vn leave at the right edge."""
 
     def __init__(self, sizes=None, bits=8, unit_w_um=4.8, unit_l_um=4.8):
         self.bits = bits
-        self.counts = dict(zip(range(bits - 1, -1, -1), netlist.units(bits)))
         self.sizes = resolve(sizes)
         self.w, self.l = unit_nm("unit_w_um", unit_w_um), unit_nm("unit_l_um", unit_l_um)
-        self.unit = Cmim(self.w / 1000, self.l / 1000)
         self.grid = placement(bits)
         self.columns = len(self.grid[0])
-        self.slices = [capacitor_switches(k, self.counts[k], self.sizes, bits) for k in slice_order(bits)]
-        self._pitch()
-        self.logic = Logic(self, min(self.band_x0, -self.array_half) - 1500)
-        self._heights()
-        self._units()
-        self._routes()
-        self.logic.route()
+        self.sites = self.columns + 2
+        self.pitch = strip_pitch(self.sizes)
+        self.head = head_gap(self.pitch)
+        self.kinds = {kind: parts(kind, self.sizes) for kind in ("msb", "lsb", "last")}
+        self._across()
+        # The logic stands between the ties of a row. Where its channel is short of rows, the
+        # rows of the cells grow between the gate rows of the pMOS and the well tie, where no
+        # plate is wired.
+        for self.stretch in range(0, 40 * TRACK_PITCH, TRACK_PITCH):
+            self._down()
+            self._logic()
+            try:
+                for block in self.blocks:
+                    block.route()
+            except ValueError as error:
+                if "no row left" not in str(error):
+                    raise
+                continue
+            break
+        else:
+            raise ValueError("the logic does not fit between the ties of a row")
+        self._tracks()
         self._ports()
 
-    # FLOORPLAN
-    def _pitch(self):
-        sheet = self.unit.top.box
-        site = self.w + ENC + WIDE_SP + ISLAND // 2 + TAB_REACH + TM1_SP - sheet[0]
-        site = max(site, self.w + 2 * ENC + WIDE_SP + ISLAND + WIDE_SP)
+    def kind(self, k):
+        if k in netlist.charged(self.bits):
+            return "msb"
+        return "last" if k == 0 else "lsb"
+
+    def x_site(self, site):
+        """Left edge of a site column; the end dummies stand at 0 and sites - 1."""
+        return site * self.px
+
+    # FLOORPLAN ACROSS
+    def _across(self):
+        """Site pitch, the strips of each kind of cell and the x of its lines.
+
+        The gate lines of row A take every other slot, and those of row B, turned, fall between
+        them, so that the gate lines of the two rows never meet between the rows."""
+        strips = max(count for _, count in self.kinds.values())
+        margin = STRIP // 2 + L.M1_SP + 20 + STRIP // 2
+        spread = 2 * CONNECTORS - 1
+        # the TopMetal1 wall keeps MIM.e to the MIMs either side and TM1.b to the top plate's strip
+        beside = cmim.TM1_SP_MIM + WALL_TM1 // 2
+        reach = WALL_TM1 // 2 + TM1_SP + TAB // 2
+        site = max(self.w + 2 * beside, (strips - 1) * self.pitch + 2 * margin, (spread + 1) * SLOT + 2 * SLOT,
+                   2 * reach)
         self.px = -snap_down(-site, 20)
-        self.py = -snap_down(-(self.l + 2 * ENC + GAP_Y), 10)
-        self.sites = self.columns + 2
-        self.array_half = self.sites * self.px // 2
+        self.mx = snap_down((self.px - self.w) // 2)
+        self.first_strip = {kind: snap_down((self.px - (count - 1) * self.pitch) // 2, 10)
+                            for kind, (_, count) in self.kinds.items()}
+        x0 = snap_down((self.px - spread * SLOT) // 2)
+        self.slots = [x0 + k * SLOT for k in range(spread)]
+        self.fingers = {kind: [Fingers(part, self.sizes, self.pitch, self.head, self.first_strip[kind])
+                               for part in devices] for kind, (devices, _) in self.kinds.items()}
 
-        # slices side by side, each as near the lines of its units as the order allows: a
-        # single over its column, a binary capacitor at the end of its columns on its side
-        gap = DEVICE_GAP["poly", "poly"] + 300
-        order = [s.k for s in self.slices]
-        middle = [k for k in order if k <= netlist.SHARED]
-        wanted = []
-        for s in self.slices:
-            xs = [self.x_of(c + 1) for row in self.grid for c, cap in enumerate(row) if cap == s.k]
-            if s.k in middle:
-                wanted.append((min(xs) + max(xs)) // 2 - s.width // 2)
-            elif order.index(s.k) < order.index(middle[0]):
-                wanted.append(min(xs))
-            else:
-                wanted.append(max(xs) - s.width)
-        for s, x in zip(self.slices, _packed(wanted, [s.width + gap for s in self.slices])):
-            s.x = snap_down(x, 10)
-        self.band_x0 = self.slices[0].x
-        self.band_x1 = self.slices[-1].x + self.slices[-1].width
-        self.x_right = max(self.band_x1, self.array_half) + 1000
+        # the top plate's TopVia1 on a strip of the top plate of a unit charged from the bus
+        t_strips = [x for f in self.fingers["msb"] for x, role in zip(f.strips, f.part.diffs) if role == "t"]
+        inside = [x for x in t_strips if reach <= x <= self.px - reach] or [snap_down(self.px // 2, 10)]
+        self.t_x = min(inside, key=lambda x: (abs(x - self.px // 2), x))
+        self.risers, self.connectors = {}, {}
+        for kind in self.kinds:
+            self.risers[kind], self.connectors[kind] = self._lines(kind)
 
-    def x_of(self, site):
-        """Centre of a site column, the end dummies at 0 and sites - 1."""
-        return (2 * site - (self.sites - 1)) * self.px // 2
+    def _lines(self, kind):
+        """Risers of the two plates, each over a strip of its own plate, and the slot of every gate
+        line. A gate line of the nMOS runs down over the strips of the channel: pre must stay off
+        both plates, top and share off the top plate, and cp and cn must see both plates alike, or
+        their edges would leave charge on the plates that does not scale with the units."""
+        fingers = self.fingers[kind]
+        strips = [(x, role) for f in fingers if f.part.polarity == "n" for x, role in zip(f.strips, f.part.diffs)]
+        # a strip that runs on to its pMOS runs past a gate line for the whole channel, one of an
+        # nMOS alone only down to its row
+        across = {x for f in fingers if f.part.polarity == "p" for x in f.strips}
+        heads = defaultdict(list)
+        for f in fingers:
+            for x, role in zip(f.gates, f.part.gates):
+                heads[f.part.polarity, role].append(x)
+        nets = sorted(heads, key=lambda key: (key[0], key[1]))
+        gates = self.slots[0::2]
 
-    def _heights(self):
-        n_devices = [m for s in self.slices for m, _ in s.n]
-        p_devices = [m for s in self.slices for m, _ in s.p]
-        logic_n = self.logic.devices("n")
-        logic_p = self.logic.devices("p")
+        def near(slot, roles, risers):
+            # strips couple strongly within a few hundred nm, the risers on Metal4 far wider;
+            # the top plate's riser is walled in by vss and counts a third
+            found = 0.0
+            for x, role in strips:
+                d = abs(x - slot)
+                if role in roles:
+                    found += (1.0 if x in across else 0.3) * (1.0 if d < 150 else 0.5 if d < 250 else 0.2 if d < 350 else 0.0)
+            for x, weight in risers:
+                d = abs(x - slot)
+                found += weight * (1.0 if d < 450 else 0.6 if d < 900 else 0.3 if d < 1500 else 0.0)
+            return found
 
-        # array, its vss rail, the collector lines: a capacitor's two one over the other on
-        # Metal2 and Metal4, the capacitors an empty row apart
-        self.mim_y = [s * self.py for s in range(ROWS + 2)]
-        self.array_top = self.mim_y[-1] + self.l + ENC
-        self.y_ring = self.array_top + 400 + tap.TIE // 2
-        caps = sorted(self.counts, reverse=True)
-        first = self.y_ring + tap.TIE // 2 + L.MN_SP + PAD // 2 + 200
-        self.collector_y = {k: first + 2 * j * TRACK_PITCH for j, k in enumerate(caps)}
+        def cost(key, slot, t_riser, b_riser):
+            polarity, role = key
+            mean = sum(heads[key]) / len(heads[key])
+            found = abs(slot - mean) / 1e4
+            if polarity == "p":
+                return found
+            top = near(slot, ("t", "link"), [(t_riser, 0.3)])
+            bottom = near(slot, ("b",), [(b_riser, 1.0)])
+            if role == "pre":
+                return found + 10 * (top + bottom)
+            if role == "top":
+                # top falls as the cleared top plates are left open: its line must not cross their
+                # join in the channel
+                span = [x for x, r in strips if r == "t"] + [t_riser]
+                crossing = min(span) - SLOT < slot < max(span) + SLOT
+                return found + 10 * top + 10 * crossing
+            if role == "share":
+                return found + 10 * top
+            return found + abs(top - bottom)
 
-        # rows under the nMOS, whose far side faces down
-        n_top_far = max(max(-m.far_m1, -m.far_poly) for m in n_devices + logic_n)
-        low = max(self.collector_y.values()) + 2 * TRACK_PITCH
-        self.y_n = low + (len(FAR_N) - 1) * TRACK_PITCH + VIA_REACH + 100 + n_top_far
-        self.row_y = {}
-        for k, name in enumerate(FAR_N):
-            self.row_y[name] = self.y_n - n_top_far - 100 - VIA_REACH - k * TRACK_PITCH
-
-        # channel, pMOS with its far side up, rows over it
-        n_top = self.y_n + max(m.near_top for m in n_devices + logic_n)
-        self.channel = list(CHANNEL)
-        for k, name in enumerate(self.channel):
-            self.row_y[name] = n_top + 150 + k * TRACK_PITCH
-        self.y_p = self.row_y[self.channel[-1]] + max(m.near_top for m in p_devices + logic_p) + 150
-        far_p = max(max(-m.far_m1, -m.far_poly) for m in p_devices)
-        for k, name in enumerate(FAR_P):
-            self.row_y[name] = self.y_p + far_p + 100 + VIA_REACH + k * TRACK_PITCH
-        reach = [self.row_y[FAR_P[-1]] + VIA_REACH + L.M1_SP + 20]
-        reach += [self.y_p - m.far_m1 + L.M1_SP + 20 for m in logic_p] + [self.y_p - m.far_poly + 100 for m in logic_p]
-        self.y_vdd = max(reach) + tap.TIE // 2
-        span_p = max(m.span_w for m in p_devices + logic_p)
-        self.well = (self.y_p - span_p - L.NW_ENC_P, self.y_vdd + tap.TIE // 2 + L.NW_ENC_NTIE)
-        self.y_vss = self.well[1] + L.NW_SP_PTIE + 20 + tap.TIE // 2
-        self.gate_y0 = self.y_vss + PAD // 2 + L.MN_SP + TRACK // 2 + 100
-        # The block at the left edge has its nMOS row lower, on a vss rail level with the band's vss
-        # line, so that its channel is taller than the band's.
-        self.logic_vss = self.row_y["vss"]
-        self.logic_n = self.logic_vss + tap.TIE // 2 + max(max(L.M1_SP + 20 - m.far_m1, 100 - m.far_poly)
-                                                          for m in logic_n)
-        low = self.logic_n + max(m.near_top for m in logic_n) + 150
-        high = self.y_p - max(m.near_top for m in logic_p) - 150
-        self.logic_rows = list(range(low, high + 1, TRACK_PITCH))
-
-        # gate lines of the band
-        m2, m4 = set(), set()
-        for s in self.slices:
-            for m, _ in s.n:
-                m2 |= {m.far_gate, m.near_gate} - {None} - LONG
-            for m, _ in s.p:
-                m4 |= {m.far_gate, m.near_gate} - {None} - LONG
-        self.tracks = {"m2": sorted(m2, key=_gate_order), "m4": sorted(m4, key=_gate_order)}
-        self.track_y = {layer: {net: self.gate_y0 + k * TRACK_PITCH for k, net in enumerate(nets)}
-                        for layer, nets in self.tracks.items()}
-
-    # UNITS AND THEIR LINES
-    def _units(self):
-        """Each unit's site and the x of its two lines, and the extent of every collector line.
-
-        A unit's top and bottom lines run side by side, one pair for each row of the column, the
-        pairs spread across the column, so that a line couples to its own plate's partner more
-        than to the lines of other capacitors."""
-        self.unit_sites = []
-        spans = defaultdict(list)
-        pair = 2 * SLOT
-        inside = self.w + 2 * ENC - 2 * 150
-        step = max(pair + SLOT, snap_down((inside - pair) // max(ROWS - 1, 1), 10))
-        first = snap_down((step * (ROWS - 1) + pair) // 2, 10)
-        for r, row in enumerate(self.grid):
-            for c, k in enumerate(row):
-                if k is None:
+        best = None
+        t_options = [x for x, role in strips if role == "t"]
+        b_options = [x for x, role in strips if role == "b"]
+        for t_riser in t_options:
+            for b_riser in b_options:
+                # the bottom plate's riser keeps clear of the vss beside the top plate's and of its
+                # jog from the TopVia1
+                jog = (min(t_riser, self.t_x) - PAD, max(t_riser, self.t_x) + PAD)
+                if abs(b_riser - t_riser) < 2 * SLEEVE or jog[0] < b_riser < jog[1]:
                     continue
-                x = self.x_of(c + 1)
-                t_x = x + first - r * step
-                self.unit_sites.append((k, r, c, t_x, t_x - pair))
-                spans["t", k].append(t_x)
-                spans["b", k].append(t_x - pair)
-        self.spans = spans
+                free_n = [x for x in gates if min(abs(x - t_riser), abs(x - b_riser)) >= SLOT - 10]
+                for chosen in itertools.permutations(gates, len(nets)):
+                    if any(key[0] == "n" and x not in free_n for key, x in zip(nets, chosen)):
+                        continue
+                    total = sum(cost(key, x, t_riser, b_riser) for key, x in zip(nets, chosen))
+                    total += (abs(t_riser - self.t_x) + abs(b_riser - self.t_x)) / 1e5
+                    if best is None or total < best[0]:
+                        best = (total, (t_riser, b_riser), dict(zip((key[1] for key in nets), chosen)))
+        if best is None:
+            raise ValueError(f"no slots for the gate lines of a {kind} cell")
+        return best[1], best[2]
 
-    # SLICES
-    def pins(self, s):
-        """Pins of a slice: (net, x, y, side, kind, polarity) with side up or down in the cell and
-        kind one of "diff", "near" (near gate contact) or "far" (far gate contact, which leaves on
-        the far side)."""
-        out = []
-        for devices, place_of in ((s.n, lambda dx: Place(dx=s.x + dx, dy=self.y_n)),
-                                  (s.p, lambda dx: Place(dx=s.x + dx, dy=self.y_p, sy=-1))):
-            for m, dx in devices:
-                place = place_of(dx)
-                far_pad = m.fb_hi - MOS_PAD + L.POLY_CNT - L.M1_END
-                for pin in m.pins:
-                    kind = "diff" if not pin.gate else "far" if pin.what.endswith(".g") else "near"
-                    y, side = (far_pad, "far") if kind == "far" else (pin.y, pin.side)
-                    x, y = place.point(pin.x, y)
-                    going = (1 if side == "near" else -1) * place.sy
-                    out.append((pin.net, x, y, "up" if going > 0 else "down", kind, m.polarity))
-        return out
+    # FLOORPLAN DOWN
+    def _down(self):
+        """Heights in a cell's own frame, y = 0 at the bottom of its MIM and the switches below,
+        and the rows, the zone of the gate lines and the dummy rows in the cell's."""
+        s = self.sizes
+        head_top = self.head + HEAD_M1[1]
+        n_w = max([s[g][0] for g in ("select_n", "charge_n", "ground", "clear", "share")] + [CONTACT_W])
+        p_w = max([s[g][0] for g in ("select_p", "charge_p")] + [CONTACT_W])
+        y = {"b_via": -ENC // 2, "island": -(ENC + WIDE_SP + ISLAND // 2)}
+        y["shield"] = -(ENC + L.MN_SP + 40 + PAD // 2)
+        y["ptie"] = y["island"] - TAB_REACH - 300
+        top = y["ptie"] - tap.TIE // 2 - L.M1_SP - 40 - VIA_REACH
+        for k, name in enumerate(N_GATES):
+            y["gate_" + name] = top - k * TRACK_PITCH
+        self.n_head = y["gate_" + N_GATES[-1]] - VIA_REACH - 100 - head_top
+        for k, name in enumerate(CHANNEL):
+            y[name] = self.n_head - n_w - 250 - k * TRACK_PITCH
+        self.p_head = y[CHANNEL[-1]] - 250 - p_w
+        for k, name in enumerate(P_GATES):
+            y["gate_" + name] = self.p_head - head_top - 100 - VIA_REACH - k * TRACK_PITCH
+        y["ntie"] = y["gate_" + P_GATES[-1]] - VIA_REACH - L.M1_SP - 20 - tap.TIE // 2 - self.stretch
+        y["well"] = (y["ntie"] - tap.TIE // 2 - L.NW_ENC_NTIE, self.p_head + p_w + L.NW_ENC_P)
+        y["psd"] = (self.p_head - L.PSD_GATE, self.p_head + p_w + L.PSD_GATE)
+        y["bottom"] = y["well"][0] - 300
+        self.y = y
 
-    def _routes(self):
-        """Metal3 lines of every slice, and the rows of its channel."""
-        lines = [x for _, _, _, t_x, b_x in self.unit_sites for x in (t_x, b_x)]
-        self.routes = []
-        band = []                       # Metal3 lines of the slices placed so far
-        jogs = defaultdict(list)        # Metal2 pieces on the gate rows so far
-        for index, s in enumerate(self.slices):
-            k = s.k
-            t, b = f"t{k}", f"b{k}"
-            pins = self.pins(s)
-            route = {"slice": s, "rows": defaultdict(list), "pins": pins, "row": {}}
+        # row B at its MIM's top edge y_b, row A above it at its MIM's bottom edge y_a; the gate
+        # lines of the two logic blocks take the two ends of the zone, a row apart
+        count = 6 + 4 * len(netlist.switched(self.bits))
+        self.zone = (-(-count // 2) + 2) * TRACK_PITCH + 2 * 300
+        self.y_b = 0
+        self.y_a = self.y_b - 2 * y["bottom"] + self.zone
+        self.zone_top = self.y_a + y["bottom"]
+        self.zone_bottom = self.y_b - y["bottom"]
 
-            # rows of every pin
-            families = {}
-            for net, px, py, side, kind, polarity in pins:
-                if net in (t, b):
-                    row = PLATE_ROWS[net[0], side]
-                elif net == f"t{k + 1}":
-                    row = "link"
-                elif net in DROPS:
-                    row = net if side == "up" else DROPS[net]
-                elif net == "bus":
-                    row = "bus_n" if side == "down" else "bus_p"
-                elif net in LONG:
-                    row = net
-                else:
-                    row = None
-                    families[net, px, side] = GATE_ROWS[polarity, kind]
-                route["row"][net, px, side] = row
+        # dummy rows, MIM bottom edges
+        self.y_top = self.y_a + self.l + 2 * ENC + GAP
+        self.y_bottom = self.y_b - 2 * self.l - 2 * ENC - GAP
 
-            # pMOS strips of vp and vn drop to their lines on the nMOS side
-            taken = list(band)
-            for net, px, py, side, kind, polarity in pins:
-                if net in DROPS and side == "down":
-                    taken.append(Vertical(net, px, ("m2", self.row_y[net]), ("m2", self.row_y[DROPS[net]])))
-                    route["rows"][DROPS[net]].append((net, [px]))
+    def _tracks(self):
+        """Gate lines between the rows, alternately on Metal2 and Metal4: those of the block over
+        them at the top, those of the block under them at the bottom. The lines that switch in
+        the precharge have lines of the search beside them and over or under them, as a line
+        between two that switch the other way would be kicked past the rails."""
+        busy = ["pre", "top", "topb"] + [f"share{k}" for k in range(netlist.SHARED - 1, 0, -1)]
+        quiet = []
+        for k in netlist.switched(self.bits):
+            quiet += [f"cp{k}", f"cp{k}b", f"cn{k}", f"cn{k}b"]
+        self.track_y = {"m2": {}, "m4": {}}
+        row0 = 0
+        for block in self.blocks:
+            mine = [net for net in busy + quiet if net in block.x_line]
+            rows = -(-len(mine) // 2)
+            slots = {}
+            for index, net in enumerate(net for net in busy if net in mine):
+                layer, row = index % 2, (index // 2) * 3 + index % 2
+                while (row, layer) in slots or row >= rows:
+                    row = (row + 1) % rows
+                slots[row, layer] = net
+            free = [(row, layer) for row in range(rows) for layer in (0, 1) if (row, layer) not in slots]
+            for key, net in zip(free, [net for net in quiet if net in mine]):
+                slots[key] = net
+            for (row, layer), net in slots.items():
+                self.track_y["m2" if layer == 0 else "m4"][net] = (self.zone_top - 300 - TRACK_PITCH // 2
+                                                                  - (row0 + row) * TRACK_PITCH)
+            row0 += rows + 1
 
-            # the collector lines come up to the rows of the plates under the nMOS and over the
-            # pMOS, b at the left end of the slice and t at the right, far from each other
-            ends = [px for n, px, py, side, kind, polarity in pins if n in (t, b)]
-            span = (s.x, s.x + s.width)
-            for net, layer, end in ((b, "m4", min(ends)), (t, "m2", max(ends))):
-                x = self._free(end, taken, lines, span)
-                upper, lower = PLATE_ROWS[net[0], "up"], PLATE_ROWS[net[0], "down"]
-                taken.append(Vertical(net, x, (layer, self.collector_y[k]), ("m2", self.row_y[upper]),
-                                      (self.row_y[lower],)))
-                self.spans[net[0], k].append(x)
-                for side, row in (("down", lower), ("up", upper)):
-                    found = [px for n, px, py, s_, kind, polarity in pins if n == net and s_ == side]
-                    route["rows"][row].append((net, found + [x]))
+    def place(self, row, site):
+        """Placement of the cell of row 0 (A) or 1 (B) at a site column."""
+        x = self.x_site(site)
+        if row == 0:
+            return Place(dx=x, dy=self.y_a)
+        return Place(dx=x + self.px, dy=self.y_b, sx=-1, sy=-1)
 
-            # gate lines up to the gate lines of the band, nearest their pins
-            for (net, px, side), rows in sorted(families.items(), key=lambda item: item[0][1]):
-                layer = "m2" if rows[0] in GATE_ROWS["n", "near"] + GATE_ROWS["n", "far"] else "m4"
-                x, row, piece = self._slot(px, taken, jogs, rows, span)
-                taken.append(Vertical(net, x, ("m2", self.row_y[row]), (layer, self.track_y[layer][net])))
-                jogs[row].append(piece)
-                route["rows"][row].append((net, list(piece)))
-                route["row"][net, px, side] = row
-            route["verticals"] = [v for v in taken if v not in band]
-            band += route["verticals"]
+    def frame(self, row, y):
+        """The bank's y of y in the frame of the cells of row 0 (A) or 1 (B)."""
+        return self.y_a + y if row == 0 else self.y_b - y
 
-            # share switch: its far side reaches the left t strip of the next slice
-            share = f"t{k + 1}"
-            ends = [px for net, px, py, side, kind, polarity in pins if net == share]
-            if ends:
-                following = self.pins(self.slices[index + 1])
-                strip = min(px for net, px, py, side, kind, polarity in following if net == share and side == "down")
-                route["link"] = (min(ends), strip)
-            self.routes.append(route)
+    def at(self, row, name):
+        return self.frame(row, self.y[name])
 
-    def _free(self, x, taken, lines, span):
-        """x of a collector's Metal3 line near x within span, clear of the units' lines and well
-        clear of the lines of other nets taken in the band."""
-        others = [(other, SLOT) for other in lines] + [(v.x, CLEAR) for v in taken]
-        candidates = {x} | {other + sign * room for other, room in others for sign in (-1, 1)}
-        for c in sorted(candidates, key=lambda c: (abs(c - x), c)):
-            if span[0] <= c <= span[1] and all(abs(c - other) >= room for other, room in others):
-                return c
-        raise ValueError(f"no room for a collector line near x = {x / 1000:g} um")
-
-    def _slot(self, pin_x, taken, jogs, rows, span):
-        """(x, row, Metal2 piece) of a line near pin_x within span, clear of the lines taken and
-        of the rows' jogs."""
-        def room(other):
-            return CLEAR if _plate(other.net) else SLOT
-
-        candidates = {pin_x} | {other.x + sign * room(other) for other in taken for sign in (-1, 1)}
-        for x in sorted(candidates, key=lambda x: (abs(x - pin_x), x)):
-            if not span[0] <= x <= span[1] or any(abs(x - other.x) < room(other) for other in taken):
+    # LOGIC AND PORTS
+    def _logic(self):
+        """The inverters and the bus switches in two blocks at the left edge, under and over the
+        gate lines, with the cells shared out so that the two are about as wide. The bus switches
+        stay in the block under them, on row B's ties."""
+        cells = logic_cells(self.sizes, self.bits)
+        x1 = self.x_site(0) - 1500
+        split = {0: [], 1: [cell for cell in cells if "bus" in cell[1] or cell[1][0].startswith("step")]}
+        width = {row: x1 - Logic(self, x1, split[row], row).x0 if split[row] else 0 for row in (0, 1)}
+        for cell in cells:
+            if cell in split[1]:
                 continue
-            for toward in (x - pin_x or 1, -(x - pin_x) or -1):
-                lo, hi = _segment(pin_x, x, toward)
-                for row in rows:
-                    if not any(lo < b + L.MN_SP and a < hi + L.MN_SP for a, b in jogs[row]):
-                        return x, row, (lo, hi)
-        raise ValueError(f"no room for a Metal3 line near x = {pin_x / 1000:g} um in the {rows[0]} row")
+            row = min(width, key=lambda r: (width[r], r))
+            split[row].append(cell)
+            width[row] = x1 - Logic(self, x1, split[row], row).x0
+        self.blocks = [Logic(self, x1, split[row], row) for row in (0, 1)]
+        self.x0 = min(block.x0 for block in self.blocks)
+        for block in self.blocks:
+            block.x0 = self.x0
+        self.x_line = {net: x for block in self.blocks for net, x in block.x_line.items()}
 
     def _ports(self):
         inputs = [p for p in netlist.ports(self.bits) if p not in ("vdd", "vss", "vp", "vn")]
-        y = min(self.logic_vss - tap.TIE // 2, min(self.row_y[name] for name in FAR_N)) - 600
-        self.logic.port_y = {}
-        for net in inputs:
-            while abs(y - self.y_ring) < PAD // 2 + L.MN_SP + TRACK // 2:
-                y -= TRACK_PITCH
-            self.logic.port_y[net] = y
-            y -= TRACK_PITCH
+        for block in self.blocks:
+            y = block.vss_y - tap.TIE // 2 - 600
+            block.port_y = {}
+            for net in inputs:
+                if net in block.x_line:
+                    block.port_y[net] = y
+                    y -= TRACK_PITCH
+
+    # NETS OF A UNIT
+    def nets(self, k, index):
+        unit = f"{k}_{index}"
+        found = {"t": f"t{unit}", "b": f"b{unit}", "link": f"t{k + 1}_0", "cp": f"cp{k}", "cn": f"cn{k}",
+                 "cpb": f"cp{k}b", "cnb": f"cn{k}b", "share": f"share{k + 1}"}
+        for net in ("vp", "vn", "vss", "bus", "top", "topb", "pre"):
+            found[net] = net
+        return found
 
     # DRAWING
     def draw(self):
         sheet = Sheet()
-        self._array(sheet)
-        self._collectors(sheet)
-        for route in self.routes:
-            self._slice(sheet, route)
-        self._band(sheet)
-        self.logic.draw(sheet)
+        self.connections = []              # (net, x, y) where a gate line leaves its cell's gate row
+        self.t_ends = {}                   # (row, site): x span of the cell's top plate join
+        self.link_ends = {}                # (row, site): x of the strip that the left cell's top plate reaches
+        self.cells = {}
+        for row in range(2):
+            for column, unit in enumerate(self.grid[row]):
+                if unit is not None:
+                    self._cell(sheet, row, column + 1, *unit)
+        self._links(sheet)
+        self._dummies(sheet)
+        self._walls(sheet)
+        self._rows(sheet)
+        self._zone(sheet)
+        self._joins(sheet)
+        for block in self.blocks:
+            block.draw(sheet)
         self.labels(sheet)
         return sheet
 
-    def _unit(self, sheet, mx0, my0, k=None, t_x=None, b_x=None):
-        """A unit of capacitor k with its two lines, or a dummy on vss."""
-        place = Place(dx=mx0, dy=my0)
-        t, b = (f"t{k}", f"b{k}") if k is not None else ("vss", "vss")
-        self.unit.draw(sheet, place)
-        box = place.box(*self.unit.top.box)
-        xi, yc = mx0 + self.w + ENC + WIDE_SP + ISLAND // 2, my0 + snap_down(self.l // 2)
-        sheet.rect(L.TOPMETAL1, box[2] - TAB, yc - TAB // 2, xi + TAB_REACH, yc + TAB // 2, net=t)
-        cut(sheet, TOPVIA1, xi, yc, net=t)
-        if k is None:
-            # the dummy's top plate lands on its own bottom plate
-            sheet.rect(L.METAL5, mx0 + self.w + ENC - 10, yc - ISLAND // 2, xi + ISLAND // 2, yc + ISLAND // 2)
-            return
-        square(sheet, L.METAL5, xi, yc, ISLAND, net=t)
-        cut(sheet, L.VIA4, xi, yc, net=t)
-        square(sheet, L.METAL4, xi, yc, PAD, net=t)
-        hline(sheet, L.METAL4, yc, t_x - VIA_REACH, xi, net=t)
-        cut(sheet, L.VIA3, t_x, yc, net=t)
-        top = self.collector_y[k]
-        vline(sheet, L.METAL3, t_x, yc - VIA_REACH, top + VIA_REACH, net=t)
-        cut(sheet, L.VIA2, t_x, top, net=t)
-        yb = my0 + self.l + ENC // 2
-        cut(sheet, L.VIA4, b_x, yb, net=b)
-        square(sheet, L.METAL4, b_x, yb, PAD, net=b)
-        cut(sheet, L.VIA3, b_x, yb, net=b)
-        vline(sheet, L.METAL3, b_x, yb - VIA_REACH, top + VIA_REACH, net=b)
-        cut(sheet, L.VIA3, b_x, top, net=b)
+    def _cell(self, sheet, row, site, k, index):
+        """One unit: its MIM, its switches and the wiring of its plates."""
+        kind = self.kind(k)
+        nets = self.nets(k, index)
+        paint = Painter(sheet, self.place(row, site))
+        y = self.y
+        t, b = nets["t"], nets["b"]
+        self.cells[row, site] = (k, index)
 
-    def _array(self, sheet):
-        """Units, dummies and the Metal5 that joins the dummies to each other and to vss."""
-        lines = {(r, c): (t_x, b_x) for k, r, c, t_x, b_x in self.unit_sites}
-        dummy = set()
-        for site in range(self.sites):
-            for level in range(ROWS + 2):
-                r, c = ROWS - level, site - 1
-                active = 0 < level <= ROWS and 0 <= c < self.columns and self.grid[r][c] is not None
-                mx0, my0 = self.x_of(site) - snap_down(self.w // 2), self.mim_y[level]
-                if active:
-                    self._unit(sheet, mx0, my0, self.grid[r][c], *lines[r, c])
-                else:
-                    self._unit(sheet, mx0, my0)
-                    dummy.add((site, level))
+        # capacitor and the risers of its plates, on Metal4 over strips of their own plates and
+        # clear of the gate lines on Metal3
+        self._unit(paint, t, b)
+        t_x, b_x = self.risers[kind]
+        paint.cut(L.VIA4, self.t_x, y["island"], net=t)
+        paint.hline(L.METAL4, y["island"], min(t_x, self.t_x) - PAD // 2, max(t_x, self.t_x) + PAD // 2, net=t,
+                    width=PAD)
+        paint.vline(L.METAL4, t_x, y["island"], y["t"] - VIA_REACH, net=t)
+        paint.stack(t_x, y["t"], 2, 4, net=t, pad=False)
+        # vss beside the top plate's riser makes up the Metal5 of the bottom plate, which sees far
+        # more of vss, and shields the riser from the gate lines
+        for side in (-1, 1):
+            x = t_x + side * SLEEVE
+            paint.vline(L.METAL4, x, y["ptie"] + VIA_REACH, y["t"] + VIA_REACH + L.MN_SP, net="vss")
+            paint.stack(x, y["ptie"], 1, 4, net="vss")
+        paint.cut(L.VIA4, b_x, y["b_via"], net=b)
+        paint.square(L.METAL4, b_x, y["b_via"], PAD, net=b)
+        paint.vline(L.METAL4, b_x, y["b_via"], y["b"] - VIA_REACH, net=b)
+        paint.stack(b_x, y["b"], 2, 4, net=b, pad=False)
 
-        # dummy plates joined across every gap between two dummies
-        plate_w, plate_h = self.w + 2 * ENC, self.l + 2 * ENC
-        for site, level in dummy:
-            x0 = self.x_of(site) - snap_down(self.w // 2) - ENC
-            y0 = self.mim_y[level] - ENC
-            if (site + 1, level) in dummy:
-                sheet.rect(L.METAL5, x0 + plate_w - 10, y0, x0 + self.px + 10, y0 + plate_h)
-            if (site, level + 1) in dummy:
-                sheet.rect(L.METAL5, x0, y0 + plate_h - 10, x0 + plate_w, y0 + self.py + 10)
-
-        # the ring reaches the vss rail over it at both top corners
-        tap.rail(sheet, "p", -self.array_half, self.array_half, self.y_ring)
-        for site, side in ((0, -1), (self.sites - 1, 1)):
-            x = self.x_of(site) + side * (snap_down(self.w // 2) + ENC // 2)
-            y = self.array_top - ENC // 2
-            for layer in (L.VIA4, L.VIA3, L.VIA2, L.VIA1):
-                cut(sheet, layer, x, y)
-            for layer in (L.METAL4, L.METAL3, L.METAL2):
-                square(sheet, layer, x, y, PAD)
-            vline(sheet, L.METAL1, x, y - PAD // 2, self.y_ring, width=tap.TIE)
-
-    def _collectors(self, sheet):
-        for (plate, k), xs in self.spans.items():
-            metal = L.METAL2 if plate == "t" else L.METAL4
-            a, b = _segment(min(xs), max(xs))
-            hline(sheet, metal, self.collector_y[k], a, b, net=f"{plate}{k}")
-
-    def _slice(self, sheet, route):
-        s = route["slice"]
-        k = s.k
-        for m, dx in s.n:
-            m.draw(sheet, Place(dx=s.x + dx, dy=self.y_n))
-        for m, dx in s.p:
-            m.draw(sheet, Place(dx=s.x + dx, dy=self.y_p, sy=-1))
-
-        # pins to their rows; vp and vn of the nMOS land on their own lines
-        vias = defaultdict(list)
-        for net, px, py, side, kind, polarity in route["pins"]:
-            row = route["row"][net, px, side]
-            y = self.row_y[row]
-            end = y + VIA_REACH if y > py else y - VIA_REACH
-            sheet.rect(L.METAL1, px - STRIP // 2, min(py, end), px + STRIP // 2, max(py, end), net=net)
-            # an nMOS and a pMOS strip that meet on one row share their via
-            near = [other for other in vias[row, net] if abs(px - other) < L.VIA + L.VIA_SP]
-            if near:
-                hline(sheet, L.METAL1, y, px, near[0], net=net, width=STRIP)
+        # switches, their strips to the channel and their heads to the gate rows
+        joins, heads = defaultdict(list), defaultdict(list)
+        under = {}
+        for fingers in self.fingers[kind]:
+            if fingers.part.polarity == "p":
+                for x in fingers.strips:
+                    under[x] = self.p_head + fingers.w - fingers.strip_top
+        for fingers in self.fingers[kind]:
+            part = fingers.part
+            if part.polarity == "n":
+                base, sign = self.n_head - fingers.w, 1
             else:
-                cut(sheet, L.VIA1, px, y, net=net)
-                vias[row, net].append(px)
+                base, sign = self.p_head + fingers.w, -1
 
-        # rows: joins and jogs
-        for row, items in route["rows"].items():
-            for net, xs in items:
-                a, b = xs if row.startswith("gate") else _segment(min(xs), max(xs))
-                hline(sheet, L.METAL2, self.row_y[row], a, b, net=net)
+            def fy(v, base=base, sign=sign):
+                return base + sign * v
 
-        # share switch: its far side reaches the left t strip of the next slice
-        if "link" in route:
-            end, strip = route["link"]
-            net, y = f"t{k + 1}", self.row_y["link"]
-            a, b = _segment(end, strip)
-            hline(sheet, L.METAL2, y, a, b, net=net)
-            vline(sheet, L.METAL1, strip, y - VIA_REACH, self.row_y["t_n"], net=net, width=STRIP)
-            cut(sheet, L.VIA1, strip, y, net=net)
+            fingers.draw(paint, fy, nets)
+            if part.polarity == "n":
+                for x, role in zip(fingers.strips, part.diffs):
+                    row_y = y[{"link": "t", "vss": "jog"}.get(role, role)]
+                    low = under.get(x, row_y - (STRIP // 2 if role == "vss" else VIA_REACH))
+                    paint.vline(L.METAL1, x, fy(fingers.strip_top), low, net=nets[role], width=STRIP)
+                    if role != "vss":
+                        paint.cut(L.VIA1, x, row_y, net=nets[role])
+                    joins[role].append(x)
+            for x, role in zip(fingers.gates, part.gates):
+                gate_y = y["gate_" + role]
+                paint.vline(L.METAL1, x, fy(fingers.pad + HEAD_M1[0]), gate_y + sign * VIA_REACH, net=nets[role],
+                            width=STRIP)
+                paint.cut(L.VIA1, x, gate_y, net=nets[role])
+                heads[role].append(x)
 
-        # Metal3 lines
-        for v in route["verticals"]:
-            (low_kind, low), (high_kind, high) = v.low, v.high
-            vline(sheet, L.METAL3, v.x, low - VIA_REACH, high + VIA_REACH, net=v.net)
-            for y in v.middle:
-                cut(sheet, L.VIA2, v.x, y, net=v.net)
-            for kind, y in (v.low, v.high):
-                if kind == "m2":
-                    cut(sheet, L.VIA2, v.x, y, net=v.net)
-                elif kind == "m4":
-                    cut(sheet, L.VIA3, v.x, y, net=v.net)
-            if high_kind is None:
-                cut(sheet, L.VIA2, v.x, high, net=v.net)
-                square(sheet, L.METAL2, v.x, high, PAD, net=v.net)
-                cut(sheet, L.VIA1, v.x, high, net=v.net)
+        # The ground and clear switches reach vss at the walls, on Metal1 where no strip stands
+        # between, so that no vss line runs beside vp. Otherwise their strips join on Metal2 under
+        # the top plate's join, where only cells charged from the bus have the bus.
+        every = sorted(x for f in self.fingers[kind] if f.part.polarity == "n" for x in f.strips)
+        for fingers in self.fingers[kind]:
+            xs = [x for x, role in zip(fingers.strips, fingers.part.diffs) if role == "vss"]
+            if not xs:
+                continue
+            wall = 0 if xs[0] < self.px // 2 else self.px
+            near = min(xs, key=lambda x: abs(x - wall))
+            if len(xs) == 1 and near in (every[0], every[-1]):
+                paint.hline(L.METAL1, y["jog"], wall, near, width=STRIP)
+                continue
+            far = max(xs, key=lambda x: abs(x - wall))
+            paint.hline(L.METAL2, y["gap_t"], wall - VIA_REACH if wall == 0 else wall + VIA_REACH,
+                        far + (VIA_REACH if wall == 0 else -VIA_REACH), net="vss")
+            for x in xs:
+                paint.vline(L.METAL1, x, y["jog"], y["gap_t"] - VIA_REACH, net="vss", width=STRIP)
+                paint.cut(L.VIA1, x, y["gap_t"], net="vss")
+            paint.cut(L.VIA1, wall, y["gap_t"], net="vss")
+            paint.cut(L.VIA2, wall, y["gap_t"], net="vss")
 
-    def _band(self, sheet):
-        """Lines along the band: vp and vn, the bus, the gate lines, rails and wells."""
-        left, lines = self.logic.x0, self.logic.x_line
-        for net in ("vp", "vn"):
-            hline(sheet, L.METAL2, self.row_y[net], self.band_x0, self.x_right, net=net)
-        ends = defaultdict(list)
-        for route in self.routes:
-            for net, px, py, side, kind, polarity in route["pins"]:
-                if net in LONG - {"vp", "vn"}:
-                    ends[net].append(px)
-        for net in ("pre", "top", "topb"):
-            hline(sheet, L.METAL2, self.row_y[net], lines[net] - VIA_REACH, max(ends[net]) + VIA_REACH, net=net)
+        # gate rows, each from its heads to its gate line
+        for role, xs in heads.items():
+            x = self.connectors[kind][role]
+            gate_y = y["gate_" + role]
+            a, c = _segment(min(xs + [x]), max(xs + [x]))
+            paint.hline(L.METAL2, gate_y, a, c, net=nets[role])
+            paint.cut(L.VIA2, x, gate_y, net=nets[role])
+            self.connections.append((nets[role], *paint.place.point(x, gate_y)))
 
-        # vss along the channel, tied to the rails at the left end and at the right edge
-        left_x, right_x = self.logic.vss_x, self.x_right - tap.TIE
-        hline(sheet, L.METAL2, self.row_y["vss"], left_x - VIA_REACH, right_x + VIA_REACH, net="vss")
-        vline(sheet, L.METAL3, left_x, self.row_y["vss"] - VIA_REACH, self.y_vss + VIA_REACH)
-        for x in (left_x, right_x):
-            cut(sheet, L.VIA2, x, self.row_y["vss"])
-        cut(sheet, L.VIA1, left_x, self.row_y["vss"])
-        cut(sheet, L.VIA2, left_x, self.y_vss)
-        square(sheet, L.METAL2, left_x, self.y_vss, PAD)
-        cut(sheet, L.VIA1, left_x, self.y_vss)
-        for row, polarity in (("bus_n", "n"), ("bus_p", "p")):
-            bus = [px for route in self.routes for net, px, py, side, kind, pol in route["pins"]
-                   if net == "bus" and pol == polarity]
-            hline(sheet, L.METAL2, self.row_y[row], lines["bus"] - VIA_REACH, max(bus) + VIA_REACH, net="bus")
+        # plate joins in the channel
+        joins["t"].append(t_x)
+        joins["b"].append(b_x)
+        for role in ("t", "b"):
+            a, c = _segment(min(joins[role]), max(joins[role]))
+            paint.hline(L.METAL2, y[role], a, c, net=nets[role])
+            if role == "t":
+                self.t_ends[row, site] = sorted(paint.place.point(x, 0)[0] for x in (a, c))
+        if joins["link"]:
+            self.link_ends[row, site] = paint.place.point(min(joins["link"]), 0)[0]
+        if kind == "last":
+            self._ballast(paint, t, t_x)
+
+    def _ballast(self, paint, t, t_x):
+        """C0 has no switches to vp and vn, and its top plate would hold less than C1's, which
+        then keeps more than half of what they share. Lines of the top plate beside vss, where the
+        bus would run in a cell charged from it, make up the difference."""
+        y = self.y
+        for name in ("gap_t", "bus"):
+            paint.hline(L.METAL2, y[name], -VIA_REACH, self.px + VIA_REACH, net="vss")
+            for x in (0, self.px):
+                paint.cut(L.VIA1, x, y[name], net="vss")
+                paint.cut(L.VIA2, x, y[name], net="vss")
+        paint.hline(L.METAL2, y["gap_b"], t_x - BALLAST + VIA_REACH, t_x + VIA_REACH, net=t)
+        paint.vline(L.METAL3, t_x, y["t"], y["gap_b"] - VIA_REACH, net=t)
+        paint.cut(L.VIA2, t_x, y["gap_b"], net=t)
+
+    def _unit(self, paint, t=None, b=None):
+        """A MIM unit in a cell's frame: one Vmim near the edge over the switches, and a strip of
+        TopMetal1 from it down to a TopVia1 beside the bottom plate."""
+        y = self.y["island"]
+        x0, x1 = self.mx, self.mx + self.w
+        paint.rect(L.MIM, x0, 0, x1, self.l)
+        paint.square(L.VMIM, self.t_x, VMIM_Y, cmim.VMIM)
+        paint.rect(L.METAL5, x0 - ENC, -ENC, x1 + ENC, self.l + ENC, net=b)
+        paint.rect(L.TOPMETAL1, self.t_x - TAB // 2, y - TAB_REACH, self.t_x + TAB // 2,
+                   VMIM_Y + cmim.VMIM // 2 + cmim.TM1_ENC_VMIM, net=t)
+        paint.cut(TOPVIA1, self.t_x, y, net=t)
+        paint.square(L.METAL5, self.t_x, y, ISLAND, net=t)
+        if t is None:
+            paint.rect(L.METAL5, self.t_x - ISLAND // 2, y, self.t_x + ISLAND // 2, -ENC + 10)
+
+    def _links(self, sheet):
+        """Each of C3 to C1 reaches the share switch in the cell on its right."""
+        for (row, site), x in self.link_ends.items():
+            left = self.t_ends[row, site - 1]
+            k, _ = self.cells[row, site - 1]
+            hline(sheet, L.METAL2, self.at(row, "t"), left[0], x + VIA_REACH, net=f"t{k}_0")
+
+    def _dummies(self, sheet):
+        """Dummy units on vss: the ring round the array and the free sites of the rows, their Metal5
+        joined wherever two meet. The outer rows turn their ties outwards."""
+        plates = set()
+        for site in range(self.sites):
+            for level in range(4):
+                row = level - 1
+                if row in (0, 1) and 0 < site < self.sites - 1 and self.grid[row][site - 1] is not None:
+                    continue
+                plates.add((site, level))
+                if row in (0, 1):
+                    place = self.place(row, site)
+                elif level == 0:
+                    place = Place(dx=self.x_site(site) + self.px, dy=self.y_top + self.l, sx=-1, sy=-1)
+                else:
+                    place = Place(dx=self.x_site(site), dy=self.y_bottom)
+                self._unit(Painter(sheet, place))
+
+        # Metal5 across every gap between two dummies
+        bottoms = {0: self.y_top, 1: self.y_a, 2: self.y_b - self.l, 3: self.y_bottom}
+        for site, level in plates:
+            x0 = self.x_site(site) + self.mx - ENC
+            y0 = bottoms[level] - ENC
+            if (site + 1, level) in plates:
+                sheet.rect(L.METAL5, x0 + self.w + 2 * ENC - 10, y0, x0 + self.px + 10, y0 + self.l + 2 * ENC)
+            if level in (0, 2) and (site, level + 1) in plates:
+                low = bottoms[level + 1] + self.l + ENC
+                sheet.rect(L.METAL5, x0, low - 10, x0 + self.w + 2 * ENC, y0 + 10)
+
+    def _walls(self, sheet):
+        """A vss wall at every edge between two sites of rows A and B: TopMetal1 and Metal5 between
+        the units, Metal4, Metal3 and Metal1 between the switches, joined at the substrate tie."""
+        y = self.y
+        for row in range(2):
+            for site in range(1, self.sites):
+                paint = Painter(sheet, self.place(row, site))
+                x = 0 if row == 0 else self.px
+                paint.vline(L.METAL5, x, y["shield"] - PAD // 2, self.l + ENC + GAP + 10, width=SHIELD)
+                paint.square(L.METAL5, x, self.l // 2, ISLAND)
+                paint.cut(TOPVIA1, x, self.l // 2)
+                paint.vline(L.TOPMETAL1, x, y["island"] - TAB_REACH - 300, self.l + cmim.TM1_SP_MIM + 400,
+                            width=WALL_TM1)
+                paint.square(L.METAL5, x, y["shield"], PAD)
+                paint.stack(x, y["shield"], 3, 5)
+                paint.vline(L.METAL3, x, y["shield"] + VIA_REACH, self.p_head)
+                paint.vline(L.METAL4, x, y["shield"], self.p_head)
+                paint.vline(L.METAL1, x, y["ptie"], self.p_head, width=STRIP)
+                paint.stack(x, y["ptie"], 1, 3)
+
+    def _rows(self, sheet):
+        """Ties, wells and the lines along each row."""
+        edge = self.x_site(self.sites - 1)
+        self.join_x = {"vp": edge + SLOT + LINE, "vn": edge + self.px - SLOT - LINE}
+        left, right = self.x_site(0) + self.px // 2, self.x_site(self.sites - 1) + self.px // 2
+        first, last = self.x_site(1), self.x_site(self.sites - 1)
+        for row in range(2):
+            start = self.x0
+            tap.rail(sheet, "p", start + tap.PSD_ENC, right, self.at(row, "ptie"))
+            tap.rail(sheet, "n", start + L.NW_ENC_NTIE, right, self.at(row, "ntie"))
+            for name, inset in (("ptie", tap.PSD_ENC), ("ntie", L.NW_ENC_NTIE)):
+                yy = self.at(row, name)
+                sheet.rect(L.METAL1, start, yy - tap.TIE // 2, start + inset, yy + tap.TIE // 2)
+            # Metal2 over the well tie keeps the gate lines between the rows off vn, which runs
+            # nearest to them
+            yy = self.at(row, "ntie")
+            hline(sheet, L.METAL2, yy, left, right, net="vdd")
+            for site in range(1, self.sites - 1):
+                cut(sheet, L.VIA1, self.x_site(site) + self.px // 2, yy, net="vdd")
+            wells = sorted(self.frame(row, v) for v in self.y["well"])
+            sheet.rect(L.NWELL, start, wells[0], right + L.NW_ENC_NTIE, wells[1])
+            psd = sorted(self.frame(row, v) for v in self.y["psd"])
+            sheet.rect(L.PSD, first, psd[0], last, psd[1])
+            self._bus(sheet, row, left - VIA_REACH, last)
+            for net in ("vp", "vn"):
+                hline(sheet, L.METAL2, self.at(row, net), first - SLOT, self.join_x[net] + VIA_REACH, net=net)
+
+    def _bus(self, sheet, row, start, end):
+        """The bus along a row. Over the cells of C2 to C0 it rises to Metal5: the bus falls to vss
+        after their top plates are cleared and left open, and a top plate that it kicked would no
+        longer share its charge in halves."""
+        sites = [site for site in range(1, self.sites - 1)
+                 if self.grid[row][site - 1] is not None and self.kind(self.grid[row][site - 1][0]) != "msb"]
+        y = self.at(row, "bus")
+        if not sites:
+            hline(sheet, L.METAL2, y, start, end, net="bus")
+            return
+        odd = [x for x in self.slots[1::2] if min(abs(x - r) for r in self.risers["msb"]) >= SLOT]
+        low = self.place(row, min(sites) - 1).point(max(odd) if row == 0 else min(odd), 0)[0]
+        high = self.place(row, max(sites) + 1).point(min(odd) if row == 0 else max(odd), 0)[0]
+        low, high = min(low, high), max(low, high)
+        strips = [x for x, role in zip(self.fingers["msb"][-1].strips, self.fingers["msb"][-1].part.diffs)
+                  if role == "bus"]
+        reach = max(self.place(row, min(sites) - 1).point(x, 0)[0] for x in strips)
+        hline(sheet, L.METAL2, y, start, max(low, reach) + VIA_REACH, net="bus")
+        hline(sheet, L.METAL2, y, high - VIA_REACH, end, net="bus")
+        hline(sheet, L.METAL5, y, low - VIA_REACH, high + VIA_REACH, net="bus")
+        for x in (low, high):
+            Painter(sheet).stack(x, y, 2, 5, net="bus", pad=False)
+
+    def _zone(self, sheet):
+        """Gate lines from the cells' gate rows to their tracks between the rows."""
         ends = defaultdict(int)
-        for route in self.routes:
-            for v in route["verticals"]:
-                ends[v.net] = max(ends[v.net], v.x)
+        for net, x, y in self.connections:
+            layer = "m2" if net in self.track_y["m2"] else "m4"
+            track = self.track_y[layer][net]
+            vline(sheet, L.METAL3, x, y - VIA_REACH if y < track else y + VIA_REACH,
+                  track + VIA_REACH if y < track else track - VIA_REACH, net=net)
+            cut(sheet, L.VIA2 if layer == "m2" else L.VIA3, x, track, net=net)
+            ends[net] = max(ends[net], x)
         for layer, metal in (("m2", L.METAL2), ("m4", L.METAL4)):
             for net, y in self.track_y[layer].items():
-                hline(sheet, metal, y, lines[net] - VIA_REACH, ends[net] + VIA_REACH, net=net)
-        tap.rail(sheet, "p", left + tap.PSD_ENC, self.x_right - tap.PSD_ENC, self.y_vss)
-        tap.rail(sheet, "n", left + L.NW_ENC_NTIE, self.x_right - L.NW_ENC_NTIE, self.y_vdd)
-        for y, inset in ((self.y_vss, tap.PSD_ENC), (self.y_vdd, L.NW_ENC_NTIE)):
-            sheet.rect(L.METAL1, left, y - tap.TIE // 2, left + inset, y + tap.TIE // 2)
-        sheet.rect(L.NWELL, left, self.well[0], self.x_right, self.well[1])
+                hline(sheet, metal, y, self.x_line[net] - VIA_REACH, ends[net] + VIA_REACH, net=net)
 
-        # vss rails joined at the right edge
-        x = self.x_right - tap.TIE
-        vline(sheet, L.METAL3, x, self.y_ring - VIA_REACH, self.y_vss + VIA_REACH)
-        tap.rail(sheet, "p", self.array_half, self.x_right - tap.PSD_ENC, self.y_ring)
-        for y in (self.y_ring, self.y_vss):
-            cut(sheet, L.VIA1, x, y)
-            cut(sheet, L.VIA2, x, y)
-            square(sheet, L.METAL2, x, y, PAD)
+    def _joins(self, sheet):
+        """Rows A and B joined at their ends: vss, vdd and the bus at the left end, vp and vn at the
+        right, where they leave."""
+        x = self.x_site(0) + self.px // 2 + 300
+        for net, names in (("vss", ("ptie",)), ("vdd", ("ntie",)), ("bus", ("bus",))):
+            ys = [self.at(row, name) for row in range(2) for name in names]
+            vline(sheet, L.METAL3, x, min(ys) - VIA_REACH, max(ys) + VIA_REACH, net=net)
+            for row in range(2):
+                for name in names:
+                    yy = self.at(row, name)
+                    if name in ("ptie", "ntie"):
+                        Painter(sheet).stack(x, yy, 1, 3, net=net)
+                    else:
+                        cut(sheet, L.VIA2, x, yy, net=net)
+            self.join_x[net] = x
+            x += SLOT
+        # the bus goes on to the logic on Metal4, level with row B's
+        self.bus_y = self.at(1, "bus")
+        cut(sheet, L.VIA3, self.join_x["bus"], self.bus_y, net="bus")
+        hline(sheet, L.METAL4, self.bus_y, self.x_line["bus"] - VIA_REACH, self.join_x["bus"] + VIA_REACH,
+              net="bus")
+
+        # vp and vn down to row B and out at the right edge, the two lines far apart
+        self.x_right = self.x_site(self.sites)
+        middle = snap_down((self.zone_top + self.zone_bottom) // 2, 10)
+        apart = snap_down((self.zone_top - self.zone_bottom) // 4, 10)
+        self.port_y = {"vp": middle + apart, "vn": middle - apart}
+        for net in ("vp", "vn"):
+            x = self.join_x[net]
+            ys = [self.at(row, net) for row in range(2)]
+            vline(sheet, L.METAL3, x, min(ys) - VIA_REACH, max(ys) + VIA_REACH, net=net)
+            for yy in ys + [self.port_y[net]]:
+                cut(sheet, L.VIA2, x, yy, net=net)
+            hline(sheet, L.METAL2, self.port_y[net], x - VIA_REACH, self.x_right, net=net)
 
     def labels(self, sheet):
-        for net, (metal, x, y) in self.logic.ports().items():
-            sheet.label(metal, net, x, y)
-        sheet.label(L.METAL1, "vdd", self.logic.x0 + 100, self.y_vdd)
-        sheet.label(L.METAL1, "vss", self.logic.x0 + 100, self.y_vss)
+        for block in self.blocks:
+            for net, (metal, x, y) in block.ports().items():
+                sheet.label(metal, net, x, y)
+        sheet.label(L.METAL1, "vdd", self.x0 + 100, self.at(1, "ntie"))
+        sheet.label(L.METAL1, "vss", self.x0 + 100, self.at(1, "ptie"))
         for net in ("vp", "vn"):
-            sheet.label(L.METAL2, net, self.x_right - 100, self.row_y[net])
+            sheet.label(L.METAL2, net, self.x_right - 100, self.port_y[net])
 
 
 # INVERTERS AND BUS SWITCHES
@@ -786,43 +953,74 @@ STEP_INVERTERS = {"step2": Inverter("mis2", "step2", "step2b"), "step3": Inverte
                   "step4": Inverter("mis4", "step4", "step4b")}
 
 
+class Flipped:
+    """A sheet seen upside down about y = axis, for the logic block over the gate lines."""
+
+    def __init__(self, sheet, axis):
+        self.sheet, self.axis = sheet, axis
+
+    def rect(self, layer, x0, y0, x1, y1, place=None, net=None):
+        if place is not None:
+            x0, y0, x1, y1 = place.box(x0, y0, x1, y1)
+        self.sheet.rect(layer, x0, 2 * self.axis - y1, x1, 2 * self.axis - y0, net=net)
+
+
+def _mos(name, kind, group, sizes, gates, diffs, gate, rails):
+    w, l, _ = sizes[group]
+    try:
+        return Mos(name, kind, w, l, gates, diffs, gate, rail_nets=rails)
+    except ValueError as error:
+        raise ValueError(f"size group {group!r}: {error}") from None
+
+
+def logic_cells(sizes, bits):
+    """Cells of the logic, each (devices, nets of its lines): an inverter stands under the lines
+    of its input and output, a bus switch under those of its gate and supply."""
+    switched = netlist.switched(bits)
+
+    def inverter(item, polarity):
+        group = "logic_n" if polarity == "n" else "logic_p"
+        supply, f = SUPPLY[polarity], sizes[group][2]
+        return _mos(f"{item.name}{polarity}", polarity, group, sizes, [item.source] * f,
+                    _repeat(supply, item.target, f), item.source, {supply})
+
+    cells = [([], ["pre", "bus"] + [f"share{k}" for k in range(netlist.SHARED - 1, 0, -1)])]
+    for item in ([Inverter(f"mip{k}", f"cp{k}", f"cp{k}b") for k in switched]
+                 + [Inverter(f"min{k}", f"cn{k}", f"cn{k}b") for k in switched] + [Inverter("mitop", "top", "topb")]):
+        cells.append(([(inverter(item, polarity), True) for polarity in "np"], [item.source, item.target]))
+    for step, switches in STEPS.items():
+        devices = []
+        if step in STEP_INVERTERS:
+            devices += [(inverter(STEP_INVERTERS[step], polarity), False) for polarity in "np"]
+        nets = [step]
+        for name, kind, group, gate, source in switches:
+            f = sizes[group][2]
+            devices.append((_mos(name, kind, group, sizes, [gate] * f, _repeat(source, "bus", f), gate,
+                                 {"vss"} & {source}), False))
+            if source != "vss" and source not in nets:
+                nets.append(source)
+        cells.append((devices, nets))
+    return cells
+
+
 class Logic:
-    """The block at the left edge, its rows level with those of the band.
+    """A block at the left edge on the ties of one row: its nMOS row stands on the substrate tie
+    and its pMOS row hangs from the well tie, with a channel between them. The block of row A,
+    over the gate lines, is drawn in a frame turned upside down about axis, so that in its own
+    frame it stands as the block of row B does.
 
-    Its nMOS row stands over a vss rail of its own and its pMOS row shares the band's vdd rail,
-    with the channel rows of the band between them. Every control has a Metal3 line from its
-    port, a Metal2 stub at the left edge under the block, up to the channel and, for the gates
-    of the band, on to the gate lines over it. Each inverter sits under the lines of its input
-    and output, and each bus switch under those of its gate and supply."""
+    Every control has a Metal3 line from its port, a Metal2 row on the far side of the block,
+    through the channel and on to its gate line between the rows."""
 
-    def __init__(self, bank, x0):
+    def __init__(self, bank, x1, cells, row):
         self.bank = bank
-        s, bits = bank.sizes, bank.bits
-        switched = netlist.switched(bits)
+        self.axis = None if row == 1 else (bank.zone_top + bank.zone_bottom) // 2
+        self.vss_y, self.vdd_y = self.frame(bank.at(row, "ptie")), self.frame(bank.at(row, "ntie"))
         self.rows = {"n": [], "p": []}
         self.x_line = {}
-        cells = [([], ["pre", "bus"] + [f"share{k}" for k in range(netlist.SHARED - 1, 0, -1)])]
-        for inverter in ([Inverter(f"mip{k}", f"cp{k}", f"cp{k}b") for k in switched]
-                         + [Inverter(f"min{k}", f"cn{k}", f"cn{k}b") for k in switched] + [Inverter("mitop", "top", "topb")]):
-            cells.append(([(self._inverter(inverter, polarity), True) for polarity in "np"], [inverter.source, inverter.target]))
-        for step, switches in STEPS.items():
-            devices = []
-            if step in STEP_INVERTERS:
-                devices += [(self._inverter(STEP_INVERTERS[step], polarity), False) for polarity in "np"]
-            nets = [step]
-            for name, kind, group, gate, source in switches:
-                w, l, f = s[group]
-                try:
-                    devices.append((Mos(name, kind, w, l, [gate] * f, _repeat(source, "bus", f), gate,
-                                        rail_nets={"vss"} & {source}), False))
-                except ValueError as error:
-                    raise ValueError(f"size group {group!r}: {error}") from None
-                if source != "vss" and source not in nets:
-                    nets.append(source)
-            cells.append((devices, nets))
 
-        # cells from the band out, each under its own lines
-        edge = x0
+        # cells from the array out, each under its own lines
+        edge = x1
         gap = DEVICE_GAP["poly", "poly"] + 100
         for devices, nets in cells:
             for k, net in enumerate(nets):
@@ -856,31 +1054,31 @@ class Logic:
             edge = snap_down(left - SLOT, 10)
         self.x0 = min(min(self.x_line.values()), min(x + min(lo for lo, _ in m.extents().values())
                                                     for row in self.rows.values() for m, x, _ in row)) - 1500
+        self.x1 = x1
 
-    def _inverter(self, inverter, polarity):
-        group = "logic_n" if polarity == "n" else "logic_p"
-        w, l, f = self.bank.sizes[group]
-        supply = SUPPLY[polarity]
-        try:
-            return Mos(f"{inverter.name}{polarity}", polarity, w, l, [inverter.source] * f,
-                       _repeat(supply, inverter.target, f), inverter.source, rail_nets={supply})
-        except ValueError as error:
-            raise ValueError(f"size group {group!r}: {error}") from None
+        # rows: the nMOS over the substrate tie, the pMOS under the well tie, the channel between
+        logic_n, logic_p = self.devices("n"), self.devices("p")
+        self.y_n = self.vss_y + tap.TIE // 2 + max(max(L.M1_SP + 20 - m.far_m1, 100 - m.far_poly) for m in logic_n)
+        self.y_p = self.vdd_y - tap.TIE // 2 - max(max(L.M1_SP + 20 - m.far_m1, 100 - m.far_poly) for m in logic_p)
+        low = self.y_n + max(m.near_top for m in logic_n) + 150
+        high = self.y_p - max(m.near_top for m in logic_p) - 150
+        self.channel = list(range(low, high + 1, TRACK_PITCH))
+
+    def frame(self, y):
+        return y if self.axis is None else 2 * self.axis - y
 
     def devices(self, polarity):
         return [m for m, _, _ in self.rows[polarity]]
 
     def place(self, polarity, x, mirrored):
-        b = self.bank
         if polarity == "n":
-            return Place(dx=x, dy=b.logic_n, sx=-1 if mirrored else 1)
-        return Place(dx=x, dy=b.y_p, sx=-1 if mirrored else 1, sy=-1)
+            return Place(dx=x, dy=self.y_n, sx=-1 if mirrored else 1)
+        return Place(dx=x, dy=self.y_p, sx=-1 if mirrored else 1, sy=-1)
 
     # ROUTING
     def route(self):
         """Channel rows of the block. Nets of nMOS pins alone take the lowest rows and nets of pMOS
         pins alone the highest, so that no strip of one row meets a strip of the other."""
-        b = self.bank
         self.pins = []
         for polarity, row in self.rows.items():
             for m, x, mirrored in row:
@@ -895,8 +1093,7 @@ class Logic:
             if net in self.x_line:
                 xs[net].append(self.x_line[net])
         intervals = {net: _segment(min(v), max(v)) for net, v in xs.items()}
-        rows = list(range(len(b.logic_rows)))
-        index = {row: row for row in rows}
+        rows = list(range(len(self.channel)))
         used = {row: [] for row in rows}
         self.segments = {}
 
@@ -908,11 +1105,10 @@ class Logic:
                 for other in self.pins:
                     if other.side == pin.side or abs(other.x - pin.x) >= STRIP + L.M1_SP:
                         continue
-                    if other.net in self.segments:
-                        there = index[self.segments[other.net][0]]
-                    else:
+                    if other.net not in self.segments:
                         continue
-                    n_row, p_row = (index[row], there) if pin.side == "up" else (there, index[row])
+                    there = self.segments[other.net][0]
+                    n_row, p_row = (row, there) if pin.side == "up" else (there, row)
                     if not (other.net == net and n_row == p_row) and p_row - n_row < 2:
                         return False
             return True
@@ -929,103 +1125,63 @@ class Logic:
                     break
             else:
                 raise ValueError(f"the logic channel has no row left for {net}")
-        edge = min(b.band_x0, -b.array_half) - L.MN_SP - TRACK
-        if any(hi > edge for row, lo, hi in self.segments.values()):
-            raise ValueError("the logic channel reaches into the band")
-        self.vss_x = min(b.band_x0, -b.array_half) - 750
-
-    def row_of(self, pin):
-        return self.segments[pin.net][0]
+        if any(hi > self.bank.x_site(0) - L.MN_SP for row, lo, hi in self.segments.values()):
+            raise ValueError("the logic channel reaches into the array")
 
     # DRAWING
     def draw(self, sheet):
         b = self.bank
+        if self.axis is not None:
+            sheet = Flipped(sheet, self.axis)
         for polarity, row in self.rows.items():
             for m, x, mirrored in row:
                 m.draw(sheet, self.place(polarity, x, mirrored))
         for pin in self.pins:
             if pin.net in SUPPLY.values():
-                rail = b.logic_vss if pin.net == "vss" else b.y_vdd
+                rail = self.vss_y if pin.net == "vss" else self.vdd_y
                 sheet.rect(L.METAL1, pin.x - STRIP // 2, min(pin.y, rail), pin.x + STRIP // 2, max(pin.y, rail))
                 continue
-            y = b.logic_rows[self.row_of(pin)]
+            y = self.channel[self.segments[pin.net][0]]
             end = y + VIA_REACH if pin.side == "up" else y - VIA_REACH
             sheet.rect(L.METAL1, pin.x - STRIP // 2, min(pin.y, end), pin.x + STRIP // 2, max(pin.y, end), net=pin.net)
             cut(sheet, L.VIA1, pin.x, y, net=pin.net)
         for net, (row, lo, hi) in self.segments.items():
-            hline(sheet, L.METAL2, b.logic_rows[row], lo, hi, net=net)
+            hline(sheet, L.METAL2, self.channel[row], lo, hi, net=net)
 
-        # well of the pMOS row, vss rail, joined to the band's at the left edge
+        # well and implant of the pMOS row, which meet row B's well
         span = max(m.span_w for m in self.devices("p"))
-        sheet.rect(L.NWELL, self.x0, b.y_p - span - L.NW_ENC_P, min(b.band_x0, -b.array_half) - 500, b.well[1])
+        sheet.rect(L.NWELL, self.x0, self.y_p - span - L.NW_ENC_P, self.x1, self.vdd_y + tap.TIE // 2 + L.NW_ENC_NTIE)
         xs = [place.box(0, 0, m.width, 0) for m, x, mirrored in self.rows["p"]
               for place in [self.place("p", x, mirrored)]]
-        sheet.rect(L.PSD, min(box[0] for box in xs) - L.PSD_GATE, b.y_p - span - L.PSD_GATE,
-                   max(box[2] for box in xs) + L.PSD_GATE, b.y_p + L.PSD_GATE)
-        tap.rail(sheet, "p", self.x0 + tap.PSD_ENC, self.vss_x + tap.TIE, b.logic_vss)
-        tap.rail(sheet, "p", self.x0 + tap.PSD_ENC, -b.array_half, b.y_ring)
-        x = self.x0 + tap.TIE
-        vline(sheet, L.METAL3, x, b.y_ring - VIA_REACH, b.y_vss + VIA_REACH)
-        for y in (b.y_ring, b.logic_vss, b.y_vss):
-            cut(sheet, L.VIA1, x, y)
-            cut(sheet, L.VIA2, x, y)
-            square(sheet, L.METAL2, x, y, PAD)
+        sheet.rect(L.PSD, min(box[0] for box in xs) - L.PSD_GATE, self.y_p - span - L.PSD_GATE,
+                   max(box[2] for box in xs) + L.PSD_GATE, self.y_p + L.PSD_GATE)
 
-        # lines between the gate lines of the band, the channel and the ports
+        # lines between the channel, the ports and the gate lines between the rows
         reach = defaultdict(list)
         for net, (row, lo, hi) in self.segments.items():
             if net in self.x_line:
-                reach[net].append(b.logic_rows[row])
+                reach[net].append(self.channel[row])
+                cut(sheet, L.VIA2, self.x_line[net], self.channel[row], net=net)
         for layer in ("m2", "m4"):
             for net, y in b.track_y[layer].items():
-                reach[net].append(y)
-                cut(sheet, L.VIA2 if layer == "m2" else L.VIA3, self.x_line[net], y, net=net)
-        for net, rows in (("pre", ("pre",)), ("top", ("top",)), ("topb", ("topb",)), ("bus", ("bus_n", "bus_p"))):
-            for row in rows:
-                reach[net].append(b.row_y[row])
-                cut(sheet, L.VIA2, self.x_line[net], b.row_y[row], net=net)
+                if net in self.x_line:
+                    y = self.frame(y)
+                    reach[net].append(y)
+                    cut(sheet, L.VIA2 if layer == "m2" else L.VIA3, self.x_line[net], y, net=net)
+        if "bus" in self.x_line:
+            y = self.frame(b.bus_y)
+            reach["bus"].append(y)
+            cut(sheet, L.VIA3, self.x_line["bus"], y, net="bus")
         for net, y in self.port_y.items():
             reach[net].append(y)
             cut(sheet, L.VIA2, self.x_line[net], y, net=net)
             hline(sheet, L.METAL2, y, self.x0, self.x_line[net] + VIA_REACH, net=net)
         for net, ys in reach.items():
-            if len(ys) > 1:
-                vline(sheet, L.METAL3, self.x_line[net], min(ys) - VIA_REACH, max(ys) + VIA_REACH, net=net)
-                for row, lo, hi in [self.segments[net]] if net in self.segments else []:
-                    cut(sheet, L.VIA2, self.x_line[net], b.logic_rows[row], net=net)
+            vline(sheet, L.METAL3, self.x_line[net], min(ys) - VIA_REACH, max(ys) + VIA_REACH, net=net)
 
     def ports(self):
-        """{port: (metal, x, y)} of the ports that the block labels."""
-        return {net: (L.METAL2, self.x0 + 100, y) for net, y in self.port_y.items()}
-
-
-def _packed(wanted, widths):
-    """Left ends nearest to wanted, in order, each at least its width from the next (least squares)."""
-    offsets = [sum(widths[:i]) for i in range(len(wanted))]
-    targets = [w - o for w, o in zip(wanted, offsets)]
-    blocks = []                                  # [mean, count]
-    for value in targets:
-        blocks.append([value, 1])
-        while len(blocks) > 1 and blocks[-2][0] > blocks[-1][0]:
-            (a, n), (b, m) = blocks[-2], blocks[-1]
-            blocks[-2:] = [[(a * n + b * m) / (n + m), n + m]]
-    out = []
-    for mean, count in blocks:
-        out += [mean] * count
-    return [round(z + o) for z, o in zip(out, offsets)]
-
-
-def _plate(net):
-    return len(net) > 1 and net[0] in "tb" and net[1:].isdigit()
-
-
-def _gate_order(net):
-    """Gate lines from the plate switches out to the transmission gates, MSB last."""
-    for order, prefix in enumerate(("pre", "top", "share", "cp", "cn")):
-        if net.startswith(prefix):
-            digits = "".join(ch for ch in net if ch.isdigit())
-            return order, int(digits) if digits else 0, net
-    return 9, 0, net
+        """{port: (metal, x, y)} of the ports that the block labels, in the bank's frame."""
+        return {net: (L.METAL2, self.x0 + 100, self.frame(y)) for net, y in self.port_y.items()}
 
 
 # OUTPUT

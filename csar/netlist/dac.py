@@ -5,8 +5,8 @@ BUS_STEPS = 5     # step0 grounds the bus, step1..step4 take it to vstep1, vstep
 
 MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 
-# width, length (metres) and fingers of one unit of each size group; a scaled device repeats the
-# unit once for each capacitor unit that it switches, so that its channel charge follows its weight
+# width, length (metres) and fingers of each size group; every capacitor unit has its own plate
+# switches of these sizes, so that the channel charge and the junctions follow the weights
 DEFAULT_SIZES = {
     "select_n": (0.15e-6, 0.13e-6, 1),   # cp and cn transmission gates
     "select_p": (0.3e-6, 0.13e-6, 1),
@@ -24,7 +24,6 @@ DEFAULT_SIZES = {
     "logic_n": (0.3e-6, 0.13e-6, 1),
     "logic_p": (0.6e-6, 0.13e-6, 1),
 }
-SCALED = {"select_n", "select_p", "charge_n", "charge_p", "ground"}
 
 
 # BANK
@@ -67,58 +66,68 @@ def ports(bits):
 # DEVICES
 
 def _inverter(name, output, node):
-    return [(f"{name}n", "n", output, node, "vss", "vss", "logic_n", 1),
-            (f"{name}p", "p", output, node, "vdd", "vdd", "logic_p", 1)]
+    return [(f"{name}n", "n", output, node, "vss", "vss", "logic_n"),
+            (f"{name}p", "p", output, node, "vdd", "vdd", "logic_p")]
 
 
-def _gate(name, a, b, gate, gateb, group, scale):
+def _gate(name, a, b, gate, gateb, group):
     """A transmission gate between a and b, on while gate is high."""
-    return [(f"{name}n", "n", a, gate, b, "vss", f"{group}_n", scale),
-            (f"{name}p", "p", a, gateb, b, "vdd", f"{group}_p", scale)]
+    return [(f"{name}n", "n", a, gate, b, "vss", f"{group}_n"),
+            (f"{name}p", "p", a, gateb, b, "vdd", f"{group}_p")]
+
+
+def plates(bits):
+    """(k, index, top, bottom) of every capacitor unit, MSB first. Each unit has plate nets of its own."""
+    return [(k, index, f"t{k}_{index}", f"b{k}_{index}")
+            for k, count in zip(range(bits - 1, -1, -1), units(bits)) for index in range(count)]
 
 
 def devices(bits):
-    """(name, kind, drain, gate, source, bulk, size group, repeats) of every transistor."""
+    """(name, kind, drain, gate, source, bulk, size group) of every transistor."""
     found = []
-    counts = dict(zip(range(bits - 1, -1, -1), units(bits)))
 
     # precharge bus
-    found += [("mb0", "n", "bus", "step0", "vss", "vss", "bus_vss", 1),
-              ("mb1", "n", "bus", "step1", "vstep1", "vss", "bus_step1", 1),
-              ("mb2n", "n", "bus", "step2", "vstep2", "vss", "bus_step2_n", 1),
-              ("mb2p", "p", "bus", "step2b", "vstep2", "vdd", "bus_step2_p", 1),
-              ("mb3", "p", "bus", "step3b", "vstep3", "vdd", "bus_step3", 1),
-              ("mb4", "p", "bus", "step4b", "vref", "vdd", "bus_vref", 1)]
+    found += [("mb0", "n", "bus", "step0", "vss", "vss", "bus_vss"),
+              ("mb1", "n", "bus", "step1", "vstep1", "vss", "bus_step1"),
+              ("mb2n", "n", "bus", "step2", "vstep2", "vss", "bus_step2_n"),
+              ("mb2p", "p", "bus", "step2b", "vstep2", "vdd", "bus_step2_p"),
+              ("mb3", "p", "bus", "step3b", "vstep3", "vdd", "bus_step3"),
+              ("mb4", "p", "bus", "step4b", "vref", "vdd", "bus_vref")]
     for step in (2, 3, 4):
         found += _inverter(f"mis{step}", f"step{step}b", f"step{step}")
     found += _inverter("mitop", "topb", "top")
-
-    # plates during the precharge
-    for k in range(bits - 1, -1, -1):
-        if k in charged(bits):
-            found += _gate(f"mct{k}", f"t{k}", "bus", "top", "topb", "charge", counts[k])
-        else:
-            found.append((f"mzt{k}", "n", f"t{k}", "top", "vss", "vss", "clear", 1))
-        found.append((f"mgb{k}", "n", f"b{k}", "pre", "vss", "vss", "ground", counts[k]))
-
-    # LSB sharing, top plates only while the bottom plates are still grounded
-    for k in range(SHARED - 1, 0, -1):
-        found.append((f"msh{k}", "n", f"t{k}", f"share{k}", f"t{k - 1}", "vss", "share", 1))
-
-    # cp: top to vp, bottom to vn; cn: top to vn, bottom to vp
     for k in switched(bits):
         found += _inverter(f"mip{k}", f"cp{k}b", f"cp{k}")
         found += _inverter(f"min{k}", f"cn{k}b", f"cn{k}")
-        found += _gate(f"mpt{k}", f"t{k}", "vp", f"cp{k}", f"cp{k}b", "select", counts[k])
-        found += _gate(f"mpb{k}", f"b{k}", "vn", f"cp{k}", f"cp{k}b", "select", counts[k])
-        found += _gate(f"mnt{k}", f"t{k}", "vn", f"cn{k}", f"cn{k}b", "select", counts[k])
-        found += _gate(f"mnb{k}", f"b{k}", "vp", f"cn{k}", f"cn{k}b", "select", counts[k])
+
+    # plates during the precharge
+    for k, index, t, b in plates(bits):
+        unit = f"{k}_{index}"
+        if k in charged(bits):
+            found += _gate(f"mct{unit}", t, "bus", "top", "topb", "charge")
+        else:
+            found.append((f"mzt{unit}", "n", t, "top", "vss", "vss", "clear"))
+        found.append((f"mgb{unit}", "n", b, "pre", "vss", "vss", "ground"))
+
+    # LSB sharing, top plates only while the bottom plates are still grounded
+    for k in range(SHARED - 1, 0, -1):
+        found.append((f"msh{k}", "n", f"t{k}_0", f"share{k}", f"t{k - 1}_0", "vss", "share"))
+
+    # cp: top to vp, bottom to vn; cn: top to vn, bottom to vp
+    for k, index, t, b in plates(bits):
+        if k not in switched(bits):
+            continue
+        unit = f"{k}_{index}"
+        found += _gate(f"mpt{unit}", t, "vp", f"cp{k}", f"cp{k}b", "select")
+        found += _gate(f"mpb{unit}", b, "vn", f"cp{k}", f"cp{k}b", "select")
+        found += _gate(f"mnt{unit}", t, "vn", f"cn{k}", f"cn{k}b", "select")
+        found += _gate(f"mnb{unit}", b, "vp", f"cn{k}", f"cn{k}b", "select")
     return found
 
 
 def capacitors(bits):
-    """(name, top plate, bottom plate, unit count) of C_{bits-1} .. C0."""
-    return [(f"c{k}", f"t{k}", f"b{k}", count) for k, count in zip(range(bits - 1, -1, -1), units(bits))]
+    """(name, top plate, bottom plate) of every unit of C_{bits-1} .. C0."""
+    return [(f"c{k}_{index}", t, b) for k, index, t, b in plates(bits)]
 
 
 # SUBCIRCUIT
@@ -136,15 +145,13 @@ def subcircuit(bits, unit_w_um, unit_l_um, sizes=None):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise ValueError(f"{name} must be a positive number, got {value!r}")
     lines = [f".subckt dac {' '.join(ports(bits))}"]
-    for name, kind, drain, gate, source, bulk, group, repeats in devices(bits):
+    for name, kind, drain, gate, source, bulk, group in devices(bits):
         width, length, fingers = merged[group]
         if width <= 0 or length <= 0 or fingers < 1:
             raise ValueError(f"size group {group} is not positive: {merged[group]}")
         lines.append(f"x{name} {drain} {gate} {source} {bulk} {MODELS[kind]} "
-                     f"w={_um(width * repeats)} l={_um(length)} ng={fingers * repeats}")
-    # a capacitor of n units is n unit instances, so that the layout's array and the netlist match device for device
-    for name, top, bottom, count in capacitors(bits):
-        for index in range(count):
-            lines.append(f"x{name}_{index} {top} {bottom} cap_cmim w={unit_w_um:g}u l={unit_l_um:g}u")
+                     f"w={_um(width)} l={_um(length)} ng={fingers}")
+    for name, top, bottom in capacitors(bits):
+        lines.append(f"x{name} {top} {bottom} cap_cmim w={unit_w_um:g}u l={unit_l_um:g}u")
     lines.append(".ends dac")
     return "\n".join(lines) + "\n"

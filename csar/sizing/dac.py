@@ -15,12 +15,11 @@ GAP_NS = 1.0                  # non-overlap between two phases of the precharge
 SLOTS = 1 + 4 + 3             # clear, the four bus steps, the three shares
 SEARCH_POINTS = 25            # channel voltages at which a transmission gate is looked up
 P_OVER_N = 2                  # pMOS width of a transmission gate over its nMOS width
-# Wiring, until the drawn cell is extracted: the held-node lines along the bank, the bus, and each
-# plate's own wire for every unit it joins. The bottom plate is the Metal5 sheet under the MIM,
-# 0.6 um larger than the unit on every side, over the substrate.
-WIRE_FF = {"vp": 10.0, "bus": 10.0, "top_unit": 0.5, "bottom_unit": 0.5}
-METAL5_FF_PER_UM2 = 0.0075
-PLATE_MARGIN_UM = 0.6
+# Wiring of the drawn cell, from its rc extraction at typical (csar.layout.parasitics sums over the
+# pieces of each net): vp, the bus, and for every unit its top and its bottom plate to fixed nets and
+# the two plates to each other. The layout follows the sizes only a little, so the figures of the
+# last drawing stand in; C7..C4 units carry these, the shared units up to 0.6 fF more on the top.
+WIRE_FF = {"vp": 42.8, "bus": 46.8, "top_unit": 3.66, "bottom_unit": 3.81, "across_unit": 0.82}
 
 
 # SWITCHES
@@ -46,8 +45,17 @@ def worst_conductance(kind, corner, width_um):
     return min(conductance(kind, corner, width_um, vs) for vs in np.linspace(0.0, corner.vdd_v, SEARCH_POINTS))
 
 
+def off_drain_ff(device, corner, width_um, length_um=SWITCH_LENGTH_UM):
+    """Drain capacitance of a switch that is off, from the table's weakest row."""
+    table = devices.gm_id_table(device, corner)
+    rows = np.abs(table["l_um"] - length_um) < 1e-6
+    weakest = float(table["gm_id"][rows].max())
+    return devices.cdrain_per_w(device, corner, length_um, weakest) * width_um * 1e15
+
+
 def tg_ff(corner, width_um):
-    return drain_ff(NMOS, corner.name, width_um) + drain_ff(PMOS, corner.name, P_OVER_N * width_um)
+    """An open transmission gate's drain, as the plates and held nodes carry it while the other bits settle."""
+    return off_drain_ff(NMOS, corner.name, width_um) + off_drain_ff(PMOS, corner.name, P_OVER_N * width_um)
 
 
 # TIMING
@@ -83,11 +91,10 @@ class Bank:
         ground = sizes["ground"][0] * 1e6
         clear = sizes["clear"][0] * 1e6
         share = sizes["share"][0] * 1e6
-        plate = (unit_um[0] + 2 * PLATE_MARGIN_UM) * (unit_um[1] + 2 * PLATE_MARGIN_UM)
         self.top, self.bottom, self.capacitance = [], [], []
         for k, count in zip(self.index, self.units):
             top = WIRE_FF["top_unit"] * count
-            bottom = (WIRE_FF["bottom_unit"] + METAL5_FF_PER_UM2 * plate) * count
+            bottom = WIRE_FF["bottom_unit"] * count
             if k > 0:
                 top += 2 * tg_ff(corner, select * count)
                 bottom += 2 * tg_ff(corner, select * count)
@@ -96,7 +103,7 @@ class Bank:
             bottom += drain_ff(NMOS, corner.name, ground * count)
             self.top.append(top * 1e-15)
             self.bottom.append(bottom * 1e-15)
-            self.capacitance.append(count * self.unit)
+            self.capacitance.append(count * (self.unit + WIRE_FF["across_unit"] * 1e-15))
         switched = sum(2 * tg_ff(corner, select * count) for k, count in zip(self.index, self.units) if k > 0)
         self.held = (switched + WIRE_FF["vp"]) * 1e-15
         buses = [tg_ff(corner, charge * count) for k, count in zip(self.index, self.units) if k in topology.charged(spec.bits)]
@@ -267,10 +274,11 @@ def size(spec, capacitor_sizing, track_hold_sizing):
         load = c1_at(corner) + held_at(corner)
         across = (load + bank.held) / 2
         charges = bank.charges(vref, vcm)
-        moved = [q * across / (across + bank.differential(p)) for p, q in enumerate(charges)]
+        # charge that lands on the load alone, the load being half of the capacitance across the held nodes
+        moved = [q * (load / 2) / (across + bank.differential(p)) for p, q in enumerate(charges)]
         charged = [p for p, k in enumerate(bank.index) if k in topology.charged(spec.bits)]
-        stored = sum(bank.capacitance[p] for p in charged)
-        drawn = stored + sum(bank.top[p] for p in charged) + bank.bus
+        stored = sum(bank.units[p] for p in charged) * unit
+        drawn = sum(bank.capacitance[p] + bank.top[p] for p in charged) + bank.bus
         errors, taus = select_settling(spec, corner, bank, sizes["select_n"][0] * 1e6, c1_at(corner),
                                        held_at(corner), phases["step_delay_ns"])
         predictions[corner.name] = {
