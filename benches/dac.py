@@ -22,7 +22,7 @@ from track_hold import at, corner_of, environment, read_columns  # noqa: E402
 DESIGN = ROOT / "designs/sar8.toml"
 SIZING = ROOT / "build/sar8/sizing.json"
 EDGE = 100e-12
-SETTLE_DELAYS = 10         # a connection is held this many step delays before its final read
+SETTLE_DELAYS = 2          # a connection is held this many step delays before its final read
 DELTA = 0.1                # second round's preset, vp up and vn down by this much
 PRESET_ON = 1.0            # S of the preset switch when closed
 PRESET_OFF = 1e-12

@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The specification closes each row at typical, slow and fast. The ranges that those corners stand for also allow four crossings, and each built block's shortest bench runs once at each of them before its corners count as closed. ``make crossings`` runs them with ``signoff sim signoff/crossings.toml comparator track_hold`` on the extracted netlists, outside CI. signoff/crossings.toml includes signoff/sar8.toml and adds the four corners. The bootstrap is measured inside the track_hold bench.
+The specification closes each row at typical, slow and fast. The ranges that those corners stand for also allow four crossings, and each built block's shortest bench runs once at each of them before its corners count as closed. ``make crossings`` runs them with ``signoff sim signoff/crossings.toml comparator track_hold dac`` on the extracted netlists, outside CI. signoff/crossings.toml includes signoff/sar8.toml and adds the four corners. The bootstrap is measured inside the track_hold bench.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +175,56 @@ Track-and-hold
 The stretch rows take the magnitudes of the held common-mode errors, and the table gives their signs. The slow_cold run adds a single-ended sample at vinp = |Vtp| (0.57 V at ss and -40 C), where the pMOS of the boot capacitor's plate driver alone would stop driving (design review, finding 9). There the held node settles to 0.0002 LSB and the switch gate stands 0.945 of vdd above its input, so the nMOS that drives the plate from the input does its work.
 
 At fast_hot_low the VcmS + 0.2 V case holds its common mode 63 mV off, against 10 to 18 mV elsewhere. Fast devices at a low supply and high temperature leak most, and node A holds -0.2 V in that case, where N5 and the TG4 nMOS, with their gates at 0 V, conduct slightly (design review, finding 17). The model and sampled-noise rows miss at slow_cap_bcs because csar's figures there are those of slow, whose capacitors are the wcs ones. csar:crossing_track_hold holds these figures.
+
+DAC
+---
+
+These figures are from ``make crossings`` on the work tree of commit 469561e (build/signoff/crossings), whose dac bench read each connection ten step delays after it closed, where the committed bench reads it after two. The charges and capacitances agree within 0.1% between the two at typical. csar's figures at each crossing are those of the design corner of the same process, so the model rows compare with another supply, temperature or capacitor corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - fast_cap_wcs
+     - slow_cap_bcs
+     - Limit
+   * - DNL from the weights at the carries (LSB)
+     - 0.298
+     - 3.12
+     - 0.077
+     - 0.086
+     - 0.35 (own row, over samples)
+   * - INL from the weights, rms (mV)
+     - 2.12
+     - 14.7
+     - 0.65
+     - 0.45
+     - 1.0 (own row, over samples)
+   * - settling at the step delay (LSB)
+     - 0.963
+     - 0.296
+     - 0.0009
+     - 0.030
+     - 0.25 (own row)
+   * - precharge energy (pJ)
+     - 0.582
+     - 0.484
+     - 0.835
+     - 0.481
+     -
+   * - vp with every switch open (fF)
+     - 51.1
+     - 50.7
+     - 50.3
+     - 51.4
+     - 20 (own row, unmet at every corner)
+   * - device stress, worst excess (V)
+     - +0.05
+     - +0.03
+     - +0.34
+     - +0.07
+     - 0 (own row, unmet at every corner)
+
+At slow_cold the cp and cn gates leave 0.29 to 0.96 LSB on C6..C1 when the step delay ends. Both devices of a gate are near threshold at mid-rail at ss, 1.08 V and -40 C, which the slow corner at 125 C does not show (0.064 LSB), and the unsettled bits spoil the weights' DNL (design review, finding 42). At fast_hot_low the plates leak while they wait for their connection: the bench connects the bits one after another, 250 ns apart, and C1, which waits 1.5 us, loses 34% of its charge, C2 19% and C7 3.4%. A conversion connects C1 within about 0.4 us of the end of the precharge, so the bench overstates the loss there, but the leak is real at this crossing. The energy figures follow the crossing's supply, so the model row compares 1.08 V with the 1.32 V of fast there. csar:crossing_dac holds these figures.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The sar8 architecture has had four design reviews. The first found ten faults, and each was fixed in the plan before design work began. The second added four cases that the plan still lets through, and the first comparator raised five findings of our own. The third read the plan of the calibrated comparator and found four more faults (11 to 14), which were fixed in the plan before the calibrated comparator was built. The fourth read the changes to the track-and-hold and found eleven (15 to 25), which stand open below. Every finding names the test or run that covers it. Until the part that carries it is built and that test or run passes, the finding keeps a row in signoff/pending under the key given in its last column.
+The sar8 architecture has had five design reviews. The first found ten faults, and each was fixed in the plan before design work began. The second added four cases that the plan still lets through, and the first comparator raised five findings of our own. The third read the plan of the calibrated comparator and found four more faults (11 to 14), which were fixed in the plan before the calibrated comparator was built. The fourth read the changes to the track-and-hold and found eleven (15 to 25), which stand open below. The fifth read the capacitor DAC and found ten (40 to 49). Every finding names the test or run that covers it. Until the part that carries it is built and that test or run passes, the finding keeps a row in signoff/pending under the key given in its last column.
 
 First review
 ------------
@@ -324,3 +324,111 @@ Our own findings of the track-and-hold
      - high for the stress check
      - N2 and P2 are sg13_hv.
      - Built and run; the thick-oxide devices keep 1.13 V of margin or more on the extracted cell. P2 stays open under finding 18.
+
+Review of the capacitor DAC
+---------------------------
+
+csar now sizes the unit capacitor from the specification, and the DAC was designed on the plan with one departure from its text: the precharge kT/C line binds the unit at 8 bits (4.8 um), where the plan expected the mismatch bound at 4 um. One reviewer read the plan, the earlier reviews, the requirements of the DAC and its sizing, netlist and timing, for one round and by hand calculation, and found the ten faults below (40 to 49). The reviewer accepted the unit and its bounds, C1 = 4 C7, C0 without select gates, the one-hot bus with gaps, the order of top, shares and pre, and the select gates' settling. Our own findings from the extracted cell follow as J to L. Figures are from doc/dac.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 7 24 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and status
+   * - 40
+     - Fixed step of the held common mode with the wrong sign
+     - csar predicts +5.0 to +7.3 mV for a differential input at VcmS, while the extracted track_hold holds 9.6 to 15.5 mV below VcmS at VcmS + 0.2 V. A comparator calibrated at csar's point keeps 1.0 to 1.4 mV of offset at a raw 3 sigma.
+     - high
+     - Model the charge that the switches, N5 and TG3 move at hold, with its sign, and state what C_p holds.
+     - This is design review 34 and the track_hold repair. csar's held_parasitic_ff holds the comparator's largest input capacitance, the switch junctions and the wiring to fixed nets, and the in_core figures add the DAC's capacitance. Stands under csar:track_hold.
+   * - 41
+     - The DAC's capacitance on the held nodes
+     - With 24 fF from the DAC the single-ended held common mode moves from -44 to -75 mV at typical. The drawn cell puts 50.8 fF on each held node.
+     - medium
+     - An allowance for the DAC, and C3 and C4 sized against the C_p of the whole core.
+     - The row dac_held_capacitance holds the DAC to the 20 fF that the specification allows every switch on the held nodes, and it is unmet. csar's track_hold.in_core prints the held common mode with the DAC's capacitance, -94 to -132 mV single-ended with 55.8 fF predicted on each held node. Stands under sar8:spec:dac_held_capacitance and csar:track_hold.
+   * - 42
+     - share3 is a single nMOS that ends at vref/2
+     - At ss and -40 C its gate overdrive at vref/2 is near zero. A scratch ngspice run of the nMOS with two 38.8 fF plates left 57 mV between them after 49 ns (a transmission gate 18 mV, a 4x nMOS 12.5 mV), against under 1 uV at ss and 125 C.
+     - medium
+     - A transmission gate, sized at its final voltage with body effect, and the dac bench at the crossings.
+     - The design corners settle (dac_settling and the precharge figures of sizing.json). The crossing slow_cold runs the dac bench (doc/crossings.rst). Stands under csar:crossing_dac.
+   * - 43
+     - Weight defined on a fixed load
+     - The charge moved onto a load equal to the held nodes is 0.670 of the capacitor's charge for C7 and 0.942 for C4..C1, so a mismatch on C7 reads 33% small.
+     - medium
+     - Use the charge that the capacitor brings, or correct by the load.
+     - The bench prints both. The weight rows and csar's agreement use the charge moved onto the load, as the requirements name it, and the charge each bit brings is taken from two connections at different preset differentials. dnl_weights_lsb and inl_rms_mv use those charges.
+   * - 44
+     - Mismatch bound sized to the limit itself
+     - At 10 bits the mismatch bound lands at 0.49 LSB of 0.5, so a 20-sample dnl row fails about half of its seed sets, before settling, injection and drift.
+     - medium
+     - A design target below the row.
+     - designs/sar8.toml sets dnl_lsb = 0.35. The 8-bit unit is unchanged (kT/C binds) and the 10-bit unit grows from 3.55 to 5.40 um (tests/test_capacitors.py). The row dac_dnl holds the DAC to 0.35 LSB.
+   * - 45
+     - Held common mode drifts through the search
+     - The connected bits bring their plate parasitics and the select gates' charge onto the held nodes, so the common mode falls about 4.4 mV from the first decision to the last at slow, 0.08 LSB at code 127 at 8 bits.
+     - low at 8 bits
+     - Predict the common mode at each decision and carry it into the Monte Carlo and the offset rows.
+     - Needs sar8_core and the dnl bench. Stands under csar:review5_cm_drift.
+   * - 46
+     - kT/C bound at the largest capacitance
+     - The bound is taken at slow with cap wcs (38.8 fF a unit). At ss, 125 C and cap bcs the precharge line reads 0.110 mV against 0.1 mV.
+     - low
+     - Take the bound at bcs, or list the crossing.
+     - The plan holds the noise budget at the slow corner as the specification defines it, and the bound follows it. The crossing figure is listed under csar:review5_ktc_crossing. The noise total moves by 0.002 mV.
+   * - 47
+     - Injection not in proportion for C3..C1
+     - The clear and ground switches put equal charge on capacitors that hold 1/2 to 1/8 of a unit's charge.
+     - low
+     - Model it and hold a weight row for each bit.
+     - The bench prints the charge of every bit against csar. The switches alone leave C2 and C1 1.1% and 1.5% low on the schematic, and the extracted DNL from the weights is 0.044 to 0.104 LSB.
+   * - 48
+     - Budgets not carried forward
+     - The bank's precharge takes 0.51 pJ at typical against the plan's 0.4 pJ, the capacitor area grows, the dac bench has no CI line, and the timing names no corner.
+     - low
+     - Restate the tables and name the corner of the timing.
+     - doc/dac.rst and doc/ci_budget.rst carry the figures. sizing.json's dac.timing names the slow corner.
+   * - 49
+     - No interlock between select and precharge
+     - pre or top rising before cp and cn fall grounds a held node through a plate, and cp and cn of one bit together short vp to vn.
+     - low
+     - The controller and its test keep the order.
+     - A rule of the logic, under csar:logic.
+
+Our own findings of the DAC
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 7 24 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and status
+   * - J
+     - Plate wiring breaks the binary weights
+     - In the first drawing each unit reached its capacitor's collector lines on its own riser, and the risers and collectors differed with the unit's place. C7's units carried 1.0 fF a unit to other plates and 2.9 fF to fixed nets, C1's 2.3 and 5.8 fF. The charges came out 14 to 20% over nominal, by bit, and the weights' DNL read 0.81 LSB and their INL 5.3 mV rms at typical.
+     - high for the dnl row
+     - Unit cells: each unit with its own one-finger switches beside it, its plates never leaving the cell, vss walls between cells and the same wiring on every unit.
+     - Built and run. Three recorded drawings: the first unit cells (0.55 LSB, 3.9 mV), Metal4 risers with vss beside them and gate lines placed by cost (0.076 LSB, 0.42 mV), and top kept off the cleared tops (0.044 LSB, 0.37 mV at typical, 0.065 and 0.104 LSB at slow and fast). tests/test_layout_dac.py holds the wiring of every C7..C4 unit equal in its own frame. The row dac_dnl covers it.
+   * - K
+     - Plates kicked past the rails at a connection
+     - When cp or cn closes, the nMOS of the gates open an inverter delay before the pMOS, and their edge and channel charge lift the floating plate pair by about 0.35 V in 100 ps. A top plate at vref then passes vdd, and the off nMOS of its precharge gate sees |Vgd| of 1.51 V at typical.
+     - medium for the stress check
+     - Open both halves of every gate together.
+     - Open, stress_dac is unmet (+0.19, +0.07 and +0.33 V at typical, slow and fast). Attempts on the schematic: a longer bottom-plate nMOS and a wider top-plate pMOS changed nothing, the nMOS gates behind a second inverter gave +0.10 V and behind an always-on pass gate +0.08 V. At fast the top plates sit at vref = 1.32 V, so any upward kick passes the limit. Stands under sar8:spec:stress_dac.
+   * - L
+     - csar's wiring estimates
+     - csar took 10 fF of wiring on vp and on the bus and 0.5 fF a plate, and the first drawing had 27 fF, about 100 fF and 7 to 12 fF a unit, so the held-node and energy rows missed by 58% and 29%.
+     - medium for the agreement of the model
+     - Take the wiring of the last drawing, as csar does for the comparator, and the open gates' junctions from the table's weakest row.
+     - csar/sizing/dac.py holds the extracted wiring of the unit-cell drawing (42.8 fF on vp, 46.8 fF on the bus, 3.66 and 3.81 fF a unit on top and bottom, 0.82 fF across). Its charges come within 2.5% of the bench on every bit, the precharge energy within 0.3% and the held node within 10% at typical.

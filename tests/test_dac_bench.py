@@ -302,7 +302,7 @@ def test_inl_just_past_its_limit(factor, passes):
 
 def test_rows_judge_the_figures_that_the_bench_prints():
     assert set(LIMITS) == {"weight_model_pct", "dnl_weights_lsb", "inl_rms_mv", "settling_lsb", "energy_model_pct",
-                           "held_node_model_pct", "c7_hand_pct", "stress_excess_v"}
+                           "held_node_model_pct", "held_node_ff", "c7_hand_pct", "stress_excess_v"}
 
 
 @pytest.mark.parametrize("figure", ["weight_model_pct", "energy_model_pct", "held_node_model_pct", "c7_hand_pct"])
