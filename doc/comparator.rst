@@ -3,7 +3,7 @@ Comparator
 
 The sar8 comparator is a double-tail latch with a capacitive offset trim on its first stage. While ``clk`` is low, the first stage precharges its outputs ``fn`` and ``fp`` to vdd and the latch nodes ``lp`` and ``ln`` are held low. When ``clk`` rises, the input pair discharges ``fn`` and ``fp`` at rates set by ``inp`` and ``inn``. The node on the side of the larger input falls first, releases its hold device, and the cross-coupled latch regenerates from the difference. ``outp`` goes high when ``inp`` is above ``inn``, and ``ready``, the OR of the two latch nodes, rises when either side has resolved.
 
-The input pair is small, so its raw offset is a few millivolts. Nine trim elements on ``fn`` and ``fp`` move the threshold in steps of about 0.17 mV over 17 to 22 mV each way, and the controller sets their code once after power-up with both inputs at VcmS (thesis Article I, Section 3.3). The CM-adjusting track-and-hold keeps the comparator at that common mode in every conversion.
+The input pair is small, so its raw offset is a few millivolts. Nine trim elements on ``fn`` and ``fp`` move the threshold in steps of about 0.17 mV over 17 to 22 mV each way, and the controller sets their code once after power-up with both inputs at VcmS (thesis Article I, Section 3.3). The CM-adjusting track-and-hold keeps the held common mode near VcmS in a differential conversion. In a single-ended one it falls below VcmS, by 94 to 132 mV at the bottom of the input range in csar's prediction for the assembled core (build/sar8/sizing.json, track_hold.in_core, and csar:track_hold in signoff/pending).
 
 Pins
 ----
@@ -22,7 +22,7 @@ Pins
      - high evaluates, low resets. The reset pMOS are sized for 5 ns of low phase.
    * - inp, inn
      - input
-     - differential input at the held common mode VcmS
+     - differential input at the held common mode, near VcmS in a differential conversion and up to 132 mV below it in a single-ended one
    * - outp, outn
      - output
      - latched decision, both low in reset
@@ -157,7 +157,7 @@ In the extraction of the same run, ``build/venv/bin/python -m csar.layout.parasi
 Results
 -------
 
-Every figure below comes from the two-core clean-clone run of ``.ci/run`` at commit c572598 (doc/ci_budget.rst), which ran ``signoff run signoff/sar8.toml`` on the extracted layout (Magic, capacitance only, 301.5 fF of wiring) and ended in SIGNOFF OPEN with the open rows below listed in signoff/pending. DRC, LVS and extraction passed. Apart from the three noise rows, which the new S-curve made, every figure equals that of the clean-clone run at commit f2545b5, and all 30 samples printed the same figures as the run of commit 495c41c.
+Every figure below comes from the two-core clean-clone run of ``.ci/run`` at commit a346149, which ran ``signoff run signoff/sar8.toml`` on the extracted layout (Magic, capacitance only, 301.5 fF of wiring) and ended in SIGNOFF OPEN with the open rows below listed in signoff/pending. DRC, LVS and extraction passed. The cell and its bench are those of the clean-clone run at commit c572598 (doc/ci_budget.rst), and every figure repeats that run except the calibrated offsets at the two shifted held common modes. Since the unit capacitor grew to 4.8 um, C1 is 1.13 pF and k = C_p/(C1 + C_p) is 0.030 in place of 0.042, so the bench shifts the held common mode by -17.9 mV and +6.0 mV in place of -25.3 mV and +8.4 mV.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +182,7 @@ Every figure below comes from the two-core clean-clone run of ``.ci/run`` at com
      - 0.6
      - 5.9
      - 20 (own row)
-   * - decision time at 1 mV, clk to ready (ns)
+   * - decision time at 1 mV at VcmS, clk to ready (ns)
      - 5.14
      - 8.79
      - 3.28
@@ -233,8 +233,8 @@ Every figure below comes from the two-core clean-clone run of ``.ci/run`` at com
      - -0.52
      -
    * - calibrated offset at VcmS, VcmS - 0.6 k, VcmS + 0.2 k (mV)
-     - -0.029, -0.006, -0.041
-     - -0.053, -0.029, -0.064
+     - -0.029, -0.018, -0.041
+     - -0.053, -0.041, -0.064
      - 0.006, 0.018, -0.006
      -
    * - trim bits in which the search by the median draw differs from the full majority
@@ -248,11 +248,13 @@ Every figure below comes from the two-core clean-clone run of ``.ci/run`` at com
      - 1.68
      -
 
+The decision time is measured with the inputs centred on VcmS. At slow, at the held common mode of a single-ended conversion, a 1 mV decision takes longer than 10 ns, so comparator_decision fails there. That case was run on the extracted cell outside the project's benches, and every decision in it ended right, so a controller that waits for ``ready`` still converts, while a search that allows 10 ns a decision at slow loses those decisions. csar:comparator_decision_cm in signoff/pending names the case until a bench of the project measures it.
+
 Over the 30 mismatch samples at typical:
 
 - The raw offset has a sigma of 4.45 mV and a mean of -1.13 mV, from -12.4 mV to +7.5 mV.
 - The offset after the search has a sigma of 0.135 mV (the stretch row allows 1.5 mV), from -0.21 mV to +0.40 mV.
-- The magnitude of the calibrated offset reaches 0.379 mV at mean plus 3 sigma at VcmS, 0.530 mV at VcmS - 0.6 k (-25.3 mV) and 0.410 mV at VcmS + 0.2 k (+8.4 mV), against 0.35 mV. These three rows are open in signoff/pending.
+- The magnitude of the calibrated offset reaches 0.379 mV at mean plus 3 sigma at VcmS, 0.463 mV at VcmS - 0.6 k (-17.9 mV) and 0.395 mV at VcmS + 0.2 k (+6.0 mV), against 0.35 mV. These three rows are open in signoff/pending.
 - The trim moves every sample's threshold past zero on both sides, by 4.5 mV at least (the sample with -12.4 mV).
 
 How the bench measures
@@ -265,7 +267,7 @@ The bench (``benches/comparator.py``) runs on the extracted netlist at each corn
 - Every decision of the search starts from the same operating point, so the answer of the simulated comparator rises with its input, and more than half of 31 draws win exactly when the median draw wins. In the samples and at slow and fast, the bench runs the one decision at the median of the 31 draws of each majority bit. At typical it runs all 31 as well, and the own row comparator_search_median holds the two codes equal. The long form runs both at every corner and in every sample.
 - With trim0 set, the calibrated offset is a 7-step bisection over plus and minus 0.75 mV (12 uV) at VcmS and at the two held common modes. k comes from csar as C_p/(C1 + C_p), with C_p the predicted input capacitance plus 20 fF for the switches of the track_hold and dac.
 - The thresholds at the lowest and highest codes are 6-step bisections over plus and minus 48 mV (1.5 mV). The margins subtract half that resolution.
-- On a corner run, the MSB step is the threshold at code 128 less the one at code 127, both with trim0 high (8 uV). No other transition of the code is measured in the short form, so the step row covers the MSB transition only. The decision time is taken at the calibrated offset plus 1 mV, from ``clk`` to ``ready`` at vdd/2. The energy is the supply charge over a 30 ns high phase and a 5 ns reset times vdd, plus vdd times the charge that the clock source puts on ``clk``, which a clock driver would draw from vdd.
+- On a corner run, the MSB step is the threshold at code 128 less the one at code 127, both with trim0 high (8 uV). No other transition of the code is measured in the short form, so the step row covers the MSB transition only. The decision time is taken at the calibrated offset plus 1 mV with the inputs centred on VcmS, from ``clk`` to ``ready`` at vdd/2. The energy is the supply charge over a 30 ns high phase and a 5 ns reset times vdd, plus vdd times the charge that the clock source puts on ``clk``, which a clock driver would draw from vdd.
 - The memory runs two decisions on the 5 ns reset, the first at -5 mV or +5 mV, and searches the threshold of the second. The part of the shift that changes sign with the first decision is the memory, and the common part is the clocking shift. The larger of the two shifts against the trimmed threshold is printed as well.
 - The S-curve applies a ramp of plus and minus 2.5 predicted sigmas over 600 decisions on the bench clock and fits a Gaussian to the decisions. The ramp is centred on the calibrated offset plus the clocking shift, where decisions that follow each other have their threshold. The noise is a B-source through Gaussian values an eighth of the integration window apart, joined by straight lines, with the .noise density at low frequencies; a boxcar window sees 3% less sigma from it than from white noise. A B-source sets no breakpoints. The plan names ngspice's trnoise, which makes the same kind of waveform but breaks the time at every value, as trrandom, which the bench used before, does: on a 50-cycle S-curve deck at typical, trnoise took 11792 time points and the B-source 3505, as many as the deck without noise (scratch runs on the extracted cell of commit 495c41c, not kept).
 - For an ideal comparator, the fitted sigma of 600 decisions over 2.5 sigmas spreads by 6.8% (``python -m csar.model.scurve 600 2.5``, 400 trials), against 8.5% for the 450 decisions over 3 sigmas that the bench took before.
@@ -279,7 +281,7 @@ Calibration
 The search misses its row for two reasons.
 
 - trim8 to trim4 are decided by one comparison each. When the residual at one of these bits lies within the noise (188 uV at typical), the decision can go the wrong way, and the binary search then ends at the edge of the wrong half, as far from zero as that residual. The sample that ended at +0.40 mV has code 152, with trim4 set and trim3 to trim1 cleared, which is how the search ends when an upper bit was set against a residual within the noise. Majority decisions on the upper bits as well would remove this, at 30 more comparisons a bit, but the plan fixes the majority to the last three bits, so the change waits for a review of the controller.
-- Between VcmS and the low common-mode end the calibrated offset moves by -2.6 to +1.1 /V times the raw offset (the 16 samples with more than 3 mV of raw offset), so a sample with 5 mV of raw offset can move by 0.3 mV there. A smaller raw offset or a held common mode nearer VcmS reduces it.
+- Between VcmS and the low common-mode end the calibrated offset moves by -2.7 to +1.2 /V times the raw offset (the 16 samples with more than 3 mV of raw offset), so a sample with 5 mV of raw offset can move by 0.24 mV there. A smaller raw offset or a held common mode nearer VcmS reduces it.
 
 The trim reach falls short of 4.5 predicted sigmas at slow by 0.97 mV. The step at the MSB transition is 0.17 to 0.18 mV, but the steps shrink towards the ends of the code, where the imbalance of the two nodes reaches about a fifth of their capacitance, so the reach on the weaker side is 0.73 to 0.80 of 128 MSB steps.
 
@@ -340,7 +342,7 @@ The only row that the fault fails, comparator_trim_range_sigma, fails without it
 Long form
 ~~~~~~~~~
 
-``make comparator-long`` runs the same bench on the extracted cell with 1000-decision S-curves, the calibrated offset at four more held common modes (-0.45, -0.3, -0.15 and +0.1 of k) and the trim search with all 31 comparisons as well as by the median draw, at every corner and over the 30 samples, into build/signoff/comparator-long. CI does not run it. It was run on commit c572598 in 3.9 minutes on six cores, 21.9 core-minutes (1225 decisions at a corner, 177 in a sample). The search by the median draw gave the code of the full majority in all 33 runs, and every other figure repeated the short form.
+``make comparator-long`` runs the same bench on the extracted cell with 1000-decision S-curves, the calibrated offset at four more held common modes (-0.45, -0.3, -0.15 and +0.1 of k) and the trim search with all 31 comparisons as well as by the median draw, at every corner and over the 30 samples, into build/signoff/comparator-long. CI does not run it. It was run on commit c572598, where k was 0.042, in 3.9 minutes on six cores, 21.9 core-minutes (1225 decisions at a corner, 177 in a sample). The search by the median draw gave the code of the full majority in all 33 runs, and every other figure repeated the short form.
 
 .. list-table::
    :header-rows: 1

@@ -172,7 +172,7 @@ Track-and-hold
      - +0.03
      - 0 (own row, unmet at every corner)
 
-The stretch rows take the magnitudes of the held common-mode errors, and the table gives their signs. The slow_cold run adds a single-ended sample at vinp = |Vtp| (0.57 V at ss and -40 C), where the pMOS of the boot capacitor's plate driver alone would stop driving (design review, finding 9). There the held node settles to 0.0002 LSB and the switch gate stands 0.945 of vdd above its input, so the nMOS that drives the plate from the input does its work.
+These figures are of the track-and-hold drawn with 4 um units, at commit a7a8863. The shipped cell, with 4.8 um units and a 1.5 um switch (Track-and-hold, Sizes), has not run at the crossings. The stretch rows take the magnitudes of the held common-mode errors, and the table gives their signs. The slow_cold run adds a single-ended sample at vinp = |Vtp| (0.57 V at ss and -40 C), where the pMOS of the boot capacitor's plate driver alone would stop driving (design review, finding 9). There the held node settles to 0.0002 LSB and the switch gate stands 0.945 of vdd above its input, so the nMOS that drives the plate from the input does its work.
 
 At fast_hot_low the VcmS + 0.2 V case holds its common mode 63 mV off, against 10 to 18 mV elsewhere. Fast devices at a low supply and high temperature leak most, and node A holds -0.2 V in that case, where N5 and the TG4 nMOS, with their gates at 0 V, conduct slightly (design review, finding 17). The model and sampled-noise rows miss at slow_cap_bcs because csar's figures there are those of slow, whose capacitors are the wcs ones. csar:crossing_track_hold holds these figures.
 
@@ -227,4 +227,4 @@ These figures are from ``make crossings`` on the work tree of commit 469561e (bu
      - +0.07
      - 0 (own row, unmet at every corner)
 
-At slow_cold the cp and cn gates leave 0.29 to 0.96 LSB on C6..C1 when the step delay ends. Both devices of a gate are near threshold at mid-rail at ss, 1.08 V and -40 C, which the slow corner at 125 C does not show (0.064 LSB), and the unsettled bits spoil the weights' DNL (design review, finding 42). At fast_hot_low the plates leak while they wait for their connection: the bench connects the bits one after another, 250 ns apart, and C1, which waits 1.5 us, loses 34% of its charge, C2 19% and C7 3.4%. A conversion connects C1 within about 0.4 us of the end of the precharge, so the bench overstates the loss there, but the leak is real at this crossing. The energy figures follow the crossing's supply, so the model row compares 1.08 V with the 1.32 V of fast there. csar:crossing_dac holds these figures.
+At slow_cold the cp and cn gates leave 0.29 to 0.96 LSB on C6..C1 when the step delay ends. Both devices of a gate are near threshold at mid-rail at ss, 1.08 V and -40 C, and the unsettled bits spoil the weights' DNL (design review, finding 42). At slow (ss, 1.08 V, 125 C) the dac bench leaves 0.064 LSB (Capacitor DAC, Results), and its connections end with the held nodes a weight apart, where one device of each gate is strongly on. A connection of C7 that ends near a code edge, with both held nodes near the held common mode, fails dac_settling at the 22.5 ns step delay at slow as well (csar:dac_settling_code_edge). At fast_hot_low the plates leak while they wait for their connection: the bench connects the bits one after another, 250 ns apart, and C1, which waits 1.5 us, loses 34% of its charge, C2 19% and C7 3.4%. A conversion connects C1 within about 0.4 us of the end of the precharge, so the bench overstates the loss there, but the leak is real at this crossing. The energy figures follow the crossing's supply, so the model row compares 1.08 V with the 1.32 V of fast there. csar:crossing_dac holds these figures.

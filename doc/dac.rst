@@ -241,7 +241,7 @@ Every figure in this section is from ``signoff sim signoff/sar8.toml dac --sampl
      - 0.333 mV
      - 0.683 mV
      -
-   * - settling at the step delay, worst bit (csar)
+   * - settling at the step delay, worst bit, from the bench's presets (csar)
      - 0.0001 LSB (0.0003)
      - 0.064 LSB (0.186)
      - 0.0001 LSB
@@ -270,6 +270,8 @@ Every figure in this section is from ``signoff sim signoff/sar8.toml dac --sampl
 Over the 10 samples the DNL from the weights is 0.090 LSB on average with a sigma of 0.037 LSB, 0.206 LSB at mean plus 3 sigma against the 0.35 LSB of dac_dnl. The INL is 0.656 mV on average with a sigma of 0.227 mV, 1.375 mV at mean plus 3 sigma against the 1.0 mV of dac_weight_error, which stays open. csar's Monte Carlo of the unit's mismatch alone gives 1.01 mV at mean plus 3 sigma at vref = 1.2 V, so the unit meets this line of the noise budget only at the budget corner (0.91 mV at 1.08 V). The error of C7 spreads by 0.038 LSB sigma over the samples.
 
 csar's charges are the capacitors' own plus what the extracted wiring brings, and they are 0.3 to 2.7% above the measured ones, most for C1 and C2, whose switches leave them 1.1 and 1.5% low on the schematic. The hand figure for C7 is its MIM units alone. The extracted C7 carries 0.82 fF a unit across its plates and the switch junctions, about 5% at typical, and at slow the capacitor corner wcs adds 9.8%, so dac_c7_hand holds at typical, where the coefficients apply.
+
+The settling row holds for the bench's connections only. Each bit is connected from a held differential of 0 or 0.2 V on an ideal load, so C7..C5 end with the held nodes a weight apart, where one device of each cp and cn gate is strongly on. In a conversion, the connection that decides a carry ends with both held nodes near the held common mode, where both devices of the 0.15 um and 0.30 um gates are near threshold at ss and 1.08 V. At slow, a connection of C7 that ends near a code edge fails dac_settling at the 22.5 ns step delay. The controller's step delay and the dnl bench must therefore not rest on the settling figure above. That case, the extracted track_hold, dac and comparator wired together, was run outside the project's benches, and csar:dac_settling_code_edge in signoff/pending names it until a bench of the project measures it.
 
 The precharge draws 0.641 pJ at typical, against 0.509 pJ for the 16 units alone and 0.4 pJ in the plan's power table. The rest is the bus wiring (46.8 fF) and the plates' parasitics. The precharge settles within each 50 ns phase at every corner, and the four pins deliver 10, 20, 30 and 40% of the energy, as four equal steps should.
 

@@ -151,7 +151,7 @@ The plan was changed to a small input pair with an offset trim set at start-up, 
      - A trim worth its imbalance times Id/gm leaves about 4 /V times the raw offset times the shift of the held common mode. 40 fF of comparator input moves the held common mode 29 mV, which leaves 0.87 mV at a raw offset of 7.5 mV.
      - medium
      - The comparator bench measures the calibrated offset at both ends of the single-ended range, VcmS - 0.6 k and VcmS + 0.2 k, with k = C_p/(C1 + C_p) from csar. The held common-mode error is held below 12 mV in the track_hold.
-     - Comparator part built and run. The pair runs in moderate inversion (gm/Id of about 10 in csar's operating point), where Id/gm changes less with the common mode than in strong inversion, and each input carries 13.0 to 13.1 fF in reset after extraction. csar takes C_p as its largest predicted input capacitance (14.7 fF) plus 20 fF for the switches that the track_hold and dac will add, so k = 0.042. The rows comparator_cal_offset_low and comparator_cal_offset_high run over the 30 samples and are unmet (finding G). The track_hold part stands under sar8:spec:track_hold* and csar:track_hold.
+     - Comparator part built and run. The pair runs in moderate inversion (gm/Id of about 10 in csar's operating point), where Id/gm changes less with the common mode than in strong inversion, and each input carries 13.0 to 13.1 fF in reset after extraction. csar takes C_p as its largest predicted input capacitance (14.7 fF) plus 20 fF for the switches that the track_hold and dac will add, so k = 0.030 with the 1.13 pF C1 of the 4.8 um unit. The rows comparator_cal_offset_low and comparator_cal_offset_high run over the 30 samples and are unmet (finding G). The track_hold part stands under sar8:spec:track_hold* and csar:track_hold.
    * - 14
      - CI budget with the trim
      - Each comparator sample needs about 22 decisions at 0.73 s, an S-curve needs about 450 decisions, and the comparator then needs 24 core-minutes or more.
@@ -162,7 +162,7 @@ The plan was changed to a small input pair with an offset trim set at start-up, 
 Comparator work
 ---------------
 
-These findings came from sizing the comparators with csar and simulating them, on the schematic with ``signoff sim signoff/sar8.toml comparator --schematic`` and extracted in ``make``. A to E came from the first comparator, F and G from the calibrated one. The figures of the calibrated comparator are those of doc/comparator.rst.
+These findings came from sizing the comparators with csar and simulating them, on the schematic with ``signoff sim signoff/sar8.toml comparator --schematic`` and extracted in ``make``. A to E came from the first comparator, F, G and M from the calibrated one. The figures of the calibrated comparator are those of doc/comparator.rst.
 
 .. list-table::
    :header-rows: 1
@@ -216,6 +216,12 @@ These findings came from sizing the comparators with csar and simulating them, o
      - medium for the dnl row
      - Majority decisions on more bits, for the review of the controller.
      - The rows comparator_cal_offset, comparator_cal_offset_low and comparator_cal_offset_high run over the 30 samples and stand unmet in signoff/pending with their figures.
+   * - M
+     - Decision time at one common mode
+     - Measured at VcmS only. At slow, 1 mV at the single-ended held common mode takes over 10 ns.
+     - medium for the search budget
+     - Bench that common mode.
+     - Open, csar:comparator_decision_cm.
 
 Review of the track-and-hold changes
 ------------------------------------
@@ -261,7 +267,7 @@ Simulating the schematic of the track-and-hold with the stress check led to thre
      - If share is timed from track falling and the weak thick-oxide N2 turns the switch off late at ss, -40 C, TG3 moves B while the switches still hold VP and VN at the inputs, and equation 8 is lost.
      - medium
      - Derive share from boost falling, once the switch gate is below vin + Vt at ss, -40 C, and size N1 and N2 for that fall time.
-     - The bench raises share 4 ns after boost falls. At the slow_cold crossing (ss, 1.08 V, -40 C) the single-ended error is -48.8 mV, near the -48.0 mV of slow, so the order held there, but the fall of the switch gate is not measured. Stands under csar:review4_share_order.
+     - The bench raises share 4 ns after boost falls. At the slow_cold crossing (ss, 1.08 V, -40 C) the single-ended error of the 4 um drawing is -48.8 mV, near its -48.0 mV at slow, so the order held there, but the fall of the switch gate is not measured. Stands under csar:review4_share_order.
    * - 20
      - Race between N3, N4 and TG3
      - TG3 and N3, N4 share the delayed signal. If TG3 closes first, node A with floating plates is pulled towards B.
@@ -328,7 +334,7 @@ Our own findings of the track-and-hold
 Review of the capacitor DAC
 ---------------------------
 
-csar now sizes the unit capacitor from the specification, and the DAC was designed on the plan with one departure from its text: the precharge kT/C line binds the unit at 8 bits (4.8 um), where the plan expected the mismatch bound at 4 um. One reviewer read the plan, the earlier reviews, the requirements of the DAC and its sizing, netlist and timing, for one round and by hand calculation, and found the ten faults below (40 to 49). The reviewer accepted the unit and its bounds, C1 = 4 C7, C0 without select gates, the one-hot bus with gaps, the order of top, shares and pre, and the select gates' settling. Our own findings from the extracted cell follow as J to L. Figures are from doc/dac.rst.
+csar now sizes the unit capacitor from the specification, and the DAC was designed on the plan with one departure from its text: the precharge kT/C line binds the unit at 8 bits (4.8 um), where the plan expected the mismatch bound at 4 um. One reviewer read the plan, the earlier reviews, the requirements of the DAC and its sizing, netlist and timing, for one round and by hand calculation, and found the ten faults below (40 to 49). The reviewer accepted the unit and its bounds, C1 = 4 C7, C0 without select gates, the one-hot bus with gaps, the order of top, shares and pre, and the select gates' settling. Our own findings follow as J to L, from the extracted cell, and N, from a run of the extracted blocks wired together outside the project's benches. Figures are from doc/dac.rst.
 
 .. list-table::
    :header-rows: 1
@@ -432,3 +438,9 @@ Our own findings of the DAC
      - medium for the agreement of the model
      - Take the wiring of the last drawing, as csar does for the comparator, and the open gates' junctions from the table's weakest row.
      - csar/sizing/dac.py holds the extracted wiring of the unit-cell drawing (42.8 fF on vp, 46.8 fF on the bus, 3.66 and 3.81 fF a unit on top and bottom, 0.82 fF across). Its charges come within 2.5% of the bench on every bit, the precharge energy within 0.3% and the held node within 10% at typical.
+   * - N
+     - Settling far from code edges
+     - Bench connections end a weight apart. C7 ending near a code edge fails dac_settling at slow.
+     - medium for the step delay
+     - Bench that case.
+     - Open, csar:dac_settling_code_edge.

@@ -49,7 +49,7 @@ The switch (cell bootstrap, ports vdd vss g vin vout) follows thesis Article II,
 Sizes
 -----
 
-csar sizes the switch for settling and for its own distortion, and the boot capacitor for 0.9 vdd of overdrive at every corner (build/sar8/sizing.json of the commit that adds this page). The boot capacitor's load takes the 11.5 fF of wiring that the extraction puts on the boost nodes xbp.a and xbp.b.
+csar sizes the switch for settling and for its own distortion, and the boot capacitor for 0.9 vdd of overdrive at every corner (build/sar8/sizing.json of commit a346149). The boot capacitor's load includes 11.5 fF of wiring on the boost nodes xbp.a and xbp.b, a figure that csar/sizing/track_hold.py keeps from the extraction of the earlier 4 um drawing. In the extraction of the shipped bootstrap (the sign-off run of Results), the switch gate (b) carries 9.5 fF and the top plate (a) 5.4 fF to nets other than the bottom plate.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ csar sizes the switch for settling and for its own distortion, and the boot capa
      - L (um)
    * - sampling switch
      - xbp.xmnb, xbn.xmnb
-     - 1.1
+     - 1.5
      - 0.13
    * - P1, N2 (sg13_hv)
      - xmp1, xmn2
@@ -91,19 +91,19 @@ csar sizes the switch for settling and for its own distortion, and the boot capa
      - 0.15, 0.3, 2
      - 2
 
-C1 and C2 are 32 units of the 4 um by 4 um cap_cmim each (788 fF at typical), C3 and C4 16 units (394 fF), and the boot capacitor 12 units (296 fF). Each capacitor is repeated unit instances in the netlist and in the layout.
+C1 and C2 are 32 units of the 4.8 um by 4.8 um cap_cmim each (1.13 pF at typical), C3 and C4 16 units (565 fF), and the boot capacitor 9 units (318 fF). Each capacitor is repeated unit instances in the netlist and in the layout.
 
 Layout
 ------
 
-track_hold is 73.79 um by 91.46 um (6748.8 um2) and bootstrap 20.24 um by 14.40 um (291.5 um2), the figures track_hold.area_um2 and bootstrap.area_um2 of the sign-off run. A Metal3 bundle at the left edge carries the inputs, supplies and controls. The pre-boost and calibration gates sit in a strip on the centre line, with xbp above it and xbn mirrored below, C1 and C2 next to the centre line with their Metal5 plates joined on node B, and C3 and C4 outside them. The controls enter on Metal3 at the top edge, vinp, vinn and vcm on Metal2 at the left edge, and vp and vn leave on TopMetal1 at the right edge. The extraction puts 480.4 fF of wiring on track_hold and 44.9 fF on bootstrap. VP and VN each carry 20.3 fF, of which 9.0 fF is to node B, in parallel with C1, and 2.8 fF to vss. The C3 and C4 plates are not mirror images (21.5 and 30.5 fF of wiring), because the gate that joins them sits in the top band.
+track_hold is 83.39 um by 101.06 um (8427.4 um2) and bootstrap 23.44 um by 16.80 um (393.8 um2), the figures track_hold.area_um2 and bootstrap.area_um2 of the sign-off run of Results. A Metal3 bundle at the left edge carries the inputs, supplies and controls. The pre-boost and calibration gates sit in a strip on the centre line, with xbp above it and xbn mirrored below, C1 and C2 next to the centre line with their Metal5 plates joined on node B, and C3 and C4 outside them. The controls enter on Metal3 at the top edge, vinp, vinn and vcm on Metal2 at the left edge, and vp and vn leave on TopMetal1 at the right edge. The capacitors of that run's extracted netlists sum to 537.8 fF of wiring on track_hold, its two bootstraps included, and 53.8 fF on bootstrap. VP and VN each carry 21.0 fF, of which 9.7 fF is to node B, in parallel with C1, and 3.2 fF to vss. The C3 and C4 plates are not mirror images (23.5 and 34.1 fF of wiring), because the gate that joins them sits in the top band.
 
-Settling needs a time constant of 64 ns in the 400 ns left after the pre-boost phase at slow. The switch is wider than that asks, because its resistance changes by 33% over the input range at slow (974 to 1292 ohm at 1.1 um), and at a 0.49 fs full-scale tone the tracking error of that change must stay within half of the 1.0 mV switch budget (0.47 mV at slow).
+Settling needs a time constant of 64 ns in the 400 ns left after the pre-boost phase at slow. The switch is wider than that asks, because its resistance changes by 33% over the input range at slow (714 to 948 ohm at 1.5 um), and at a 0.49 fs full-scale tone the tracking error of that change must stay within half of the 1.0 mV switch budget (0.49 mV at slow).
 
 Results
 -------
 
-From ``signoff sim signoff/sar8.toml track_hold`` on the extracted netlists of the commit that adds this page (build/signoff/thx), with the comparator's generated schematic (cells/comparator.spice, in reset at its middle trim code) on VP and VN. Each run takes 13 samples: five single-ended (vinn at ground), five differential at VcmS and three at VcmS + 0.2 V with 90% of the amplitude that keeps both inputs in range there.
+From the two-core clean-clone run of ``.ci/run`` at commit a346149, whose ``signoff run signoff/sar8.toml`` ran the track_hold bench on the extracted netlists (build/signoff/sar8), with the comparator's generated schematic (cells/comparator.spice, in reset at its middle trim code) on VP and VN. Each run takes 13 samples: five single-ended (vinn at ground), five differential at VcmS and three at VcmS + 0.2 V with 90% of the amplitude that keeps both inputs in range there.
 
 .. list-table::
    :header-rows: 1
@@ -114,72 +114,70 @@ From ``signoff sim signoff/sar8.toml track_hold`` on the extracted netlists of t
      - fast
      - Limit
    * - held common-mode error, single-ended (mV, worst at vinp = 0)
-     - -57.5
-     - -48.0
-     - -69.4
+     - -45.4
+     - -37.8
+     - -54.7
      - 10 (stretch), 12 (plan)
    * - csar's figure for it (mV)
-     - -47.5
-     - -39.8
-     - -57.3
-     - within 20% (own row): 17.3, 17.1, 17.4%
+     - -44.2
+     - -36.9
+     - -53.4
+     - within 20% (own row): 2.6, 2.3, 2.5%
    * - held common-mode error, differential (mV)
-     - -12.0
-     - -9.6
-     - -15.5
+     - -10.1
+     - -8.0
+     - -12.5
      - 10 (stretch)
    * - held common-mode error at VcmS + 0.2 V (mV)
-     - 13.1
-     - 15.7
-     - 12.4
+     - 10.3
+     - 12.3
+     - 10.2
      -
    * - held node against its input at the end of track (LSB)
+     - 0.0003
      - 0.0002
-     - 0.0001
      - 0.0004
      - 0.25 (own row)
    * - held differential gain
-     - 0.9972
+     - 0.9976
+     - 0.9978
      - 0.9974
-     - 0.9971
      -
    * - largest residual of the held transfer (LSB)
-     - 0.005
+     - 0.006
      - 0.003
-     - 0.011
+     - 0.004
      -
    * - switch gate over its input at the top and bottom of the range (of vdd)
-     - 0.896, 0.972
-     - 0.906, 0.975
-     - 0.882, 0.967
-     - 0.9 (csar's sizing, unmet at the top)
+     - 0.892, 0.969
+     - 0.902, 0.973
+     - 0.878, 0.965
+     - 0.9 (csar's sizing, unmet at the top at typical and fast)
    * - csar's figure for it
-     - 0.930
-     - 0.937
-     - 0.923
+     - 0.933
+     - 0.939
+     - 0.926
      -
    * - sampled noise of the held differential (uV)
-     - 102.4
-     - 113.4
-     - 94.5
+     - 86.4
+     - 95.6
+     - 79.7
      -
    * - csar's 2kT/(C1 + C_p) (uV)
-     - 101.3
-     - 111.4
-     - 93.8
-     - within 10% (own row): 1.1, 1.7, 0.6%
+     - 84.8
+     - 93.2
+     - 78.6
+     - within 10% (own row): 1.9, 2.5, 1.4%
    * - seeded noise source against the integral (%)
      - 5.2
      - 5.2
      - 5.2
      - 10 (own row)
    * - device stress, worst excess (V)
-     - +0.18
-     - +0.03
-     - +0.29
+     - +0.19
+     - +0.06
+     - +0.31
      - 0 (own row, unmet)
-
-On the schematic of commit 63f4909 (build/signoff/th) the single-ended error was -24.2, -20.8 and -29.6 mV and the differential one 2.4, 2.0 and 2.5 mV. The extracted wiring more than doubles both.
 
 .. image:: track_hold_single.svg
 
@@ -187,21 +185,21 @@ On the schematic of commit 63f4909 (build/signoff/th) the single-ended error was
 
 The plots are of the typical extracted run above, drawn by benches/plot_held_nodes.py from its transient.
 
-The single-ended error is largest at vinp = 0, where V_A is 0.6 V. The capacitance on VP and VN to ground (the comparator inputs, the switch junctions and their wiring) takes part of V_A, and so does the charge that node A shares with that capacitance through C1 and C2 when C3 and C4 are only half of C1. The plan's floor is V_A C_p/(C1 + C_p). csar solves the charges of the hold with every node capacitance. It comes within 17.4% of the extracted cell, but for two reasons that offset each other: it counts 2 fF of wiring on VP and 5 fF on nodes A and B where the extraction has more, and it takes the small-signal capacitances of the comparator gates and the switch junctions at VcmS, while at vinp = 0 they charge from near 0 V. On the schematic, without wiring, csar read twice the error. The error stays far above the 12 mV target of the plan at every corner, and the stretch rows print it. The differential case misses its stretch row at typical and fast, because the extracted parasitics of node A, which holds vcm in track, leave part of vcm on the joined node when V_A is zero.
+The single-ended error is largest at vinp = 0, where V_A is 0.6 V. The capacitance on VP and VN to ground (the comparator inputs, the switch junctions and their wiring) takes part of V_A, and so does the charge that node A shares with that capacitance through C1 and C2 when C3 and C4 are only half of C1. The plan's floor is V_A C_p/(C1 + C_p). csar solves the charges of the hold with every node capacitance, with the wiring to fixed nets that the extraction of this drawing gives (5.0 fF on VP, 7.3 fF on node A and 16.9 fF on node B), and comes within 2.6% of the extracted cell in the single-ended case. It leaves out the couplings between VP, node A and node B and the fixed step of the charge that the switches move at the hold, so for the differential case it predicts +5.0 to +7.3 mV where the cell holds 8.0 to 12.5 mV below VcmS (design review, finding 40). The error stays far above the 12 mV target of the plan at every corner, and the stretch rows print it. The differential case misses its stretch row at typical and fast.
 
-The differential held gain is 0.998, not C1/(C1 + C_p): the parasitics move both held nodes alike in the hold, and they attenuate the differential only when the DAC shares its charge during the search.
+The differential held gain is 0.997 to 0.998, not C1/(C1 + C_p): the parasitics move both held nodes alike in the hold, and they attenuate the differential only when the DAC shares its charge during the search.
 
 How the bench measures
 ~~~~~~~~~~~~~~~~~~~~~~
 
 benches/track_hold.py runs one transient of 13 us with a sample every 1 us. track rises 5 ns into a period and falls at 500 ns, boost rises 100 ns after track and falls at 501 ns, and share is high from 505 to 990 ns. The control edges take 200 ps. The held nodes are read 95 ns into the hold, and each held node against its input 1 ns before track falls. The single-ended samples alternate between the ends of the range, so that each track phase after one starts with the held nodes far from the input, in both directions.
 
-The sampled noise is a .noise run of the held differential while tracking, with the inputs at VcmS and the switch gates held at their boosted level by ideal sources, integrated from 1 Hz to 100 GHz, far above the sampling pole near 140 MHz. Above that the extracted density stays at a floor of about 40 pV/rtHz up to 1 THz, from the resistance of the wire pieces between the capacitor units over their few fF, which would keep growing with the band. csar.model.sampled_noise.integrate_below refuses a band whose top has not fallen to 3% of the low-frequency density, and the bench prints the share of the top decade (2.3 to 3.0%). A noise source of Gaussian values joined by straight lines, sized from the integral and seeded, is then run through one pole of the switch's time constant for 1500 time constants. ngspice's trnoise makes the same kind of waveform but does not repeat between runs on this machine, so the bench uses the seeded source of the comparator's S-curve.
+The sampled noise is a .noise run of the held differential while tracking, with the inputs at VcmS and the switch gates held at their boosted level by ideal sources, integrated from 1 Hz to 100 GHz, far above the sampling pole, where the density has fallen to half its power near 130, 210 and 300 MHz at slow, typical and fast. Above that the extracted density stays at a floor of 37 to 49 pV/rtHz up to 1 THz, from the resistance of the wire pieces between the capacitor units over their few fF, which would keep growing with the band. csar.model.sampled_noise.integrate_below refuses a band whose top has not fallen to 3% of the low-frequency density, and the bench prints the share of the top decade (3.1 to 3.7%). A noise source of Gaussian values joined by straight lines, sized from the integral and seeded, is then run through one pole of the switch's time constant for 1500 time constants. ngspice's trnoise makes the same kind of waveform but does not repeat between runs on this machine, so the bench uses the seeded source of the comparator's S-curve.
 
-The stress check (csar.check.stress) reads the whole transient and holds |Vgs|, |Vgd| and |Vds| of every device of the cell, and |Vgb| while |Vgs| and |Vgd| are both below 0.3 V (sg13_lv) or 0.5 V (sg13_hv), to 1.32 V for sg13_lv and 3.63 V for sg13_hv. The worst excess is the TG4 pMOS at typical and slow and the TG3 pMOS at fast, at the VcmS + 0.2 V samples, where node A holds -0.2 V with their gates at vdd (design review, finding 17). The sampling nMOS's |Vgb| while its gate passes through threshold at the start of the boost also counts (finding 23).
+The stress check (csar.check.stress) reads the whole transient and holds |Vgs|, |Vgd| and |Vds| of every device of the cell, and |Vgb| while |Vgs| and |Vgd| are both below 0.3 V (sg13_lv) or 0.5 V (sg13_hv), to 1.32 V for sg13_lv and 3.63 V for sg13_hv. The worst excess is the TG3 pMOS at typical and fast and the TG4 pMOS at slow, at the VcmS + 0.2 V samples, where node A holds -0.2 V with their gates at vdd (design review, finding 17). The sampling nMOS's |Vgb| while its gate passes through threshold at the start of the boost also counts (finding 23).
 
 Not measured
 ~~~~~~~~~~~~
 
-- The case at vin = |Vtp| at ss, 1.08 V and -40 C (design review, finding 9), part of the crossing study, which runs outside CI and is not built.
+- The case at vin = |Vtp| at ss, 1.08 V and -40 C (design review, finding 9) on the shipped cell. The crossing study, outside CI, ran it on the 4 um drawing of commit a7a8863 (Crossings, Track-and-hold) and has not run since.
 - A calibration sequence, the dynamic transfer at 0.49 fs, and the order of boost and share at ss, -40 C (findings 16, 19 and 21).

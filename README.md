@@ -6,7 +6,7 @@ csar is the Python tool that sizes the converter from equations, writes its ngsp
 
 ## Status
 
-The comparator, with its offset trim array, is sized and drawn, and signoff runs DRC, LVS, extraction and its testbench on it at the three corners of the specification and over 30 mismatch samples. Its calibrated offset, trim reach at slow and energy rows are not met yet. The track-and-hold and its bootstrapped switch are sized and drawn, and signoff runs DRC, LVS, rc extraction, their testbench and the device-stress check at the three corners; their held common-mode error and device stress are not met yet. The capacitor DAC, with its precharge bus, stepwise precharge and LSB sharing, is sized, drawn and measured after rc extraction at the three corners and over 20 mismatch samples. sar8_core, the controller and the whole converter are not built, so `signoff run` ends in `SIGNOFF OPEN` and nothing is signed off. Everything that is not built or not met is listed in `signoff/pending` with its reason.
+The comparator, with its offset trim array, is sized and drawn, and signoff runs DRC, LVS, extraction and its testbench on it at the three corners of the specification and over 30 mismatch samples. Its calibrated offset, trim reach at slow and energy rows are not met yet. The track-and-hold and its bootstrapped switch are sized and drawn, and signoff runs DRC, LVS, rc extraction, their testbench and the device-stress check at the three corners; their held common-mode error and device stress are not met yet. The capacitor DAC, with its precharge bus, stepwise precharge and LSB sharing, is sized, drawn and measured after rc extraction at the three corners and over 10 mismatch samples. sar8_core, the controller and the whole converter are not built, so `signoff run` ends in `SIGNOFF OPEN` and nothing is signed off. Everything that is not built or not met is listed in `signoff/pending` with its reason.
 
 | Block | State |
 |---|---|
