@@ -3,7 +3,7 @@ Comparator
 
 The sar8 comparator is a double-tail latch with a capacitive offset trim on its first stage. While ``clk`` is low, the first stage precharges its outputs ``fn`` and ``fp`` to vdd and the latch nodes ``lp`` and ``ln`` are held low. When ``clk`` rises, the input pair discharges ``fn`` and ``fp`` at rates set by ``inp`` and ``inn``. The node on the side of the larger input falls first, releases its hold device, and the cross-coupled latch regenerates from the difference. ``outp`` goes high when ``inp`` is above ``inn``, and ``ready``, the OR of the two latch nodes, rises when either side has resolved.
 
-The input pair is small, so its raw offset is a few millivolts. Nine trim elements on ``fn`` and ``fp`` move the threshold in steps of about 0.17 mV over 17 to 22 mV each way, and the controller sets their code once after power-up with both inputs at VcmS (thesis Article I, Section 3.3). The CM-adjusting track-and-hold keeps the held common mode near VcmS in a differential conversion. In a single-ended one it falls below VcmS, by 94 to 132 mV at the bottom of the input range in csar's prediction for the assembled core (build/sar8/sizing.json, track_hold.in_core, and csar:track_hold in signoff/pending).
+The input pair is small, so its raw offset is a few millivolts. Nine trim elements on ``fn`` and ``fp`` move the threshold in steps of about 0.17 mV over 17 to 22 mV each way, and the controller sets their code once after power-up with both inputs at VcmS (thesis Article I, Section 3.3). The CM-adjusting track-and-hold keeps the held common mode near VcmS in a differential conversion. In a single-ended one it falls below VcmS, by 93 to 132 mV at the bottom of the input range in csar's prediction for the assembled core (build/sar8/sizing.json, track_hold.in_core, and csar:track_hold in signoff/pending).
 
 Pins
 ----

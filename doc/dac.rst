@@ -275,6 +275,6 @@ The settling row holds for the bench's connections only. Each bit is connected f
 
 The precharge draws 0.641 pJ at typical, against 0.509 pJ for the 16 units alone and 0.4 pJ in the plan's power table. The rest is the bus wiring (46.8 fF) and the plates' parasitics. The precharge settles within each 50 ns phase at every corner, and the four pins deliver 10, 20, 30 and 40% of the energy, as four equal steps should.
 
-The held nodes carry about 51 fF each, 2.5 times the allowance. 11.3 fF are the open gates' junctions and the rest is the wiring of vp and vn past every unit cell, which the matched plates need. csar's held common mode of the whole core with that load is -94 to -132 mV at the worst single-ended input (sizing.json, track_hold.in_core), so C3 and C4 must be sized against the core's capacitance in the track-and-hold repair.
+The held nodes carry about 51 fF each, 2.5 times the allowance. 11.3 fF are the open gates' junctions and the rest is the wiring of vp and vn past every unit cell, which the matched plates need. csar's held common mode of the whole core with that load is -93 to -132 mV at the worst single-ended input (sizing.json, track_hold.in_core), so C3 and C4 must be sized against the core's capacitance in the track-and-hold repair.
 
 When a bit is connected, its floating plates are kicked by the gates' edges for about 100 ps, a top plate at vref passes vdd and the off nMOS of its precharge gate sees more than 1.32 V (design review, finding K). stress_dac stays open.

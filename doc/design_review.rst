@@ -357,7 +357,7 @@ csar now sizes the unit capacitor from the specification, and the DAC was design
      - With 24 fF from the DAC the single-ended held common mode moves from -44 to -75 mV at typical. The drawn cell puts 50.8 fF on each held node.
      - medium
      - An allowance for the DAC, and C3 and C4 sized against the C_p of the whole core.
-     - The row dac_held_capacitance holds the DAC to the 20 fF that the specification allows every switch on the held nodes, and it is unmet. csar's track_hold.in_core prints the held common mode with the DAC's capacitance, -94 to -132 mV single-ended with 55.8 fF predicted on each held node. Stands under sar8:spec:dac_held_capacitance and csar:track_hold.
+     - The row dac_held_capacitance holds the DAC to the 20 fF that the specification allows every switch on the held nodes, and it is unmet. csar's track_hold.in_core prints the held common mode with the DAC's capacitance, -93 to -132 mV single-ended with 55.8 fF predicted on each held node. Stands under sar8:spec:dac_held_capacitance and csar:track_hold.
    * - 42
      - share3 is a single nMOS that ends at vref/2
      - At ss and -40 C its gate overdrive at vref/2 is near zero. A scratch ngspice run of the nMOS with two 38.8 fF plates left 57 mV between them after 49 ns (a transmission gate 18 mV, a 4x nMOS 12.5 mV), against under 1 uV at ss and 125 C.
